@@ -1,0 +1,42 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
+
+.PHONY: all env gds signoff signoff-primitives signoff-synapse test pytest pending clean
+
+all: signoff
+
+# PYTHON ENVIRONMENT
+env: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# LAYOUT
+gds: build/gds/.done
+build/gds/.done: $(VENV)/.done $(SOURCES)
+	rm -rf build/gds
+	$(PY) -m elbin.cells build/gds
+	touch $@
+
+# SIGNOFF
+signoff: signoff-primitives signoff-synapse
+signoff-primitives: gds
+	signoff run signoff/primitives.toml
+signoff-synapse: gds
+	signoff run signoff/synapse.toml
+
+# TESTS
+pytest: gds
+	$(PY) -m pytest -q tests
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,133 @@
+"""Primitive test cells, each clean alone with its own taps."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from elbin import tech
+from elbin.primitives import draw
+from elbin.primitives.draw import box
+from elbin.primitives.guard_ring import guard_ring
+from elbin.primitives.nwell_island import nwell_island
+from elbin.primitives.pfet import pfet
+from elbin.tech import rule
+
+# name: (arrangement, device, W, L, fingers, dummies)
+TEST_CELLS = {
+    "tc_pfet_f1": ("plain", "pfet_01v8", 1.0, 0.5, 1, False),
+    "tc_pfet_f4_dummy": ("plain", "pfet_01v8", 2.0, 1.0, 4, True),
+    "tc_pfet_lvt_f2_dummy": ("plain", "pfet_01v8_lvt", 2.0, 0.5, 2, True),
+    "tc_pfet_island": ("island", "pfet_01v8_lvt", 4.0, 1.0, 1, True),
+    "tc_pfet_guard": ("guard", "pfet_01v8", 2.0, 2.0, 2, True),
+    "tc_pfet_w0p42_l0p35_f1": ("plain", "pfet_01v8", 0.42, 0.35, 1, True),
+    "tc_pfet_w10_l4_f8": ("plain", "pfet_01v8", 10.0, 4.0, 8, True),
+    "tc_pfet_w5_l1_f3": ("plain", "pfet_01v8", 5.0, 1.0, 3, True),
+    "tc_pfet_lvt_w0p42_l0p35_f8": ("plain", "pfet_01v8_lvt", 0.42, 0.35, 8, True),
+    "tc_pfet_lvt_w10_l4_f1": ("plain", "pfet_01v8_lvt", 10.0, 4.0, 1, False),
+    "tc_pfet_lvt_w1_l1_f5": ("plain", "pfet_01v8_lvt", 1.0, 1.0, 5, False),
+}
+
+PORTS = {"plain": "D G S B VSS", "island": "D G S VPP VSS", "guard": "D G S B VSS"}
+
+
+def _label_rail(cell, net, rail):
+    metal, shape = rail
+    centre = shape.center()
+    draw.label(cell, metal, net, centre.x, centre.y, shape)
+
+
+def _extent(cell):
+    return cell.dbbox()
+
+
+def _place(top, child, dx=0.0, dy=0.0):
+    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(dx, dy))))
+
+
+def _ptap_below(top, bottom_of_layout, left, right):
+    """Substrate tap under everything drawn so far, labelled VSS."""
+    width = draw.tap_width()
+    y2 = round(tech.snap(bottom_of_layout) - 0.4, 4)
+    m1 = draw.tap_strip(top, "p", left, y2 - width, right, y2)
+    _label_rail(top, "VSS", ("met1", m1))
+
+
+def _ntap_above(top, device):
+    """Body tap above the gate rail, in one n-well with the device."""
+    width = draw.tap_width()
+    tap_low = round(device.rails["G"][1].top + rule("m1.2") + 0.2, 4)
+    tap_right = max(device.diff.right, 1.0)
+    m1 = draw.tap_strip(top, "n", 0, tap_low, tap_right, tap_low + width)
+    _label_rail(top, "B", ("met1", m1))
+    well = rule("diff/tap.10")
+    return box(top, "nwell", -well, device.nwell.bottom,
+               max(device.nwell.right, tap_right + well), tap_low + width + well)
+
+
+def _plain(top, device):
+    """pfet, an n-tap above it in the same well, a p-tap below."""
+    nwell = _ntap_above(top, device)
+    bottom = min(_extent(device.cell).bottom, nwell.bottom - rule("diff/tap.11"))
+    _ptap_below(top, bottom, 0, nwell.right - rule("diff/tap.10"))
+
+
+def _island(top, device, layout):
+    extent = _extent(device.cell)
+    margin = 0.4
+    inner_w = tech.snap(extent.width() + 2 * margin)
+    inner_h = tech.snap(extent.height() + 2 * margin)
+    island = nwell_island(layout, inner_w, inner_h)
+    dx = round(tech.snap(extent.left - margin), 4)
+    dy = round(tech.snap(extent.bottom - margin), 4)
+    _place(top, island.cell, dx, dy)
+    bottom = island.ring[0]
+    _label_rail(top, "VPP", ("met1", db.DBox(bottom.left + dx, bottom.bottom + dy,
+                                               bottom.right + dx, bottom.top + dy)))
+    _ptap_below(top, island.nwell.bottom + dy - rule("diff/tap.11"),
+                island.nwell.left + dx, island.nwell.right + dx)
+
+
+def _guard(top, device, layout):
+    nwell = _ntap_above(top, device)
+    inside = top.dbbox()
+    margin = rule("psdm.1") + rule("psd.5a")
+    x1 = tech.snap(min(inside.left, nwell.left) - margin)
+    y1 = tech.snap(min(inside.bottom, nwell.bottom) - margin)
+    x2 = tech.snap(max(inside.right, nwell.right) + margin)
+    y2 = tech.snap(max(inside.top, nwell.top) + margin)
+    ring = guard_ring(layout, round(x2 - x1, 4), round(y2 - y1, 4))
+    _place(top, ring.cell, x1, y1)
+    bottom = ring.ring[0]
+    _label_rail(top, "VSS", ("met1", db.DBox(bottom.left + x1, bottom.bottom + y1,
+                                               bottom.right + x1, bottom.top + y1)))
+
+
+def build(name):
+    arrangement, device_name, w, l, fingers, dummies = TEST_CELLS[name]
+    layout = draw.new_layout()
+    top = layout.create_cell(name)
+    device = pfet(layout, w, l, fingers, device_name, dummies)
+    _place(top, device.cell)
+    for net in ("D", "G", "S"):
+        _label_rail(top, net, device.rails[net])
+    if arrangement == "plain":
+        _plain(top, device)
+    elif arrangement == "island":
+        _island(top, device, layout)
+    else:
+        _guard(top, device, layout)
+    return layout
+
+
+def main(argv):
+    out = Path(argv[1] if len(argv) > 1 else "build/gds")
+    out.mkdir(parents=True, exist_ok=True)
+    names = argv[2:] or list(TEST_CELLS)
+    for name in names:
+        build(name).write(str(out / f"{name}.gds"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

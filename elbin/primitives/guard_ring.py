@@ -1,0 +1,24 @@
+"""P-tap guard ring on VSS."""
+
+from dataclasses import dataclass
+
+from elbin.primitives import draw
+from elbin.primitives.draw import LayoutError
+
+
+@dataclass
+class GuardRing:
+    cell: object
+    ring: list           # met1 boxes of the tap ring
+
+
+def guard_ring(layout, inner_width, inner_height, name=None):
+    """Ring whose inner edge runs from (0, 0) to the given size."""
+    for label, value in (("width", inner_width), ("height", inner_height)):
+        if value <= 0:
+            raise LayoutError(f"guard ring inner {label} must be positive, got {value}")
+    name = name or f"elbin_guard_ring_{inner_width:g}x{inner_height:g}".replace(".", "p")
+    if layout.cell(name) is not None:
+        raise LayoutError(f"cell {name} drawn twice")
+    cell = layout.create_cell(name)
+    return GuardRing(cell, draw.tap_ring(cell, "p", 0, 0, inner_width, inner_height))

@@ -1,0 +1,202 @@
+"""SKY130 layers and rule values, read from the kit's own files."""
+
+import os
+import re
+from functools import lru_cache
+from pathlib import Path
+
+GRID = 0.005
+DBU = 0.001
+
+
+class TechError(Exception):
+    pass
+
+
+def pdk_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TechError("PDK_ROOT is not set")
+    path = Path(root) / os.environ.get("PDK", "sky130A")
+    if not path.is_dir():
+        raise TechError(f"no process kit at {path}")
+    return path
+
+
+def _kit_file(relative):
+    path = pdk_path() / relative
+    if not path.is_file():
+        raise TechError(f"kit file missing: {path}")
+    return path
+
+
+def layer_properties_file():
+    return _kit_file("libs.tech/klayout/tech/sky130A.lyp")
+
+
+def magic_tech_file():
+    return _kit_file("libs.tech/magic/sky130A.tech")
+
+
+def klayout_deck_file():
+    return _kit_file("libs.tech/klayout/drc/sky130A_mr.drc")
+
+
+# LAYERS
+
+@lru_cache(maxsize=None)
+def layers():
+    """Map 'poly' or 'met1.pin' to (layer, datatype) from the KLayout layer properties."""
+    text = layer_properties_file().read_text()
+    table = {}
+    for name, purpose, number, datatype in re.findall(
+            r"<name>(\w+)\.(\w+) - (\d+)/(\d+)</name>", text):
+        key = name if purpose == "drawing" else f"{name}.{purpose}"
+        table.setdefault(key, (int(number), int(datatype)))
+    if not table:
+        raise TechError(f"no layers parsed from {layer_properties_file()}")
+    return table
+
+
+def layer(name):
+    table = layers()
+    if name not in table:
+        raise TechError(f"layer {name} is not in the kit's layer properties")
+    return table[name]
+
+
+# RULES
+
+# Rule name, the file it is read from, and a pattern that picks its line.
+# Magic's rule lines give nm, the KLayout deck's messages give um, and
+# Magic's GDS output style gives the grow of a generated layer in nm.
+RULE_SOURCES = {
+    "nwell.1": ("klayout", None),
+    "nwell.2a": ("klayout", None),
+    "poly.1a": ("klayout", None),
+    "poly.2": ("klayout", None),
+    "npc.1": ("klayout", None),
+    "npc.2": ("klayout", None),
+    "nsdm.1": ("klayout", None),
+    "nsdm.2": ("klayout", None),
+    "psdm.1": ("klayout", None),
+    "psdm.2": ("klayout", None),
+    "lvtn.1a": ("klayout", None),
+    "lvtn.2": ("klayout", None),
+    "licon.2": ("klayout", None),
+    "licon.3": ("klayout", None),
+    "li.1": ("klayout", None),
+    "li.3": ("klayout", None),
+    "li.5": ("klayout", None),
+    "li.6": ("klayout", None),
+    "ct.1_a": ("klayout", None),
+    "ct.2": ("klayout", None),
+    "791_m1.4": ("klayout", None),
+    "m1.5": ("klayout", None),
+    "m1.1": ("klayout", None),
+    "m1.2": ("klayout", None),
+    "m1.6": ("klayout", None),
+    "via.1a_a": ("klayout", None),
+    "via.2": ("klayout", None),
+    "via.4a": ("klayout", None),
+    "via.5a": ("klayout", None),
+    "m2.1": ("klayout", None),
+    "m2.2": ("klayout", None),
+    "m2.4": ("klayout", None),
+    "m2.5": ("klayout", None),
+    "m2.6": ("klayout", None),
+    "diff/tap.1": ("magic", r"^Diffusion width"),
+    "diff/tap.2": ("magic", r"^Transistor width"),
+    "diff/tap.3": ("magic", r"^Diffusion spacing"),
+    "diff/tap.8": ("magic", r"^N-well overlap of P-Diffusion"),
+    "diff/tap.9": ("magic", r"^N-Diffusion spacing to N-well"),
+    "diff/tap.10": ("magic", r"^N-well overlap of N-tap"),
+    "diff/tap.11": ("magic", r"^P-tap spacing to N-well"),
+    "poly.1b": ("magic", r"^LVT PMOS gate length"),
+    "poly.4": ("magic", r"^poly spacing to Diffusion"),
+    "poly.5": ("magic", r"^poly spacing to diffusion tap"),
+    "poly.7": ("magic", r"^P-Diffusion overhang of pmos"),
+    "poly.8": ("magic", r"^poly overhang of transistor"),
+    "licon.5a": ("magic", r"^P-diffusion overlap of P-diffusion contact < %d \("),
+    "licon.5c": ("magic", r"^P-diffusion overlap of P-diffusion contact < %d in one"),
+    "licon.7": ("magic", r"^N-tap overlap of N-tap contact"),
+    "licon.8": ("magic", r"^poly overlap of poly contact < %d \("),
+    "licon.8a": ("magic", r"^poly overlap of poly contact < %d in one"),
+    "licon.11": ("magic", r"^Diffusion contact to gate"),
+    "licon.14": ("magic", r"^poly contact spacing to diffusion"),
+    "licon.9 + psdm.5a": ("magic", r"^poly contact spacing to P-diffusion"),
+    "nsd.5a": ("magic", r"^P-Diffusion to N-tap spacing"),
+    "psd.5a": ("magic", r"^N-Diffusion to P-tap spacing"),
+    "nsd.10b": ("magic", r"^N-tap minimum area"),
+    "LVTN": ("magic-gds", None),
+    "NPC": ("magic-gds", None),
+}
+
+
+def _magic_drc_lines():
+    text = magic_tech_file().read_text()
+    start = text.find("\ndrc\n")
+    if start < 0:
+        raise TechError("no drc section in Magic's tech file")
+    end = text.find("\nend", start)
+    body = text[start:end].replace("\\\n", " ")
+    for line in body.splitlines():
+        found = re.match(r'\s*(\w+)\s+.*?\s(\d+)\s[^"]*"([^"]*)"', line)
+        if found:
+            yield found.group(1), int(found.group(2)), found.group(3)
+
+
+def _magic_rule(name, pattern):
+    tag = f"({name})"
+    for keyword, value, message in _magic_drc_lines():
+        if message.rstrip().endswith(tag) and re.search(pattern, message):
+            if keyword == "area":
+                return value * 1e-6
+            return value * 1e-3
+    raise TechError(f"rule {name} not found in {magic_tech_file()}")
+
+
+def _klayout_rule(name):
+    text = klayout_deck_file().read_text()
+    found = re.search(
+        r'output\("' + re.escape(name) + r'",\s*"[^"]*?:\s*([0-9.]+)\s*um', text)
+    if not found:
+        raise TechError(f"rule {name} not found in {klayout_deck_file()}")
+    return float(found.group(1))
+
+
+def _magic_grow(cif_layer):
+    text = magic_tech_file().read_text()
+    style = text.find("style gdsii")
+    if style < 0:
+        raise TechError("no gdsii output style in Magic's tech file")
+    found = re.search(r"\n\s*layer\s+" + cif_layer + r"\s[^\n]*\n\s*(?:squares-grid[^\n]*\n\s*)?grow\s+(\d+)",
+                      text[style:])
+    if not found:
+        raise TechError(f"no grow for {cif_layer} in Magic's gdsii style")
+    return int(found.group(1)) * 1e-3
+
+
+@lru_cache(maxsize=None)
+def rule(name):
+    """Rule value in um (um2 for areas) by the kit's rule name."""
+    if name not in RULE_SOURCES:
+        raise TechError(f"rule {name} is not in the table of rules used")
+    source, pattern = RULE_SOURCES[name]
+    if source == "klayout":
+        value = _klayout_rule(name)
+    elif source == "magic":
+        value = _magic_rule(name, pattern)
+    else:
+        value = _magic_grow(name)
+    return round(value, 6)
+
+
+def snap(value):
+    """Round up to the manufacturing grid."""
+    steps = round(value / GRID, 6)
+    return round(-(-steps // 1) * GRID, 6)
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6

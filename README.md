@@ -1,0 +1,45 @@
+# ELBIN
+
+ELBIN designs analog blocks on SKY130 for a neuromorphic sensor group. The first block is a tunable log-domain leaky-integrator synapse, a current-mode first-order lowpass after the bulk PMOS cell of Shoemaker, "A Methodology for Long Time Constant Log-Domain Filters in CMOS" (Section IV-E). Hundreds of copies are tiled as slow adaptation filters, so the cell must be small, draw well under 100 nA and keep working while the supply sags to 1.5 V. Its layout is drawn from our own klayout.db primitives.
+
+## Set-up
+
+On a fresh machine two commands do all the set-up:
+
+```
+make        # Python environment, GDS of every cell, then the signoff runs
+make test   # the same build, pytest, one signoff run of each configuration and the open items
+```
+
+`.ci/run` calls `make test` after checking that the machine's tools are present. The project needs these tools on PATH:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
+| Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| Python 3.11 with `venv` | the generators, the tests and the sizing code |
+
+The SKY130 kit must be under `$PDK_ROOT/sky130A`. The Python packages in `requirements.txt` (numpy, scipy, pytest, spicelib and klayout) are installed from PyPI into `build/venv`.
+
+Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints.
+
+## Flow
+
+| Command | Result |
+|---|---|
+| `make` | Python environment, GDS of every test cell, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml` |
+| `make test` | the same build, pytest, both signoff runs and the pending list |
+| `make gds` | GDS of every test cell in `build/gds` |
+
+Built files go to `build/`, which is not committed.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells) |
+| `cells/` | hand-written SPICE schematics of the primitive test cells |
+| `benches/` | ngspice decks and the common options file |
+| `signoff/` | configurations, locked limits, pending list |
+| `docs/` | design review table, studies and short reports |
+| `tests/` | pytest, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` |
