@@ -14,7 +14,7 @@ from elbin.primitives.pfet import pfet
 from elbin.tech import rule
 
 # name: (arrangement, device, W, L, fingers, dummies)
-TEST_CELLS = {
+PFET_CELLS = {
     "tc_pfet_f1": ("plain", "pfet_01v8", 1.0, 0.5, 1, False),
     "tc_pfet_f4_dummy": ("plain", "pfet_01v8", 2.0, 1.0, 4, True),
     "tc_pfet_lvt_f2_dummy": ("plain", "pfet_01v8_lvt", 2.0, 0.5, 2, True),
@@ -103,9 +103,8 @@ def _guard(top, device, layout):
                                                bottom.right + x1, bottom.top + y1)))
 
 
-def build(name):
-    arrangement, device_name, w, l, fingers, dummies = TEST_CELLS[name]
-    layout = draw.new_layout()
+def build_pfet_cell(layout, name):
+    arrangement, device_name, w, l, fingers, dummies = PFET_CELLS[name]
     top = layout.create_cell(name)
     device = pfet(layout, w, l, fingers, device_name, dummies)
     _place(top, device.cell)
@@ -117,6 +116,19 @@ def build(name):
         _island(top, device, layout)
     else:
         _guard(top, device, layout)
+    return top
+
+
+# TABLE OF TEST CELLS
+# Each builder draws the named top cell into the layout it is given.
+TEST_CELLS = {name: build_pfet_cell for name in PFET_CELLS}
+
+
+def build(name):
+    if name not in TEST_CELLS:
+        raise KeyError(f"no test cell named {name}")
+    layout = draw.new_layout()
+    TEST_CELLS[name](layout, name)
     return layout
 
 
