@@ -10,7 +10,9 @@ from elbin.primitives import draw
 from elbin.primitives.draw import box
 from elbin.primitives.guard_ring import guard_ring
 from elbin.primitives.nwell_island import nwell_island
+from elbin.primitives.mirror import mirror
 from elbin.primitives.pfet import pfet
+from elbin.primitives.quad import quad
 from elbin.tech import rule
 
 # name: (arrangement, device, W, L, fingers, dummies)
@@ -72,7 +74,8 @@ def _plain(top, device):
     _ptap_below(top, bottom, 0, nwell.right - rule("diff/tap.10"))
 
 
-def _island(top, device, layout):
+def _island(top, device, layout, port="VPP"):
+    """The device inside an n-well with its own tap ring, a p-tap below."""
     extent = _extent(device.cell)
     margin = 0.4
     inner_w = tech.snap(extent.width() + 2 * margin)
@@ -82,7 +85,7 @@ def _island(top, device, layout):
     dy = round(tech.snap(extent.bottom - margin), 4)
     _place(top, island.cell, dx, dy)
     bottom = island.ring[0]
-    _label_rail(top, "VPP", ("met1", db.DBox(bottom.left + dx, bottom.bottom + dy,
+    _label_rail(top, port, ("met1", db.DBox(bottom.left + dx, bottom.bottom + dy,
                                                bottom.right + dx, bottom.top + dy)))
     _ptap_below(top, island.nwell.bottom + dy - rule("diff/tap.11"),
                 island.nwell.left + dx, island.nwell.right + dx)
@@ -119,9 +122,46 @@ def build_pfet_cell(layout, name):
     return top
 
 
+# name: (unit W, L, fingers per unit)
+QUAD_CELLS = {
+    "tc_quad_w2_l2": (2.0, 2.0, 2),
+    "tc_quad_w20_l1": (20.0, 1.0, 2),
+}
+
+# name: (unit W, L, ratio)
+MIRROR_CELLS = {
+    "tc_mirror_1to1": (2.0, 1.0, 1),
+    "tc_mirror_1to4": (2.0, 1.0, 4),
+}
+
+
+def build_quad_cell(layout, name):
+    w, l, fingers = QUAD_CELLS[name]
+    top = layout.create_cell(name)
+    device = quad(layout, w, l, fingers)
+    _place(top, device.cell)
+    for net, rail in device.rails.items():
+        _label_rail(top, net, rail)
+    _island(top, device, layout, port="B")
+    return top
+
+
+def build_mirror_cell(layout, name):
+    w, l, ratio = MIRROR_CELLS[name]
+    top = layout.create_cell(name)
+    device = mirror(layout, w, l, ratio)
+    _place(top, device.cell)
+    for net, rail in device.rails.items():
+        _label_rail(top, net, rail)
+    _island(top, device, layout, port="B")
+    return top
+
+
 # TABLE OF TEST CELLS
 # Each builder draws the named top cell into the layout it is given.
 TEST_CELLS = {name: build_pfet_cell for name in PFET_CELLS}
+TEST_CELLS.update({name: build_quad_cell for name in QUAD_CELLS})
+TEST_CELLS.update({name: build_mirror_cell for name in MIRROR_CELLS})
 
 
 def build(name):

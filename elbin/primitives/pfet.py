@@ -52,6 +52,146 @@ def cell_name(device, w, l, fingers, dummies):
     return f"elbin_{device}_w{text(w)}_l{text(l)}_f{fingers}" + ("_d" if dummies else "")
 
 
+# SHARED PIECES
+# The quad and the mirror draw their rows from the same pieces.
+
+def strip_width():
+    return tech.snap(rule("licon.3") + 2 * rule("licon.11"))
+
+
+def poly_contact_gap():
+    return max(rule("licon.14"), rule("licon.9 + psdm.5a")) + 0.02
+
+
+def finger_frame(l, gates):
+    """x of every diffusion strip and gate, and the diffusion length."""
+    strip = strip_width()
+    pitch = round(l + strip, 4)
+    strip_x = [round(k * pitch, 4) for k in range(gates + 1)]
+    gate_x = [round(k * pitch + strip, 4) for k in range(gates)]
+    return strip_x, gate_x, round((gates + 1) * strip + gates * l, 4)
+
+
+def draw_body(cell, device, w, l, length):
+    """Diffusion with its implant, n-well and threshold layer; returns (diff, nwell)."""
+    diff = box(cell, "diff", 0, 0, length, w)
+    implant = rule("psd.5a")
+    box(cell, "psdm", -implant, -implant, length + implant, w + implant)
+    well = rule("diff/tap.8")
+    nwell = box(cell, "nwell", -well, -well, length + well, w + well)
+    if DEVICES[device]:
+        grow = max(rule("LVTN"), (rule("lvtn.1a") - l) / 2)
+        box(cell, DEVICES[device], -grow, -grow, length + grow, w + grow)
+    return diff, nwell
+
+
+def draw_strip_contacts(cell, strip_x, w):
+    """Contacts, li and mcons of every strip; returns the met1 window of each."""
+    contact = rule("licon.3")
+    strip = strip_width()
+    strap = draw.strap_width()
+    enclosure = rule("licon.5c")
+    windows = []
+    for x in strip_x:
+        cx = round(x + (strip - contact) / 2, 4)
+        placed = draw.licons(cell, cx, enclosure, cx + contact, w - enclosure)
+        li_low = round(placed[0].bottom - rule("li.5") - 0.005, 4)
+        li_high = round(placed[-1].top + rule("li.5") + 0.005, 4)
+        box(cell, "li1", cx, li_low, cx + contact, li_high)
+        mc = draw.mcons(cell, cx, placed[0].bottom, cx + contact, placed[-1].top)
+        middle = round(x + strip / 2, 4)
+        windows.append((round(middle - strap / 2, 4), round(mc[0].bottom - rule("m1.5"), 4),
+                        round(middle + strap / 2, 4), round(mc[-1].top + rule("m1.5"), 4)))
+    return windows
+
+
+def gate_contact_row(w):
+    """Bottom of the gate contacts above the diffusion."""
+    return round(w + poly_contact_gap(), 4)
+
+
+def draw_gate_group(cell, xs, l, w, with_npc=True):
+    """Gates at xs joined by a poly strap above the diffusion, contacted up to met1.
+
+    Returns the met1 pad over the gate contacts and the contacts."""
+    contact = rule("licon.3")
+    contact_low = gate_contact_row(w)
+    strap_low = round(contact_low - rule("licon.8a"), 4)
+    strap_high = round(contact_low + contact + rule("licon.8a"), 4)
+    for x in xs:
+        box(cell, "poly", x, -rule("poly.8"), x + l, strap_high)
+    box(cell, "poly", xs[0], strap_low, xs[-1] + l, strap_high)
+    contacts = []
+    for x in xs:
+        cx = round(x + (l - contact) / 2, 4)
+        contacts.append(box(cell, "licon1", cx, contact_low, cx + contact, contact_low + contact))
+    if with_npc:
+        draw_npc(cell, contacts)
+    li_left = contacts[0].left - rule("li.5")
+    li_right = contacts[-1].right + rule("li.5")
+    min_length = tech.snap(rule("li.6") / contact) + tech.GRID
+    if li_right - li_left < min_length:
+        centre = (li_left + li_right) / 2
+        li_left = tech.snap(centre - min_length / 2) - tech.GRID
+        li_right = li_left + min_length
+    box(cell, "li1", li_left, contact_low, li_right, contact_low + contact)
+    for c in contacts:
+        box(cell, "mcon", c.left, c.bottom, c.right, c.top)
+    strap = draw.strap_width()
+    middle = contact_low + contact / 2
+    pad = box(cell, "met1", contacts[0].left - rule("m1.5"), round(middle - strap / 2, 4),
+              contacts[-1].right + rule("m1.5"), round(middle + strap / 2, 4))
+    return pad, contacts
+
+
+def draw_npc(cell, contacts):
+    npc = rule("NPC")
+    low = min(c.bottom for c in contacts) - npc
+    high = max(c.top for c in contacts) + npc
+    left = min(contacts[0].left - npc, (contacts[0].left + contacts[-1].right - rule("npc.1")) / 2)
+    right = max(contacts[-1].right + npc, left + rule("npc.1"))
+    box(cell, "npc", tech.snap(left) - tech.GRID, low, tech.snap(right), high)
+
+
+def dummy_contact_row():
+    """Bottom and top of the dummy gate contacts below the diffusion."""
+    top = round(-poly_contact_gap(), 4)
+    return round(top - rule("licon.3"), 4), top
+
+
+def draw_dummy(cell, x, outer_strip_x, l, w):
+    """Dummy gate contacted below the diffusion and tied by li to its outer strip."""
+    contact = rule("licon.3")
+    low, top = dummy_contact_row()
+    box(cell, "poly", x, low - rule("licon.8a"), x + l, w + rule("poly.8"))
+    cx = round(x + (l - contact) / 2, 4)
+    box(cell, "licon1", cx, low, cx + contact, top)
+    npc = rule("NPC")
+    box(cell, "npc", cx - npc, low - npc, cx + contact + npc, top + npc)
+    outer_cx = round(outer_strip_x + (strip_width() - contact) / 2, 4)
+    reach = rule("li.5")
+    box(cell, "li1", min(cx - reach, outer_cx), low, max(cx + reach, outer_cx) + contact, top)
+    box(cell, "li1", outer_cx, low, outer_cx + contact, round(w / 2, 4))
+
+
+def draw_strip_via(cell, window, via_low):
+    """met1 over a strip, stretched to enclose a via1 whose bottom is via_low."""
+    x1, y1, x2, y2 = window
+    size = rule("via.1a_a")
+    low = min(y1, via_low - rule("via.5a"))
+    high = max(y2, via_low + size + rule("via.5a"))
+    box(cell, "met1", x1, low, x2, high)
+    vx = round((x1 + x2) / 2 - size / 2, 4)
+    return box(cell, "via", vx, via_low, vx + size, via_low + size)
+
+
+def source_rail_top(windows):
+    """Top of the met1 source rail below the strips and dummy contacts."""
+    low, _ = dummy_contact_row()
+    top = min(min(m[1] for m in windows) - rule("m1.2") - 0.2, low - rule("li.3") - 0.1)
+    return round(tech.snap(-top) * -1, 4)
+
+
 def pfet(layout, w, l, fingers=1, device="pfet_01v8", dummies=True):
     """Draw the device in its own cell, diffusion from (0, 0) to (length, W).
 
@@ -62,129 +202,52 @@ def pfet(layout, w, l, fingers=1, device="pfet_01v8", dummies=True):
     strip next to it, so it is shorted."""
     check_parameters(device, w, l, fingers)
     name = cell_name(device, w, l, fingers, dummies)
-    existing = layout.cell(name)
-    if existing is not None:
+    if layout.cell(name) is not None:
         raise LayoutError(f"cell {name} drawn twice")
     cell = layout.create_cell(name)
     result = Pfet(cell, device, w, l, fingers, dummies)
-
-    contact = rule("licon.3")
-    strip = tech.snap(contact + 2 * rule("licon.11"))
-    pitch = round(l + strip, 4)
     strap = draw.strap_width()
 
     # STRIPS AND GATES
     extra = 1 if dummies else 0
-    strips = fingers + 1 + 2 * extra
     gates = fingers + 2 * extra
-    length = round(strips * strip + gates * l, 4)
-    strip_x = [round(k * pitch, 4) for k in range(strips)]
-    gate_x = [round(k * pitch + strip, 4) for k in range(gates)]
-    nets = ["S" if (k - extra) % 2 == 0 else "D" for k in range(strips)]
+    strip_x, gate_x, length = finger_frame(l, gates)
+    nets = ["S" if (k - extra) % 2 == 0 else "D" for k in range(len(strip_x))]
     if dummies:
         nets[0], nets[-1] = nets[1], nets[-2]
-    result.diff = box(cell, "diff", 0, 0, length, w)
+    result.diff, result.nwell = draw_body(cell, device, w, l, length)
+    windows = draw_strip_contacts(cell, strip_x, w)
 
-    # IMPLANT, WELL AND THRESHOLD
-    implant = rule("psd.5a")
-    box(cell, "psdm", -implant, -implant, length + implant, w + implant)
-    well = rule("diff/tap.8")
-    result.nwell = box(cell, "nwell", -well, -well, length + well, w + well)
-    if DEVICES[device]:
-        grow = max(rule("LVTN"), (rule("lvtn.1a") - l) / 2)
-        box(cell, DEVICES[device], -grow, -grow, length + grow, w + grow)
-
-    # SOURCE AND DRAIN CONTACTS
-    enclosure = rule("licon.5c")
-    strip_m1 = {}
-    for k, x in enumerate(strip_x):
-        cx = round(x + (strip - contact) / 2, 4)
-        placed = draw.licons(cell, cx, enclosure, cx + contact, w - enclosure)
-        li_low = round(placed[0].bottom - rule("li.5") - 0.005, 4)
-        li_high = round(placed[-1].top + rule("li.5") + 0.005, 4)
-        box(cell, "li1", cx, li_low, cx + contact, li_high)
-        mc = draw.mcons(cell, cx, placed[0].bottom, cx + contact, placed[-1].top)
-        middle = round(x + strip / 2, 4)
-        strip_m1[k] = (middle - strap / 2, mc[0].bottom - rule("m1.5"),
-                       middle + strap / 2, mc[-1].top + rule("m1.5"))
-
-    # GATE STRAP ABOVE THE DIFFUSION
-    real = range(extra, extra + fingers)
-    poly_bottom = -rule("poly.8")
-    poly_contact_gap = max(rule("licon.14"), rule("licon.9 + psdm.5a")) + 0.02
-    contact_low = round(w + poly_contact_gap, 4)
-    strap_low = round(contact_low - rule("licon.8a"), 4)
-    strap_high = round(contact_low + contact + rule("licon.8a"), 4)
-    for k in real:
-        box(cell, "poly", gate_x[k], poly_bottom, gate_x[k] + l, strap_high)
-    first, last = gate_x[extra], gate_x[extra + fingers - 1] + l
-    box(cell, "poly", first, strap_low, last, strap_high)
-    gate_contacts = []
-    for k in real:
-        cx = round(gate_x[k] + (l - contact) / 2, 4)
-        gate_contacts.append(box(cell, "licon1", cx, contact_low, cx + contact, contact_low + contact))
-    npc = rule("NPC")
-    npc_low = contact_low - npc
-    npc_high = contact_low + contact + npc
-    npc_left = min(gate_contacts[0].left - npc, (gate_contacts[0].left + gate_contacts[-1].right - rule("npc.1")) / 2)
-    npc_right = max(gate_contacts[-1].right + npc, npc_left + rule("npc.1"))
-    box(cell, "npc", tech.snap(npc_left) - tech.GRID, npc_low, tech.snap(npc_right), npc_high)
-    li_left = gate_contacts[0].left - rule("li.5")
-    li_right = gate_contacts[-1].right + rule("li.5")
-    min_length = tech.snap(rule("li.6") / contact) + tech.GRID
-    if li_right - li_left < min_length:
-        centre = (li_left + li_right) / 2
-        li_left = tech.snap(centre - min_length / 2) - tech.GRID
-        li_right = li_left + min_length
-    box(cell, "li1", li_left, contact_low, li_right, contact_low + contact)
-    for c in gate_contacts:
-        box(cell, "mcon", c.left, c.bottom, c.right, c.top)
-    gate_middle = contact_low + contact / 2
-    gate_rail = box(cell, "met1", min(gate_contacts[0].left - rule("m1.5"), 0),
-                    round(gate_middle - strap / 2, 4),
-                    max(gate_contacts[-1].right + rule("m1.5"), length),
-                    round(gate_middle + strap / 2, 4))
+    # GATES
+    pad, _ = draw_gate_group(cell, gate_x[extra:extra + fingers], l, w)
+    gate_rail = box(cell, "met1", min(pad.left, 0), pad.bottom, max(pad.right, length), pad.top)
     result.rails["G"] = ("met1", gate_rail)
-
-    # DUMMY GATES, CONTACTED BELOW THE DIFFUSION TO THEIR OUTER STRIP
     if dummies:
-        dummy_top = round(-poly_contact_gap, 4)
-        dummy_low = round(dummy_top - contact, 4)
-        for k, outer in ((0, 0), (gates - 1, strips - 1)):
-            x = gate_x[k]
-            box(cell, "poly", x, dummy_low - rule("licon.8a"), x + l, w + rule("poly.8"))
-            cx = round(x + (l - contact) / 2, 4)
-            box(cell, "licon1", cx, dummy_low, cx + contact, dummy_top)
-            box(cell, "npc", cx - npc, dummy_low - npc, cx + contact + npc, dummy_top + npc)
-            outer_cx = round(strip_x[outer] + (strip - contact) / 2, 4)
-            reach = rule("li.5")
-            box(cell, "li1", min(cx - reach, outer_cx), dummy_low,
-                max(cx + reach, outer_cx) + contact, dummy_top)
-            box(cell, "li1", outer_cx, dummy_low, outer_cx + contact, round(w / 2, 4))
+        draw_dummy(cell, gate_x[0], strip_x[0], l, w)
+        draw_dummy(cell, gate_x[-1], strip_x[-1], l, w)
 
     # SOURCE RAIL ON MET1 BELOW, DRAIN RAIL ON MET2 OVER THE DIFFUSION
-    rail_top = round(min(m[1] for m in strip_m1.values()) - rule("m1.2") - 0.2, 4)
-    if dummies:
-        rail_top = round(min(rail_top, dummy_low - rule("li.3") - 0.1), 4)
+    rail_top = source_rail_top(windows)
     source_rail = box(cell, "met1", 0, rail_top - strap, length, rail_top)
     result.rails["S"] = ("met1", source_rail)
-    drain_strips = [k for k, net in enumerate(nets) if net == "D"]
-    via_low = round(w / 2 - rule("via.1a_a") / 2, 4)
-    for k, (x1, y1, x2, y2) in strip_m1.items():
-        if nets[k] == "S":
-            box(cell, "met1", x1, source_rail.bottom, x2, y2)
+    via_low = round(tech.snap(w / 2 - rule("via.1a_a") / 2), 4)
+    vias = []
+    for net, window in zip(nets, windows):
+        if net == "S":
+            box(cell, "met1", window[0], source_rail.bottom, window[2], window[3])
         else:
-            low = min(y1, via_low - rule("via.5a"))
-            high = max(y2, via_low + rule("via.1a_a") + rule("via.5a"))
-            box(cell, "met1", x1, low, x2, high)
-            vx = round((x1 + x2) / 2 - rule("via.1a_a") / 2, 4)
-            box(cell, "via", vx, via_low, vx + rule("via.1a_a"), via_low + rule("via.1a_a"))
-    drain_middle = round(via_low + rule("via.1a_a") / 2, 4)
-    drain_left = round(strip_m1[drain_strips[0]][0] + strap / 2 - rule("via.1a_a") / 2 - rule("m2.5"), 4)
-    drain_right = round(strip_m1[drain_strips[-1]][2] - strap / 2 + rule("via.1a_a") / 2 + rule("m2.5"), 4)
-    drain_right = max(drain_right, round(drain_left + tech.snap(rule("m2.6") / strap) + 0.1, 4))
-    drain_rail = box(cell, "met2", drain_left, drain_middle - strap / 2,
-                     drain_right, drain_middle + strap / 2)
-    result.rails["D"] = ("met2", drain_rail)
+            vias.append(draw_strip_via(cell, window, via_low))
+    result.rails["D"] = ("met2", draw_via_rail(cell, "met2", vias))
     result.nets = nets
     return result
+
+
+def draw_via_rail(cell, metal, vias, minimum_length=None):
+    """Horizontal met2 rail over a row of via1 cuts, with the end enclosure of m2.5."""
+    strap = draw.strap_width()
+    middle = (vias[0].bottom + vias[0].top) / 2
+    left = round(vias[0].left - rule("m2.5"), 4)
+    right = round(vias[-1].right + rule("m2.5"), 4)
+    shortest = minimum_length or round(tech.snap(rule("m2.6") / strap) + 0.1, 4)
+    right = max(right, round(left + shortest, 4))
+    return box(cell, metal, left, round(middle - strap / 2, 4), right, round(middle + strap / 2, 4))
