@@ -1,0 +1,7 @@
+* divider with a different options file
+.include benches/fast_options.spice
+V1 in 0 1
+R1 in out 1k
+R2 out 0 1k
+.op
+.end

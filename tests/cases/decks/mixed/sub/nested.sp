@@ -1,0 +1,6 @@
+* divider in a subfolder without the common options
+V1 in 0 1
+R1 in out 1k
+R2 out 0 1k
+.op
+.end

@@ -1,0 +1,2 @@
+* options of this case folder
+.option gmin=1e-15

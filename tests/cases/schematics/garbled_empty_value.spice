@@ -1,0 +1,4 @@
+* length without a value
+.subckt tc_pfet_f4_dummy D G S B VSS
+XM1 D G S B sky130_fd_pr__pfet_01v8 W=2 L= m=4
+.ends

@@ -1,0 +1,3 @@
+* subcircuit left open
+.subckt tc_pfet_f4_dummy D G S B VSS
+XM1 D G S B sky130_fd_pr__pfet_01v8 W=2 L=1 m=4

@@ -1,0 +1,4 @@
+* width with a comma
+.subckt tc_pfet_f4_dummy D G S B VSS
+XM1 D G S B sky130_fd_pr__pfet_01v8 W=2,0 L=1 m=4
+.ends

@@ -1,0 +1,4 @@
+* one finger short
+.subckt tc_pfet_f4_dummy D G S B VSS
+XM1 D G S B sky130_fd_pr__pfet_01v8 W=2 L=1 m=3
+.ends
