@@ -139,6 +139,8 @@ def _magic_drc_lines():
     if start < 0:
         raise TechError("no drc section in Magic's tech file")
     end = text.find("\nend", start)
+    if end < 0:
+        raise TechError("the drc section of Magic's tech file has no end")
     body = text[start:end].replace("\\\n", " ")
     for line in body.splitlines():
         found = re.match(r'\s*(\w+)\s+.*?\s(\d+)\s[^"]*"([^"]*)"', line)

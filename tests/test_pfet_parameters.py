@@ -72,8 +72,6 @@ def test_ring_at_narrowest_draws(ring):
     assert len(ring(draw.new_layout(), width, 2.0).ring) == 4
 
 
-@pytest.mark.xfail(strict=True, reason="tap_ring compares the inner height with 2 licon.7 + licon.3 "
-                                       "without a rounding tolerance, so 0.41 um is refused")
 @pytest.mark.parametrize("ring", RINGS)
 def test_ring_at_lowest_draws(ring):
     height = round(2 * rule("licon.7") + rule("licon.3"), 4)

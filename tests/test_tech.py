@@ -102,7 +102,7 @@ def test_missing_kit_file_raises(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("name, edit, lookup, message", [
     ("sky130A.tech", without_drc, lambda: tech.rule("poly.7"), "no drc section"),
-    ("sky130A.tech", cut_in_drc, lambda: tech.rule("diff/tap.2"), "not found"),
+    ("sky130A.tech", cut_in_drc, lambda: tech.rule("diff/tap.2"), "has no end"),
     ("sky130A.lyp", lambda text: text.replace("<name>", "<label>"), lambda: tech.layer("poly"),
      "no layers parsed"),
     ("sky130A_mr.drc", lambda text: text.replace('output("li.6"', 'output("li"'), lambda: tech.rule("li.6"),
@@ -115,8 +115,6 @@ def test_garbled_kit_file_raises(name, edit, lookup, message, tmp_path, monkeypa
         lookup()
 
 
-@pytest.mark.xfail(strict=True, reason="a drc section without its closing end is read up to the "
-                                       "end of the file, so the rules before the cut still give values")
 def test_truncated_drc_section_raises(tmp_path, monkeypatch):
     copy_kit(tmp_path, "sky130A.tech", cut_in_drc)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))

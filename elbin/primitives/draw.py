@@ -97,7 +97,8 @@ def ring_width():
 def tap_ring(cell, kind, x1, y1, x2, y2):
     """Closed tap ring whose inner edge is the box (x1, y1, x2, y2); returns its met1 boxes."""
     width = ring_width()
-    if x2 - x1 < 2 * rule("licon.7") or y2 - y1 < 2 * rule("licon.7") + rule("licon.3"):
+    if (x2 - x1 < 2 * rule("licon.7") - 1e-9
+            or y2 - y1 < 2 * rule("licon.7") + rule("licon.3") - 1e-9):
         raise LayoutError(f"ring inner size {x2 - x1:.3f} x {y2 - y1:.3f} um is too small")
     strips = [
         tap_strip(cell, kind, x1 - width, y1 - width, x2 + width, y1),
