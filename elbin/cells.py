@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from elbin import tech
+from elbin import sweep, tech
 from elbin.primitives import draw
 from elbin.primitives.draw import box
 from elbin.primitives.guard_ring import guard_ring
@@ -74,10 +74,9 @@ def _plain(top, device):
     _ptap_below(top, bottom, 0, nwell.right - rule("diff/tap.10"))
 
 
-def _island(top, device, layout, port="VPP"):
+def _island(top, device, layout, port="VPP", margin=0.4):
     """The device inside an n-well with its own tap ring, a p-tap below."""
     extent = _extent(device.cell)
-    margin = 0.4
     inner_w = tech.snap(extent.width() + 2 * margin)
     inner_h = tech.snap(extent.height() + 2 * margin)
     island = nwell_island(layout, inner_w, inner_h)
@@ -91,10 +90,10 @@ def _island(top, device, layout, port="VPP"):
                 island.nwell.left + dx, island.nwell.right + dx)
 
 
-def _guard(top, device, layout):
+def _guard(top, device, layout, margin=None):
     nwell = _ntap_above(top, device)
     inside = top.dbbox()
-    margin = rule("psdm.1") + rule("psd.5a")
+    margin = max(margin or 0, rule("psdm.1") + rule("psd.5a"))
     x1 = tech.snap(min(inside.left, nwell.left) - margin)
     y1 = tech.snap(min(inside.bottom, nwell.bottom) - margin)
     x2 = tech.snap(max(inside.right, nwell.right) + margin)
@@ -107,7 +106,10 @@ def _guard(top, device, layout):
 
 
 def build_pfet_cell(layout, name):
-    arrangement, device_name, w, l, fingers, dummies = PFET_CELLS[name]
+    return draw_pfet_cell(layout, name, *PFET_CELLS[name])
+
+
+def draw_pfet_cell(layout, name, arrangement, device_name, w, l, fingers, dummies, margin=None):
     top = layout.create_cell(name)
     device = pfet(layout, w, l, fingers, device_name, dummies)
     _place(top, device.cell)
@@ -116,9 +118,9 @@ def build_pfet_cell(layout, name):
     if arrangement == "plain":
         _plain(top, device)
     elif arrangement == "island":
-        _island(top, device, layout)
+        _island(top, device, layout, margin=margin or 0.4)
     else:
-        _guard(top, device, layout)
+        _guard(top, device, layout, margin)
     return top
 
 
@@ -136,7 +138,10 @@ MIRROR_CELLS = {
 
 
 def build_quad_cell(layout, name):
-    w, l, fingers = QUAD_CELLS[name]
+    return draw_quad_cell(layout, name, *QUAD_CELLS[name])
+
+
+def draw_quad_cell(layout, name, w, l, fingers):
     top = layout.create_cell(name)
     device = quad(layout, w, l, fingers)
     _place(top, device.cell)
@@ -147,7 +152,10 @@ def build_quad_cell(layout, name):
 
 
 def build_mirror_cell(layout, name):
-    w, l, ratio = MIRROR_CELLS[name]
+    return draw_mirror_cell(layout, name, *MIRROR_CELLS[name])
+
+
+def draw_mirror_cell(layout, name, w, l, ratio):
     top = layout.create_cell(name)
     device = mirror(layout, w, l, ratio)
     _place(top, device.cell)
@@ -162,6 +170,20 @@ def build_mirror_cell(layout, name):
 TEST_CELLS = {name: build_pfet_cell for name in PFET_CELLS}
 TEST_CELLS.update({name: build_quad_cell for name in QUAD_CELLS})
 TEST_CELLS.update({name: build_mirror_cell for name in MIRROR_CELLS})
+
+
+def build_swept_cell(layout, name):
+    kind, p = sweep.read_table()[name]
+    if kind in ("pfet", "island", "guard"):
+        arrangement = "plain" if kind == "pfet" else kind
+        return draw_pfet_cell(layout, name, arrangement, p["device"], p["w"], p["l"],
+                              p["fingers"], bool(p["dummies"]), p.get("margin"))
+    if kind == "quad":
+        return draw_quad_cell(layout, name, p["w"], p["l"], p["fingers"])
+    return draw_mirror_cell(layout, name, p["w"], p["l"], p["ratio"])
+
+
+TEST_CELLS.update({name: build_swept_cell for name in sweep.read_table()})
 
 
 def build(name):
