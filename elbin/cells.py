@@ -9,6 +9,7 @@ from elbin import tech
 from elbin.primitives import draw
 from elbin.primitives.draw import box
 from elbin.primitives.guard_ring import guard_ring
+from elbin.primitives.mim_array import mim_array
 from elbin.primitives.nwell_island import nwell_island
 from elbin.primitives.pfet import pfet
 from elbin.tech import rule
@@ -26,6 +27,16 @@ PFET_CELLS = {
     "tc_pfet_lvt_w0p42_l0p35_f8": ("plain", "pfet_01v8_lvt", 0.42, 0.35, 8, True),
     "tc_pfet_lvt_w10_l4_f1": ("plain", "pfet_01v8_lvt", 10.0, 4.0, 1, False),
     "tc_pfet_lvt_w1_l1_f5": ("plain", "pfet_01v8_lvt", 1.0, 1.0, 5, False),
+}
+
+# name: (unit W, unit L, rows, columns, pfet test cell drawn under the array)
+MIM_CELLS = {
+    "tc_mim_1x1": (5.0, 5.0, 1, 1, None),
+    "tc_mim_2x2": (5.0, 5.0, 2, 2, None),
+    "tc_mim_4x4": (5.0, 5.0, 4, 4, None),
+    "tc_mim_w1_l1_2x3": (1.0, 1.0, 2, 3, None),
+    "tc_mim_w6_l4_3x2": (6.0, 4.0, 3, 2, None),
+    "tc_mim_over_pfet": (5.0, 5.0, 2, 2, "tc_pfet_w5_l1_f3"),
 }
 
 PORTS = {"plain": "D G S B VSS", "island": "D G S VPP VSS", "guard": "D G S B VSS"}
@@ -103,9 +114,8 @@ def _guard(top, device, layout):
                                                bottom.right + x1, bottom.top + y1)))
 
 
-def build_pfet_cell(layout, name):
+def _draw_pfet(layout, top, name):
     arrangement, device_name, w, l, fingers, dummies = PFET_CELLS[name]
-    top = layout.create_cell(name)
     device = pfet(layout, w, l, fingers, device_name, dummies)
     _place(top, device.cell)
     for net in ("D", "G", "S"):
@@ -116,12 +126,40 @@ def build_pfet_cell(layout, name):
         _island(top, device, layout)
     else:
         _guard(top, device, layout)
+    return device
+
+
+def build_pfet_cell(layout, name):
+    top = layout.create_cell(name)
+    _draw_pfet(layout, top, name)
+    return top
+
+
+def build_mim_cell(layout, name):
+    """MiM array with a p-tap below, or centred over a pfet test cell's device."""
+    unit_width, unit_length, rows, columns, under = MIM_CELLS[name]
+    top = layout.create_cell(name)
+    array = mim_array(layout, unit_width, unit_length, rows, columns)
+    extent = _extent(array.cell)
+    if under is None:
+        dx = dy = 0.0
+    else:
+        device_box = _draw_pfet(layout, top, under).cell.dbbox()
+        dx = tech.snap(device_box.center().x - extent.center().x)
+        dy = tech.snap(device_box.center().y - extent.center().y)
+    _place(top, array.cell, dx, dy)
+    for net in ("TOP", "BOT"):
+        metal, shape = array.rails[net]
+        _label_rail(top, net, (metal, shape.moved(db.DVector(dx, dy))))
+    if under is None:
+        _ptap_below(top, extent.bottom, extent.left, extent.right)
     return top
 
 
 # TABLE OF TEST CELLS
 # Each builder draws the named top cell into the layout it is given.
 TEST_CELLS = {name: build_pfet_cell for name in PFET_CELLS}
+TEST_CELLS.update({name: build_mim_cell for name in MIM_CELLS})
 
 
 def build(name):
