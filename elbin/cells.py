@@ -9,6 +9,7 @@ from elbin import sweep, tech
 from elbin.primitives import draw
 from elbin.primitives.draw import box
 from elbin.primitives.guard_ring import guard_ring
+from elbin.primitives.mim_array import mim_array
 from elbin.primitives.nwell_island import nwell_island
 from elbin.primitives.mirror import mirror
 from elbin.primitives.pfet import pfet
@@ -29,6 +30,17 @@ PFET_CELLS = {
     "tc_pfet_lvt_w10_l4_f1": ("plain", "pfet_01v8_lvt", 10.0, 4.0, 1, False),
     "tc_pfet_lvt_w1_l1_f5": ("plain", "pfet_01v8_lvt", 1.0, 1.0, 5, False),
 }
+
+# name: (unit W, unit L, rows, columns, pfet test cell drawn under the array)
+MIM_CELLS = {
+    "tc_mim_1x1": (5.0, 5.0, 1, 1, None),
+    "tc_mim_2x2": (5.0, 5.0, 2, 2, None),
+    "tc_mim_4x4": (5.0, 5.0, 4, 4, None),
+    "tc_mim_w1_l1_2x3": (1.0, 1.0, 2, 3, None),
+    "tc_mim_w6_l4_3x2": (6.0, 4.0, 3, 2, None),
+    "tc_mim_over_pfet": (5.0, 5.0, 2, 2, "tc_pfet_w5_l1_f3"),
+}
+
 
 PORTS = {"plain": "D G S B VSS", "island": "D G S VPP VSS", "guard": "D G S B VSS"}
 
@@ -109,8 +121,13 @@ def build_pfet_cell(layout, name):
     return draw_pfet_cell(layout, name, *PFET_CELLS[name])
 
 
-def draw_pfet_cell(layout, name, arrangement, device_name, w, l, fingers, dummies, margin=None):
+def draw_pfet_cell(layout, name, *parameters):
     top = layout.create_cell(name)
+    _draw_pfet(layout, top, *parameters)
+    return top
+
+
+def _draw_pfet(layout, top, arrangement, device_name, w, l, fingers, dummies, margin=None):
     device = pfet(layout, w, l, fingers, device_name, dummies)
     _place(top, device.cell)
     for net in ("D", "G", "S"):
@@ -121,7 +138,7 @@ def draw_pfet_cell(layout, name, arrangement, device_name, w, l, fingers, dummie
         _island(top, device, layout, margin=margin or 0.4)
     else:
         _guard(top, device, layout, margin)
-    return top
+    return device
 
 
 # name: (unit W, L, fingers per unit)
@@ -165,11 +182,36 @@ def draw_mirror_cell(layout, name, w, l, ratio):
     return top
 
 
+def build_mim_cell(layout, name):
+    return draw_mim_cell(layout, name, *MIM_CELLS[name])
+
+
+def draw_mim_cell(layout, name, unit_width, unit_length, rows, columns, under=None):
+    """MiM array with a p-tap below, or centred over a pfet test cell's device."""
+    top = layout.create_cell(name)
+    array = mim_array(layout, unit_width, unit_length, rows, columns)
+    extent = _extent(array.cell)
+    if under is None:
+        dx = dy = 0.0
+    else:
+        device_box = _draw_pfet(layout, top, *PFET_CELLS[under]).cell.dbbox()
+        dx = tech.snap(device_box.center().x - extent.center().x)
+        dy = tech.snap(device_box.center().y - extent.center().y)
+    _place(top, array.cell, dx, dy)
+    for net in ("TOP", "BOT"):
+        metal, shape = array.rails[net]
+        _label_rail(top, net, (metal, shape.moved(db.DVector(dx, dy))))
+    if under is None:
+        _ptap_below(top, extent.bottom, extent.left, extent.right)
+    return top
+
+
 # TABLE OF TEST CELLS
 # Each builder draws the named top cell into the layout it is given.
 TEST_CELLS = {name: build_pfet_cell for name in PFET_CELLS}
 TEST_CELLS.update({name: build_quad_cell for name in QUAD_CELLS})
 TEST_CELLS.update({name: build_mirror_cell for name in MIRROR_CELLS})
+TEST_CELLS.update({name: build_mim_cell for name in MIM_CELLS})
 
 
 def build_swept_cell(layout, name):
@@ -180,6 +222,8 @@ def build_swept_cell(layout, name):
                               p["fingers"], bool(p["dummies"]), p.get("margin"))
     if kind == "quad":
         return draw_quad_cell(layout, name, p["w"], p["l"], p["fingers"])
+    if kind == "mim":
+        return draw_mim_cell(layout, name, p["w"], p["l"], p["rows"], p["columns"])
     return draw_mirror_cell(layout, name, p["w"], p["l"], p["ratio"])
 
 

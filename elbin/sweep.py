@@ -15,6 +15,7 @@ KINDS = {
               "margin": float},
     "quad": {"w": float, "l": float, "fingers": int},
     "mirror": {"w": float, "l": float, "ratio": int},
+    "mim": {"w": float, "l": float, "rows": int, "columns": int},
 }
 
 
@@ -86,6 +87,10 @@ def schematic(name, kind, parameters):
         lines.append(f".subckt {name} GA GB DA DB S B VSS")
         lines.append(f"XMA DA GA S B sky130_fd_pr__pfet_01v8 {size}")
         lines.append(f"XMB DB GB S B sky130_fd_pr__pfet_01v8 {size}")
+    elif kind == "mim":
+        lines.append(f".subckt {name} TOP BOT VSS")
+        lines.append(f"XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W={_number(p['w'])} "
+                     f"L={_number(p['l'])} m={p['rows'] * p['columns']}")
     else:
         size = f"W={_number(p['w'])} L={_number(p['l'])}"
         lines.append(f".subckt {name} IN OUT S B VSS")

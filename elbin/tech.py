@@ -105,6 +105,12 @@ RULE_SOURCES = {
     "m2.4": ("klayout", None),
     "m2.5": ("klayout", None),
     "m2.6": ("klayout", None),
+    "via3.1_a": ("klayout", None),
+    "via3.2": ("klayout", None),
+    "capm.1": ("klayout", None),
+    "capm.2a": ("klayout", None),
+    "capm.3": ("klayout", None),
+    "capm.4": ("klayout", None),
     "diff/tap.1": ("magic", r"^Diffusion width"),
     "diff/tap.2": ("magic", r"^Transistor width"),
     "diff/tap.3": ("magic", r"^Diffusion spacing"),
@@ -159,7 +165,8 @@ def _magic_rule(name, pattern):
 
 
 def _klayout_rule(name):
-    text = klayout_deck_file().read_text()
+    lines = klayout_deck_file().read_text().splitlines()
+    text = "\n".join(line for line in lines if not line.lstrip().startswith("#"))
     found = re.search(
         r'output\("' + re.escape(name) + r'",\s*"[^"]*?:\s*([0-9.]+)\s*um', text)
     if not found:
