@@ -25,3 +25,13 @@ The second reading found its cases by reading the plan and the specification, wi
 | 1. No gate checks IN at 75 nA and the top of the rated bias | A `headroom` bench of our own sinks 75 nA through the nfet_01v8 mirror at the highest rated I_BIAS and 1.5 V, at all nine corner and temperature points, on the extracted cell, and prints the voltage at IN. A row of `signoff/synapse.toml` fails it below 0.15 V, the compliance of the driver's sink in the port table. | not built yet, listed as `misses:in_headroom_75na` in `signoff/pending` |
 
 Case 1 held for the plan as written. The bench table of the architecture prints the lowest IN voltage but judges it nowhere, the `state` bench stops at 50 nA, and only the schematic-level sizing search holds the 0.15 V bound. The bench and its row come with the synapse schematic, and the row can only be added once the bench exists, because a row with no bench fails signoff and the locked pending list takes no new synapse row.
+
+## MiM over devices
+
+The first review left open whether the MiM array may sit over the transistors, because the kit's older KLayout deck forbids capm across diffusion, poly, local interconnect and met1 edges while the newer one allows it. The test cell `tc_mim_over_pfet` places a 2x2 array of 5 um by 5 um units over a three-finger pfet with its n-well and n-tap, so capm edges cross n-well, diffusion, tap, poly, li and met1.
+
+| Run | Result |
+|---|---|
+| `signoff run signoff/primitives.toml` with `tc_mim_over_pfet` in the cell list | DRC clean in both decks that signoff runs (the kit's `sky130A_mr.drc` in KLayout and Magic's full rules), LVS matched, SIGNOFF PASS |
+
+The decks that signoff runs accept capm over devices, so the synapse floorplan may put the array over the transistors. The rule that forbids it, capm.10 ("capm must not straddle nwell, diff, tap, poly, li, m1"), stands only in the kit's older `sky130A.lydrc`, which signoff does not run. A pass here therefore does not show that capm.10 is met, and a tape-out that must meet it would need the array beside the devices.
