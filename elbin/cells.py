@@ -159,8 +159,12 @@ def build_quad_cell(layout, name):
 
 
 def draw_quad_cell(layout, name, w, l, fingers):
+    return _ringed(layout, name, quad(layout, w, l, fingers))
+
+
+def _ringed(layout, name, device):
+    """Labelled device inside an n-well whose tap ring is the body B."""
     top = layout.create_cell(name)
-    device = quad(layout, w, l, fingers)
     _place(top, device.cell)
     for net, rail in device.rails.items():
         _label_rail(top, net, rail)
@@ -173,13 +177,7 @@ def build_mirror_cell(layout, name):
 
 
 def draw_mirror_cell(layout, name, w, l, ratio):
-    top = layout.create_cell(name)
-    device = mirror(layout, w, l, ratio)
-    _place(top, device.cell)
-    for net, rail in device.rails.items():
-        _label_rail(top, net, rail)
-    _island(top, device, layout, port="B")
-    return top
+    return _ringed(layout, name, mirror(layout, w, l, ratio))
 
 
 def build_mim_cell(layout, name):
