@@ -4,14 +4,19 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from elbin import tech
-from elbin.cells import PFET_CELLS, PORTS, TEST_CELLS
+from elbin import sweep, tech
+from elbin.cells import PFET_CELLS as HAND_CELLS, PORTS, TEST_CELLS
 from elbin.check.schematic import SchematicError, read_subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
 CASES = Path(__file__).resolve().parent / "cases" / "schematics"
 METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
+PFET_CELLS = dict(HAND_CELLS)
+PFET_CELLS.update({
+    name: ("plain" if kind == "pfet" else kind, p["device"], p["w"], p["l"], p["fingers"],
+           bool(p["dummies"]))
+    for name, (kind, p) in sweep.read_table().items() if kind in ("pfet", "island", "guard")})
 CELLS = sorted(PFET_CELLS)
 
 
