@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds signoff signoff-primitives signoff-synapse test pytest pending clean
+.PHONY: all env gds layout-check signoff signoff-primitives signoff-synapse test pytest pending clean
 
 all: signoff
 
@@ -21,6 +21,9 @@ build/gds/.done: $(VENV)/.done $(SOURCES)
 	$(PY) -m elbin.cells build/gds
 	touch $@
 
+layout-check: gds
+	$(PY) -m elbin.check.layout build/gds
+
 # SIGNOFF
 signoff: signoff-primitives signoff-synapse
 signoff-primitives: gds
@@ -36,7 +39,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest layout-check signoff pending
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ On a fresh machine two commands do all the set-up:
 
 ```
 make        # Python environment, GDS of every cell, then the signoff runs
-make test   # the same build, pytest, one signoff run of each configuration and the open items
+make test   # the same build, pytest, our layout check, one signoff run of each configuration and the open items
 ```
 
 `.ci/run` calls `make test` after checking that the machine's tools are present. The project needs these tools on PATH:
@@ -28,8 +28,9 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | Command | Result |
 |---|---|
 | `make` | Python environment, GDS of every test cell, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml` |
-| `make test` | the same build, pytest, both signoff runs and the pending list |
+| `make test` | the same build, pytest, our layout check, both signoff runs and the pending list |
 | `make gds` | GDS of every test cell in `build/gds` |
+| `make layout-check` | our layout check of the built GDS for a closed guard ring, a dummy at each end of every quad row and an n-tap ring on VPP in the island |
 
 Built files go to `build/`, which is not committed.
 
@@ -37,7 +38,7 @@ Built files go to `build/`, which is not committed.
 
 | Folder | Contents |
 |---|---|
-| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (deck and schematic checks) |
+| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (deck, schematic and layout checks) |
 | `cells/` | hand-written SPICE schematics of the primitive test cells |
 | `benches/` | ngspice decks and the common options file |
 | `signoff/` | configurations, locked limits, pending list |
