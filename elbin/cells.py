@@ -12,7 +12,9 @@ from elbin.primitives.guard_ring import guard_ring
 from elbin.primitives.nwell_island import nwell_island
 from elbin.primitives.mirror import mirror
 from elbin.primitives.pfet import pfet
+from elbin.primitives.pnp_05v5 import pnp_05v5
 from elbin.primitives.quad import quad
+from elbin.primitives.res_xhigh_po import res_xhigh_po
 from elbin.tech import rule
 
 # name: (arrangement, device, W, L, fingers, dummies)
@@ -157,11 +159,54 @@ def build_mirror_cell(layout, name):
     return top
 
 
+# name: (W, L)
+RESISTOR_CELLS = {
+    "tc_res_xhigh_w0p35_l10": (0.35, 10.0),
+    "tc_res_xhigh_w0p69_l20": (0.69, 20.0),
+    "tc_res_xhigh_w1p41_l5": (1.41, 5.0),
+}
+
+# name: kit device
+PNP_CELLS = {
+    "tc_pnp_w3p4": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
+}
+
+
+def build_resistor_cell(layout, name):
+    """The segment with a p-tap for its substrate terminal below it."""
+    w, l = RESISTOR_CELLS[name]
+    top = layout.create_cell(name)
+    device = res_xhigh_po(layout, w, l)
+    _place(top, device.cell)
+    for net, terminal in (("R0", "r0"), ("R1", "r1")):
+        _label_rail(top, net, ("met1", device.heads[terminal]))
+
+    # SUBSTRATE TAP
+    # The tap keeps poly.9 from the resistor, and its psdm keeps psdm.1 from
+    # the resistor's own psdm so the two need not be merged.
+    gap = tech.snap(max(rule("poly.9"), rule("PSDM on xpc") + rule("psdm.1") + rule("psd.5a")))
+    y2 = round(device.poly.bottom - gap, 4)
+    m1 = draw.tap_strip(top, "p", device.poly.left, y2 - draw.tap_width(), device.poly.right, y2)
+    _label_rail(top, "VSS", ("met1", m1))
+    return top
+
+
+def build_pnp_cell(layout, name):
+    top = layout.create_cell(name)
+    device = pnp_05v5(layout, PNP_CELLS[name])
+    _place(top, device.cell)
+    for net, rail in device.rails.items():
+        _label_rail(top, net, rail)
+    return top
+
+
 # TABLE OF TEST CELLS
 # Each builder draws the named top cell into the layout it is given.
 TEST_CELLS = {name: build_pfet_cell for name in PFET_CELLS}
 TEST_CELLS.update({name: build_quad_cell for name in QUAD_CELLS})
 TEST_CELLS.update({name: build_mirror_cell for name in MIRROR_CELLS})
+TEST_CELLS.update({name: build_resistor_cell for name in RESISTOR_CELLS})
+TEST_CELLS.update({name: build_pnp_cell for name in PNP_CELLS})
 
 
 def build(name):

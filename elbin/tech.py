@@ -50,8 +50,8 @@ def layers():
     text = layer_properties_file().read_text()
     table = {}
     for name, purpose, number, datatype in re.findall(
-            r"<name>(\w+)\.(\w+) - (\d+)/(\d+)</name>", text):
-        key = name if purpose == "drawing" else f"{name}.{purpose}"
+            r"<name>(\w+)(?:\.(\w+))? - (\d+)/(\d+)</name>", text):
+        key = name if purpose in ("drawing", "") else f"{name}.{purpose}"
         table.setdefault(key, (int(number), int(datatype)))
     if not table:
         raise TechError(f"no layers parsed from {layer_properties_file()}")
@@ -69,7 +69,10 @@ def layer(name):
 
 # Rule name, the file it is read from, and a pattern that picks its line.
 # Magic's rule lines give nm, the KLayout deck's messages give um, and
-# Magic's GDS output style gives the grow of a generated layer in nm.
+# Magic's GDS output style gives the grow of a generated layer in nm.  A
+# magic-gds pattern names the line after which the grow is read, and a
+# magic-slots entry names the line before a slots line and the place of the
+# value on it.
 RULE_SOURCES = {
     "nwell.1": ("klayout", None),
     "nwell.2a": ("klayout", None),
@@ -128,8 +131,21 @@ RULE_SOURCES = {
     "nsd.5a": ("magic", r"^P-Diffusion to N-tap spacing"),
     "psd.5a": ("magic", r"^N-Diffusion to P-tap spacing"),
     "nsd.10b": ("magic", r"^N-tap minimum area"),
+    "poly.9": ("magic", r"^xhrpoly/uhrpoly resistor spacing to diffusion"),
+    "P+ poly.1a": ("magic", r"^uhrpoly resistor width"),
+    "licon.1c + li.5": ("magic", r"^poly contact extends poly resistor"),
+    "urpm.1a": ("klayout", None),
+    "urpm.2": ("klayout", None),
     "LVTN": ("magic-gds", None),
     "NPC": ("magic-gds", None),
+    "NPC on xpc": ("magic-gds", r"\n\s*layer NPC xpc,xhrpoly,uhrpoly(?=\s)"),
+    "PSDM on xpc": ("magic-gds", r"\n\s*or\s+xhrpoly,uhrpoly,xpc(?=\s)"),
+    "URPM": ("magic-gds", r"\n\s*layer URPM(?=\s)"),
+    "pnparea": ("magic-gds", r"\n\s*templayer pnparea pnp(?=\s)"),
+    "xpc slot border": ("magic-slots", (r"\n\s*and-not xpc_horiz(?=\s)", 0)),
+    "xpc slot width": ("magic-slots", (r"\n\s*and-not xpc_horiz(?=\s)", 1)),
+    "xpc slot space": ("magic-slots", (r"\n\s*and-not xpc_horiz(?=\s)", 2)),
+    "xpc slot length": ("magic-slots", (r"\n\s*and-not xpc_horiz(?=\s)", 4)),
 }
 
 
@@ -165,16 +181,34 @@ def _klayout_rule(name):
     return float(found.group(1))
 
 
-def _magic_grow(cif_layer):
+def _gdsii_style():
     text = magic_tech_file().read_text()
-    style = text.find("style gdsii")
-    if style < 0:
+    start = text.find("style gdsii")
+    if start < 0:
         raise TechError("no gdsii output style in Magic's tech file")
-    found = re.search(r"\n\s*layer\s+" + cif_layer + r"\s[^\n]*\n\s*(?:squares-grid[^\n]*\n\s*)?grow\s+(\d+)",
-                      text[style:])
+    end = text.find("\nstyle ", start + 1)
+    return text[start:end]
+
+
+def _magic_grow(cif_layer, pattern):
+    style = _gdsii_style()
+    if pattern is None:
+        found = re.search(r"\n\s*layer\s+" + cif_layer
+                          + r"\s[^\n]*\n\s*(?:squares-grid[^\n]*\n\s*)?grow\s+(\d+)", style)
+    else:
+        found = re.search(pattern + r"[^\n]*\n(?:\s*(?:#|bloat-all)[^\n]*\n)*\s*grow\s+(\d+)", style)
     if not found:
         raise TechError(f"no grow for {cif_layer} in Magic's gdsii style")
     return int(found.group(1)) * 1e-3
+
+
+def _magic_slot(name, pattern, place):
+    """One number of the first slots line after the pattern in the gdsii style."""
+    found = re.search(pattern + r"[^\n]*\n(?:\s*#[^\n]*\n)*\s*slots((?:\s+\d+){6})\s*\n",
+                      _gdsii_style())
+    if not found:
+        raise TechError(f"no slots for {name} in Magic's gdsii style")
+    return int(found.group(1).split()[place]) * 1e-3
 
 
 @lru_cache(maxsize=None)
@@ -187,8 +221,10 @@ def rule(name):
         value = _klayout_rule(name)
     elif source == "magic":
         value = _magic_rule(name, pattern)
+    elif source == "magic-slots":
+        value = _magic_slot(name, *pattern)
     else:
-        value = _magic_grow(name)
+        value = _magic_grow(name, pattern)
     return round(value, 6)
 
 
@@ -200,3 +236,42 @@ def snap(value):
 
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+# FIXED-SIZE DEVICES
+
+def resistor_models_file():
+    return _kit_file("libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice")
+
+
+def bipolar_models_file():
+    return _kit_file("libs.tech/combined/continuous/models_bjt.spice")
+
+
+@lru_cache(maxsize=None)
+def resistor_widths(device):
+    """Width in um of each fixed-width variant of a kit resistor, by subcircuit name."""
+    text = resistor_models_file().read_text()
+    widths = {}
+    pattern = r"^\.subckt\s+(sky130_fd_pr__" + device + r"_(\d+)p(\d+))\s[^\n]*\n(.*?)^\.ends"
+    for name, units, fraction, body in re.findall(pattern, text, re.M | re.S):
+        found = re.search(r"\bw\s*=\s*([0-9.]+)", body)
+        if not found or abs(float(found.group(1)) - float(f"{units}.{fraction}")) > 1e-9:
+            raise TechError(f"{name} in {resistor_models_file()} does not give its width")
+        widths[name] = float(found.group(1))
+    if not widths:
+        raise TechError(f"no fixed-width {device} in {resistor_models_file()}")
+    return widths
+
+
+@lru_cache(maxsize=None)
+def bipolar_emitters(device):
+    """Emitter width and length in um of each size of a kit bipolar, by subcircuit name."""
+    text = bipolar_models_file().read_text()
+    sizes = {}
+    pattern = r"^\.subckt\s+(sky130_fd_pr__" + device + r"_W(\d+)p(\d+)L(\d+)p(\d+))\s"
+    for name, w_units, w_fraction, l_units, l_fraction in re.findall(pattern, text, re.M):
+        sizes[name] = (float(f"{w_units}.{w_fraction}"), float(f"{l_units}.{l_fraction}"))
+    if not sizes:
+        raise TechError(f"no {device} sizes in {bipolar_models_file()}")
+    return sizes

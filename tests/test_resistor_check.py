@@ -1,0 +1,57 @@
+"""The extracted resistance of each resistor test cell against the hand calculation.
+
+The tolerance is 0.1% either way.  ngspice and the hand calculation take the
+same terms from the kit's model, and both are taken at the model's tnom, so
+on a correct extraction they differ only by the body's voltage coefficient
+at the 10 mV test drop and the six digits that ngspice prints, each under
+0.01%.  0.1% is still below the share of one head on every cell (0.15% on
+the 0.69 um x 20 um cell) and below an 11 nm error in length on the 10 um
+cell, so a lost head or a misread length fails."""
+
+from pathlib import Path
+
+import pytest
+
+from elbin.cells import RESISTOR_CELLS
+from elbin.check import CheckError, resistor, spice
+
+CASES = Path(__file__).parent / "cases"
+CELL = "tc_res_xhigh_w0p35_l10"
+
+
+@pytest.fixture(scope="module")
+def netlists():
+    return spice.extract(list(RESISTOR_CELLS))
+
+
+@pytest.mark.parametrize("cell", sorted(RESISTOR_CELLS))
+def test_built_cell(cell, netlists, tmp_path):
+    comparison = resistor.compare(cell, netlists[cell], tmp_path)
+    assert comparison.passed, resistor.table([comparison])
+
+
+@pytest.mark.parametrize("case, passes", [
+    ("near", True),     # 9 nm longer, +0.090%
+    ("long", False),    # 11 nm longer, +0.110%
+    ("short", False),   # 11 nm shorter, -0.110%
+])
+def test_limit(case, passes, tmp_path):
+    comparison = resistor.compare(CELL, CASES / f"{CELL}_{case}.spice", tmp_path)
+    assert comparison.passed == passes, resistor.table([comparison])
+
+
+@pytest.mark.parametrize("case", ["open", "garbled", "missing"])
+def test_bad_netlist_fails(case, tmp_path):
+    with pytest.raises(CheckError):
+        resistor.compare(CELL, CASES / f"{CELL}_{case}.spice", tmp_path)
+
+
+def test_unknown_cell_fails(netlists, tmp_path):
+    with pytest.raises(CheckError):
+        resistor.compare("tc_pfet_f1", netlists[CELL], tmp_path)
+
+
+def test_missing_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(Exception, match="nokit"):
+        resistor.hand_resistance(0.35, 10.0)

@@ -37,7 +37,7 @@ Built files go to `build/`, which is not committed.
 
 | Folder | Contents |
 |---|---|
-| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells) |
+| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (extracted devices against hand calculations) |
 | `cells/` | hand-written SPICE schematics of the primitive test cells |
 | `benches/` | ngspice decks and the common options file |
 | `signoff/` | configurations, locked limits, pending list |
