@@ -16,6 +16,7 @@ KINDS = {
     "quad": {"w": float, "l": float, "fingers": int},
     "mirror": {"w": float, "l": float, "ratio": int},
     "mim": {"w": float, "l": float, "rows": int, "columns": int},
+    "res": {"w": float, "l": float},
 }
 
 
@@ -87,6 +88,10 @@ def schematic(name, kind, parameters):
         lines.append(f".subckt {name} GA GB DA DB S B VSS")
         lines.append(f"XMA DA GA S B sky130_fd_pr__pfet_01v8 {size}")
         lines.append(f"XMB DB GB S B sky130_fd_pr__pfet_01v8 {size}")
+    elif kind == "res":
+        width = f"{p['w']:.2f}".replace(".", "p")
+        lines.append(f".subckt {name} R0 R1 VSS")
+        lines.append(f"XR1 R0 R1 VSS sky130_fd_pr__res_xhigh_po_{width} L={_number(p['l'])} mult=1")
     elif kind == "mim":
         lines.append(f".subckt {name} TOP BOT VSS")
         lines.append(f"XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W={_number(p['w'])} "
