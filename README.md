@@ -30,6 +30,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make` | Python environment, GDS of every test cell, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml` |
 | `make test` | the same build, pytest, our layout check, both signoff runs and the pending list |
 | `make gds` | GDS of every test cell in `build/gds` |
+| `signoff run signoff/primitives.toml` | DRC, LVS, extraction, the match bench and the planted faults of the 72 primitive test cells (25 with hand-written schematics, 47 swept from `cells/sweep.tsv`), 27 s on two cores as measured by `time taskset -c 0,1 signoff run signoff/primitives.toml` |
 | `make layout-check` | our layout check of the built GDS for a closed guard ring, a dummy at each end of every quad row and an n-tap ring on VPP in the island |
 
 Built files go to `build/`, which is not committed.
@@ -39,7 +40,7 @@ Built files go to `build/`, which is not committed.
 | Folder | Contents |
 |---|---|
 | `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (deck, schematic and layout checks, extracted resistor and pnp against hand calculations) |
-| `cells/` | hand-written SPICE schematics of the primitive test cells |
+| `cells/` | hand-written SPICE schematics of the primitive test cells, the sweep table `sweep.tsv` and the schematics that `python -m elbin.sweep` writes from it |
 | `benches/` | ngspice decks and the common options file |
 | `signoff/` | configurations, locked limits, pending list |
 | `docs/` | design review table, studies and short reports |
