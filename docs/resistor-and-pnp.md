@@ -29,13 +29,19 @@ We take the hand calculation from the terms of `sky130_fd_pr__res_xhigh_po` in `
 - rbody0 = rsheet leff / (weff - 0.0672 max(0.69 - w, 0)), with rsheet = `sw_sky130_fd_pr__res_xhigh_po_rs` = 2000 Ohm/sq, leff = l - 0.0592 and weff = w - 0.056 + 2 `sw_polycd`,
 - rhead0 = 188.2 / (weff - 0.0672 max(0.69 - w, 0) + 1.41), and rhead = rhead0 `sw_poly_head_res`.
 
-The extracted figure is ngspice's resistance of the netlist from `signoff extract`, with 10 mV across the heads and both taken at the models' tnom of 25 C. The table comes from `build/venv/bin/python -m elbin.check.resistor`, and `tests/test_resistor_check.py` gives the tolerance and its reason.
+The rows cover the three hand-written resistor cells and the six swept ones. The extracted figure is ngspice's resistance of the netlist from `signoff extract`, with 10 mV across the heads and both taken at the models' tnom of 25 C. The table comes from `build/venv/bin/python -m elbin.check.resistor`, and `tests/test_resistor_check.py` gives the tolerance and its reason.
 
 | Cell | W (um) | L (um) | rhead (ohm) | rbody (ohm) | Hand (ohm) | Extracted (ohm) | Error |
 |---|---|---|---|---|---|---|---|
-| tc_res_xhigh_w0p35_l10 | 0.35 | 10 | 111.9 | 73322.7 | 73546.6 | 73546.6 | 0.0000% |
-| tc_res_xhigh_w0p69_l20 | 0.69 | 20 | 92.1 | 62904.7 | 63088.9 | 63088.9 | 0.0000% |
-| tc_res_xhigh_w1p41_l5 | 1.41 | 5 | 68.1 | 7298.1 | 7434.3 | 7434.3 | 0.0000% |
+| tc_res_xhigh_w0p35_l10 | 0.35 | 10 | 111.9 | 73322.7 | 73546.6 | 73546.6 | -0.0000% |
+| tc_res_xhigh_w0p69_l20 | 0.69 | 20 | 92.1 | 62904.7 | 63088.9 | 63088.9 | +0.0000% |
+| tc_res_xhigh_w1p41_l5 | 1.41 | 5 | 68.1 | 7298.1 | 7434.3 | 7434.3 | +0.0000% |
+| sw_res_w0p35_l2 | 0.35 | 2 | 111.9 | 14315.2 | 14539.1 | 14539.1 | -0.0001% |
+| sw_res_w0p35_l50 | 0.35 | 50 | 111.9 | 368360.2 | 368584.1 | 368584.0 | -0.0000% |
+| sw_res_w0p69_l4 | 0.69 | 4 | 92.1 | 12431.5 | 12615.7 | 12615.7 | +0.0000% |
+| sw_res_w1p41_l12 | 1.41 | 12 | 68.1 | 17637.8 | 17774.0 | 17774.0 | +0.0000% |
+| sw_res_w2p85_l8 | 2.85 | 8 | 44.8 | 5684.2 | 5773.7 | 5773.7 | -0.0001% |
+| sw_res_w5p73_l20 | 5.73 | 20 | 26.6 | 7028.8 | 7082.0 | 7082.0 | +0.0000% |
 
 Two points matter for sizing the bias generator:
 
