@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds signoff signoff-primitives signoff-synapse test pytest pending clean
+.PHONY: all env gds sizing signoff signoff-primitives signoff-synapse test pytest pending clean
 
 all: signoff
 
@@ -20,6 +20,12 @@ build/gds/.done: $(VENV)/.done $(SOURCES)
 	rm -rf build/gds
 	$(PY) -m elbin.cells build/gds
 	touch $@
+
+# SIZING
+# At most three single-threaded ngspice processes run at once.
+SIZING_JOBS ?= 2
+sizing: $(VENV)/.done
+	$(PY) -m elbin.sizing --jobs $(SIZING_JOBS)
 
 # SIGNOFF
 signoff: signoff-primitives signoff-synapse

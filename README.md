@@ -30,6 +30,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make` | Python environment, GDS of every test cell, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml` |
 | `make test` | the same build, pytest, both signoff runs and the pending list |
 | `make gds` | GDS of every test cell in `build/gds` |
+| `make sizing` | device tables in `elbin/sizing/tables` and the sizing report `docs/sizing_results.md`, from ngspice runs at every corner (see `docs/sizing.md`) |
 
 Built files go to `build/`, which is not committed.
 

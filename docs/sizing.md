@@ -1,0 +1,114 @@
+# Sizing from extracted devices
+
+The synapse is sized from ngspice sweeps of the SKY130 pfets rather than from textbook constants. `make sizing` runs the sweeps at tt, ss and ff and at 0, 27 and 70 C, writes the device tables in `elbin/sizing/tables/`, and checks the relations of Shoemaker's paper and the corner predictor against schematic-level runs of the cell. All figures below come from that run, and the full tables are in `docs/sizing_results.md`, which the same run writes. On two cores it takes about 40 s.
+
+## Device convention
+
+Each pfet is described in weak inversion with its voltages and I0 referred to its own body (the n-well under it):
+
+    I = I0 exp((VB - VG)/(eta UT)) [exp(-(VB - VS)/UT) - exp(-(VB - VD)/UT)]
+
+I0 is therefore the current of a saturated device with gate and source at the body potential. In SKY130 this form does not hold with one I0 for all source voltages. The body effect is weaker than eta implies, so the body-referred I0 of an lvt M_R (W 0.42 um, L 4 um) at tt and 27 C is 5.0e-13 A with the source at the body and 9.1e-12 A with the source at V1 and the body at VDD. The table therefore gives I0 and eta at the source voltage where each device works.
+
+## Method
+
+One deck per process corner holds every device of the candidate list (pfet_01v8 and pfet_01v8_lvt at W/L of 8/1, 2/2, 20/1, 0.42/4 and 4/1 um) and loops over the three temperatures. A pfet_01v8 of W 8 um and L 1 um, diode-connected at 10 nA, sets V1 for the devices whose source sits there. The source-gate voltage is swept from -0.3 V to 1.5 V in 0.5 mV steps.
+
+- I0 and eta come from a straight-line fit of ln I against VSG at VSD = 0.2 V, over a drain current of 10 pA to 1 nA per square of W/L (never below 1 pA). eta is the inverse of slope times UT, and I0 is the intercept carried to VG = VB. The rows cover the source at the body (VSB = 0, which stands for a device at VDD in the VDD well and at VPP in the island alike), and the source at V1 with the body at VDD or at VPP.
+- For the quad candidates a second fit over 5 nA to 15 nA gives the slope factor hM that Eq. 15 needs at a 10 nA mean input with modulation 0.5.
+- The follower curve is VSG against current of M_F with its source at V1, its drain at VSS and its body at VPP or VDD, on a grid of eight points a decade from 1 pA to 100 nA.
+- The resistor curve is UT times the channel conductance at VSD = 0 (the current-like G_R of the paper), taken from two sweeps at VSD = +1 mV and -1 mV whose difference cancels the junction and gmin currents. It starts where G_R rises above 1 fA for good.
+- An AC probe at V1 gives the gate capacitance of M_OUT (20.7 fF to 20.9 fF) and the drain capacitance of M_R, which the predictor adds to C.
+
+The sweep step matters. ngspice starts each sweep point from the solution of the one before and accepts a current below abstol that is still off by roughly half the square of the step in units of eta UT. At 5 mV that was 0.7% in current and up to 13% in the extrapolated I0 of the regular devices, and at 0.5 mV it is below 0.01% on the behavioural test device.
+
+The cell runs use `elbin/sizing/synapse_candidate.spice`: the lead candidate with an ideal 2 pF capacitor, the bias mirror M_BR and M_B (pfet_01v8, W 2 um, L 4 um, k_B = 1) and a port for the well of M_R. Every bench sinks IN through an nfet_01v8 mirror fed by the bench's current source, measures the input and output currents with 0 V sources, and loads OUT with an nfet_01v8 diode. The corner is the -3 dB point of the current gain in an AC sweep from 10 uHz to 10 MHz at 20 points a decade.
+
+## Extracted values
+
+The lead candidate gives these values, with the source of M_R and M_F at V1 and their body at VPP (from `make sizing`).
+
+| Corner | T (C) | V1 (V) | hM, 5 to 15 nA | M_R I0 (A) | M_R eta | M_F I0 (A) | M_F eta |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.676 | 1.931 | 3.48e-13 | 1.490 | 1.82e-11 | 1.525 |
+| tt | 27 | 0.735 | 1.754 | 1.55e-12 | 1.466 | 8.13e-11 | 1.513 |
+| tt | 70 | 0.823 | 1.578 | 1.50e-11 | 1.450 | 6.84e-10 | 1.510 |
+| ss | 0 | 0.664 | 1.934 | 1.51e-14 | 1.480 | 1.55e-12 | 1.521 |
+| ss | 27 | 0.722 | 1.759 | 8.47e-14 | 1.457 | 8.67e-12 | 1.510 |
+| ss | 70 | 0.810 | 1.581 | 1.12e-12 | 1.444 | 9.81e-11 | 1.508 |
+| ff | 0 | 0.689 | 1.927 | 7.30e-12 | 1.502 | 2.11e-10 | 1.531 |
+| ff | 27 | 0.748 | 1.752 | 2.59e-11 | 1.475 | 7.54e-10 | 1.517 |
+| ff | 70 | 0.836 | 1.576 | 1.82e-10 | 1.458 | 4.72e-09 | 1.512 |
+
+The slope factor in the weak-inversion window is 1.4 to 1.6 for every device. The quad works in moderate inversion at 5 nA to 15 nA, where hM is 1.58 at 70 C and 1.93 at 0 C.
+
+## Basic cell of Fig. 2
+
+M_1 is an lvt device (W 4 um, L 1 um) with its gate and source on IN, 2 pF to VDD and the lead quad, and the figures come from `make sizing`. With the well of M_1 tied to IN the body effect is absent, as Section III assumes.
+
+- With the well on IN, tau = C UT / I01 with I01 the fitted I0 at VSB = 0 gives 0.38 to 0.62 of the simulated tau. The fit window lies above the zero-bias point and eta rises at lower currents, so the extrapolated I0 is two to three times too large. The conductance read from the resistor curve at VSG = 0 gives 0.91 to 0.99 (0.84 at ff and 70 C). Tau changes by less than 5% from 5 nA to 50 nA except at ff and 70 C (22%).
+- With the well on VDD, as in bulk, C UT / I01 is 9e-4 to 1.2e-2 of the simulated tau and useless. The Section IV-A form with I0 and eta at the source voltage V1 gives 0.31 to 3.0, and the resistor curve 0.97 to 1.23 where it reaches VSG = 0. Tau grows by 1.4 to 2.0 times from 5 nA to 50 nA, the state dependence of Eq. 9. At ss and 0 C the cell sits near 53 s whatever the input, which is the floor of the simulation rather than the device.
+
+## Follower cell and the well term
+
+The follower cell was run in three arrangements: M_R in the VPP island (lead), M_R in the VDD well with VPP = VDD - 0.5 V, and VPP = VDD. The weak-inversion closed form of the architecture, with unequal slope factors of M_F and M_R and I0 and eta fitted at the source voltage V1, gives 0.46 to 0.65 of the simulated tau in the lead arrangement for I_BIAS from 20 pA to 5 nA. Its error is the same extrapolation error as in the basic cell, so the closed form is kept for the weak-inversion study only.
+
+With M_R in the VDD well, lowering VPP from VDD to VDD - 0.5 V lengthens tau at 1 nA by the factors below (from `make sizing`).
+
+| Corner | T (C) | Simulated | exp(+(1 - 1/eta_R) 0.5 V/UT) | Paper's sign | Closed form, unequal eta |
+|---|---|---|---|---|---|
+| tt | 0 | 27.4 | 600 | 0.0017 | 23.6 |
+| tt | 27 | 24.0 | 256 | 0.0039 | 21.4 |
+| tt | 70 | 19.5 | 105 | 0.0095 | 18.4 |
+| ss | 0 | 29.0 | 543 | 0.0018 | 24.2 |
+| ss | 27 | 25.0 | 240 | 0.0042 | 21.8 |
+| ss | 70 | 19.8 | 100 | 0.0100 | 18.6 |
+| ff | 0 | 25.8 | 672 | 0.0015 | 23.2 |
+| ff | 27 | 23.0 | 278 | 0.0036 | 21.2 |
+| ff | 70 | 19.1 | 111 | 0.0090 | 18.3 |
+
+The simulation settles design review R1. The well term lengthens tau, so its sign is that of the architecture and opposite to the expression printed in Section IV-E. Its size is 19 to 29 in SKY130, not the 100 to 670 that one slope factor per device predicts, because the body effect of these pfets is weaker than their gate slope factor implies. The closed form with I0 and eta fitted at the real source and body voltages comes within 20% of it. With M_R in the island the same change of VPP moves tau by 10% to 17% only, as Eq. 12 to 14 expect.
+
+## Eq. 15 against the transient
+
+The lead arrangement runs at the bias for 100 Hz with a 10 nA mean input and modulation 0.5 at 100 Hz, and the FFT covers the last 8 of 12 periods (from `make sizing`). Eq. 15 uses hM from the 5 nA to 15 nA fit and tau = 1/(2 pi 100 Hz).
+
+| Corner | T (C) | I_BIAS (nA) | THD sim (%) | THD Eq. 15 (%) | Mean shift sim (%) | Mean shift Eq. 15 (%) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 1.88 | 2.69 | 3.74 | +2.10 | +3.03 |
+| tt | 27 | 1.99 | 2.35 | 3.04 | +1.82 | +2.46 |
+| tt | 70 | 2.17 | 1.90 | 2.34 | +1.44 | +1.89 |
+| ss | 0 | 3.25 | 2.51 | 3.75 | +2.01 | +3.04 |
+| ss | 27 | 3.45 | 2.19 | 3.06 | +1.75 | +2.47 |
+| ss | 70 | 3.73 | 1.75 | 2.35 | +1.38 | +1.90 |
+| ff | 0 | 1.15 | 2.89 | 3.73 | +2.22 | +3.01 |
+| ff | 27 | 1.22 | 2.54 | 3.03 | +1.93 | +2.45 |
+| ff | 70 | 1.34 | 2.07 | 2.33 | +1.53 | +1.88 |
+
+Eq. 15 with the large-signal hM overstates the distortion by 0.3 to 1.2 points and the mean shift by a third, so it is a safe bound for the THD constraint of the search. The input mirror alone adds about 0.3% THD. The bias for 100 Hz (1.2 nA to 3.7 nA) agrees with the feasibility run.
+
+## Corner predictor
+
+`elbin.sizing.predict.corner_frequency` reads the committed tables. It takes I_B = k_B I_BIAS, reads the source-gate voltage of M_F from its curve, reads G_R of M_R at that voltage from the resistor curve, and returns fc = G_R / (2 pi C UT) with C the capacitor plus the gate of M_OUT and the drain of M_R. It raises an error when I_B or the voltage lies outside the curves. The tune bench's prediction_ratio calls it with the corner, the temperature and the arrangement.
+
+The table gives the worst ratio either way of predicted to simulated corner over I_BIAS of 20 pA to 50 nA, where the simulated corners of the lead arrangement span 0.44 Hz to 3.3 kHz (from `make sizing`).
+
+| Corner | T (C) | Island (lead) | M_R in the VDD well | VPP = VDD |
+|---|---|---|---|---|
+| tt | 0 | 1.004 | 1.160 | 1.004 |
+| tt | 27 | 1.003 | 1.149 | 1.006 |
+| tt | 70 | 1.056 | 2.580 | 1.066 |
+| ss | 0 | 1.007 | 1.305 | 1.009 |
+| ss | 27 | 1.007 | 1.275 | 1.007 |
+| ss | 70 | 1.100 | 3.852 | 1.120 |
+| ff | 0 | 1.002 | 1.093 | 1.004 |
+| ff | 27 | 1.002 | 1.089 | 1.004 |
+| ff | 70 | 1.033 | 1.948 | 1.040 |
+
+The lead arrangement stays within 1.1 at all nine points, and the worst points are at the lowest bias and 70 C. With M_R in the VDD well the predictor exceeds the limit of 1.5 at 70 C by 72% (tt), 157% (ss) and 30% (ff), always at 20 pA. There the junction leakage of the M_R drain into V0 acts as a parasitic pseudo-resistor (Section IV-A), the simulated corner sits above the prediction and the passband gain falls to 0.63. The predictor has no leakage term, so for the VDD well it holds only above about 0.1 nA at 70 C.
+
+## Open points
+
+- The predictor needs a leakage term before the search can use it for M_R in the VDD well at low bias.
+- The tables hold V1 at the 10 nA mean input of the lead quad. Another quad, or the 5 nA and 50 nA inputs of the state row, move V1 and with it the follower and resistor curves in the VDD-well arrangement.
+- The schematic cell has an ideal capacitor and drawn junction areas of 0.29 um times W, so the extracted cell will differ in leakage and in the capacitance at V0.
