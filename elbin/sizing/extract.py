@@ -30,7 +30,7 @@ WINDOW_PER_SQUARE = (1e-11, 1e-9)
 WINDOW_FLOOR = 1e-12
 WINDOW_POINTS = 8
 
-FOLLOWER_CURRENTS = tuple(10.0 ** (k / 8) for k in range(-96, -55))   # 1 pA to 100 nA
+FOLLOWER_CURRENTS = tuple(10.0 ** (k / 8) for k in range(-96, -39))   # 1 pA to 10 uA
 RESISTOR_VSG = tuple(round(0.02 * k, 2) for k in range(-10, 51))        # -0.2 V to 1 V
 
 

@@ -16,7 +16,7 @@ One deck per process corner holds every device of the candidate list (pfet_01v8 
 
 - I0 and eta come from a straight-line fit of ln I against VSG at VSD = 0.2 V, over a drain current of 10 pA to 1 nA per square of W/L (never below 1 pA). eta is the inverse of slope times UT, and I0 is the intercept carried to VG = VB. The rows cover the source at the body (VSB = 0, which stands for a device at VDD in the VDD well and at VPP in the island alike), and the source at V1 with the body at VDD or at VPP.
 - For the quad candidates a second fit over 5 nA to 15 nA gives the slope factor hM that Eq. 15 needs at a 10 nA mean input with modulation 0.5.
-- The follower curve is VSG against current of M_F with its source at V1, its drain at VSS and its body at VPP or VDD, on a grid of eight points a decade from 1 pA to 100 nA.
+- The follower curve is VSG against current of M_F with its source at V1, its drain at VSS and its body at VPP or VDD, on a grid of eight points a decade from 1 pA to 10 uA, as far as the sweep to VSG = 1.5 V reaches.
 - The resistor curve is UT times the channel conductance at VSD = 0 (the current-like G_R of the paper), taken from two sweeps at VSD = +1 mV and -1 mV whose difference cancels the junction and gmin currents. It starts where G_R rises above 1 fA for good.
 - An AC probe at V1 gives the gate capacitance of M_OUT (20.7 fF to 20.9 fF) and the drain capacitance of M_R, which the predictor adds to C.
 
