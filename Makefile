@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds layout-check signoff signoff-primitives signoff-synapse test pytest pending clean
+.PHONY: all env gds layout-check sizing sizing-check signoff signoff-primitives signoff-synapse test pytest pending clean
 
 all: signoff
 
@@ -24,6 +24,16 @@ build/gds/.done: $(VENV)/.done $(SOURCES)
 layout-check: gds
 	$(PY) -m elbin.check.layout build/gds
 
+# SIZING
+# At most three single-threaded ngspice processes run at once.
+SIZING_JOBS ?= 2
+sizing: $(VENV)/.done
+	$(PY) -m elbin.sizing --jobs $(SIZING_JOBS)
+
+# The committed tables must come out of a fresh run unchanged.
+sizing-check: sizing
+	git diff --exit-code -- elbin/sizing/tables docs/sizing_results.md
+
 # SIGNOFF
 signoff: signoff-primitives signoff-synapse
 signoff-primitives: gds
@@ -39,7 +49,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest layout-check signoff pending
+test: pytest layout-check sizing-check signoff pending
 
 clean:
 	rm -rf build

@@ -32,6 +32,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make gds` | GDS of every test cell in `build/gds` |
 | `signoff run signoff/primitives.toml` | DRC, LVS, extraction, the match bench and the planted faults of the 72 primitive test cells (25 with hand-written schematics, 47 swept from `cells/sweep.tsv`), 27 s on two cores as measured by `time taskset -c 0,1 signoff run signoff/primitives.toml` |
 | `make layout-check` | our layout check of the built GDS for a closed guard ring, a dummy at each end of every quad row and an n-tap ring on VPP in the island |
+| `make sizing` | device tables in `elbin/sizing/tables` and the sizing report `docs/sizing_results.md`, from ngspice runs at every corner (see `docs/sizing.md`); `make test` runs it and fails if the committed files change |
 
 Built files go to `build/`, which is not committed.
 
