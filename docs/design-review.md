@@ -9,7 +9,7 @@ The plan of the synapse went through one review round before work started, and a
 | R1. The sign of the well term in the time constant, and a corner predictor built on the closed form | the tau_follower study with VPP = VDD against VPP = VDD - 0.5 V, and the `prediction` row at every corner | sign settled by the tau_follower study of `make sizing`, where lowering VPP by 0.5 V lengthened tau 19 to 29 times with M_R in the VDD well (`docs/sizing.md`). The predictor from extracted curves came within 1.10 of schematic-level AC runs at all nine points for the lead arrangement. The `prediction` row on the extracted cell is still open |
 | R2. IN below ground behind an ideal sink | a bench run at ss, 0 C, 75 nA and the highest rated bias on the extracted cell, and a test that no bench deck drives IN with an ideal source | open, the synapse benches are not built yet |
 | R3. Schematic-level rows not covered by the pending list | a CI run with the synapse schematic and benches in place before the layout, ending in SIGNOFF OPEN | open, the synapse schematic is not drawn yet |
-| R4. gmin outside signoff | a pytest that fails when a deck lacks `benches/options.spice`, and one point of the sizing table compared with the same point simulated by signoff | open, the pytest and the sizing table are in place but no point of the table has been simulated by signoff yet |
+| R4. gmin outside signoff | a pytest that fails when a deck lacks `benches/options.spice`, and one point of the sizing table compared with the same point simulated by signoff | closed. `tests/test_decks.py` fails on a deck without the include. The `table_point` row of `signoff/primitives.toml` biases the extracted `tc_pfet_island` where the follower curve of `make sizing` gives 10 pA and reads 0.991 to 1.007 times that current at tt, ss and ff (`signoff run signoff/primitives.toml`). The tt deck of that run, rerun by ngspice with the options file and gmin taken out of a copy of its header, read 13.0 pA |
 | R5. Eq. 9 cannot check the THD method | a model test that reproduces 3.8% THD from Eq. 8 within 0.2 percentage points | open, the behavioural model is not built yet |
 | R6. THD margin with the SKY130 slope factor | the sizing report's THD table at all nine corner and temperature points, and the `thd` row | open. `make sizing` gives THD at all nine points for the lead candidate (1.75% to 2.89% simulated, 2.33% to 3.75% from Eq. 15), but the search and the `thd` row are not built yet |
 | R7. Supply current at the sizing point | the sizing report's bias table and the `supply_current` row | open, the sizing search is not built yet |
