@@ -1,5 +1,3 @@
-"""Primitive test cells, each clean alone with its own taps."""
-
 import sys
 from pathlib import Path
 

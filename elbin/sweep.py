@@ -1,5 +1,3 @@
-"""Table of swept test cells, and the schematics written from it."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""SKY130 layers and rule values, read from the kit's own files."""
-
 import os
 import re
 from functools import lru_cache

@@ -1,10 +1,3 @@
-"""Slope of VEB against ln IC of the extracted pnp test cell against nf kT/q.
-
-The tolerance is 1% either way.  The model's reverse Early voltage
-var = 4.3 V lowers the base charge as VEB rises, which makes the slope over
-1 nA to 100 nA about 0.7% steeper than nf kT/q with nf = 1.0009.  1% covers
-that and fails a slope taken 3 K away from 27 C or from another device."""
-
 from pathlib import Path
 
 import pytest

@@ -1,13 +1,3 @@
-"""The extracted resistance of each resistor test cell against the hand calculation.
-
-The tolerance is 0.1% either way.  ngspice and the hand calculation take the
-same terms from the kit's model, and both are taken at the model's tnom, so
-on a correct extraction they differ only by the body's voltage coefficient
-at the 10 mV test drop and the six digits that ngspice prints, each under
-0.01%.  0.1% is still below the share of one head on every cell (0.15% on
-the 0.69 um x 20 um cell) and below an 11 nm error in length on the 10 um
-cell, so a lost head or a misread length fails."""
-
 from pathlib import Path
 
 import pytest

@@ -1,5 +1,3 @@
-"""Slope of VEB against ln IC of the extracted pnp test cell, against n kT/q."""
-
 import sys
 from dataclasses import dataclass
 
@@ -13,6 +11,10 @@ from elbin.check import spice
 
 BENCH = "benches/pnp_gummel.spice"
 CURRENTS = (1e-9, 1e-7)   # collector current window of the fit, A
+# The model's reverse Early voltage var = 4.3 V lowers the base charge as VEB
+# rises, so the slope over 1 nA to 100 nA is about 0.7% steeper than nf kT/q
+# (nf = 1.0009). 1% covers that and fails a slope taken 3 K away from 27 C or
+# from another device.
 TOLERANCE = 0.01          # relative, either way
 FEWEST_POINTS = 10
 

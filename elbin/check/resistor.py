@@ -1,7 +1,3 @@
-"""Extracted resistance of each res_xhigh_po test cell against a hand calculation.
-
-LVS does not compare resistor bodies, so this check stands in for it."""
-
 import sys
 from dataclasses import dataclass
 
@@ -11,6 +7,13 @@ from elbin.check import CheckError
 from elbin.check import spice
 
 BENCH = "benches/resistor_dc.spice"
+# ngspice and the hand calculation take the same terms from the kit's model at
+# its tnom, so a correct extraction differs only by the body's voltage
+# coefficient at the 10 mV drop and ngspice's six printed digits, each under
+# 0.01%. 0.1% is below the share of one head on every cell (0.15% on the
+# 0.69 um x 20 um cell) and below an 11 nm length error on the 10 um cell, so
+# a lost head or a misread length fails. LVS does not compare resistor bodies,
+# so this check stands in for it.
 TOLERANCE = 0.001   # relative, either way
 
 MODELS = "libs.tech/combined/continuous/models_resistors.spice"

@@ -1,5 +1,3 @@
-"""Extraction, ngspice runs and kit model values shared by the checks."""
-
 import math
 import re
 import shutil

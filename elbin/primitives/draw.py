@@ -1,5 +1,3 @@
-"""Shape helpers shared by the primitives, in um on the 5 nm grid."""
-
 import klayout.db as db
 
 from elbin import tech

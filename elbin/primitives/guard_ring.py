@@ -1,5 +1,3 @@
-"""P-tap guard ring on VSS."""
-
 from dataclasses import dataclass
 
 from elbin.primitives import draw

@@ -1,5 +1,3 @@
-"""Rows and columns of cap_mim_m3_1 units on one shared met3 bottom plate."""
-
 from dataclasses import dataclass, field
 
 from elbin import tech

@@ -1,5 +1,3 @@
-"""Interdigitated pfet current mirror, ratio 1 to k."""
-
 from dataclasses import dataclass, field
 
 from elbin.primitives import draw

@@ -1,5 +1,3 @@
-"""N-well island with its own n-tap ring."""
-
 from dataclasses import dataclass
 
 from elbin.primitives import draw

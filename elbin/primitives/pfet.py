@@ -1,5 +1,3 @@
-"""Multi-finger pfet with shared source and drain and gate contacts on one side."""
-
 from dataclasses import dataclass, field
 
 from elbin import tech

@@ -1,5 +1,3 @@
-"""Vertical pnp_05v5: p+ emitter in an n-well base, collector in the substrate."""
-
 from dataclasses import dataclass, field
 
 from elbin import tech

@@ -1,5 +1,3 @@
-"""Common-centroid quad of two pfet_01v8 devices, ABBA over BAAB."""
-
 from dataclasses import dataclass, field
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-"""One res_xhigh_po segment with its precision-resistor heads, contacted up to met1."""
-
 from dataclasses import dataclass, field
 
 from elbin import tech

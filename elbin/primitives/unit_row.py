@@ -1,5 +1,3 @@
-"""Row of pfet units on one diffusion, each unit with its own gate and drain net."""
-
 from dataclasses import dataclass, field
 
 from elbin import tech

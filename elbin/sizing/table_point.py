@@ -1,5 +1,3 @@
-"""One point of the follower curve, simulated by signoff on the extracted island test cell."""
-
 import os
 import re
 import subprocess
