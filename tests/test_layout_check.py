@@ -80,7 +80,7 @@ def test_built_cells_pass():
 
 def test_main_passes_on_built_cells(capsys):
     assert check.main(["layout", str(GDS)]) == 0
-    assert "layout-check: PASS, 4 cells" in capsys.readouterr().out
+    assert f"layout-check: PASS, {len(check.CELLS)} cells" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -337,4 +337,4 @@ def test_main_fails_on_missing_folder(tmp_path, capsys):
     assert check.main(["layout", str(tmp_path / "none")]) == 1
     out = capsys.readouterr().out
     assert "layout-check: tc_pfet_guard: cannot check" in out
-    assert "layout-check: FAIL, 4 of 4 cells" in out
+    assert f"layout-check: FAIL, {len(check.CELLS)} of {len(check.CELLS)} cells" in out

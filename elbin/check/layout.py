@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from elbin import tech
+from elbin import sweep, tech
 
 
 class LayoutCheckError(Exception):
@@ -18,6 +18,9 @@ CELLS = {
     "tc_quad_w2_l2": ("quad_dummies",),
     "tc_quad_w20_l1": ("quad_dummies",),
 }
+SWEPT_CHECKS = {"guard": ("guard_ring",), "island": ("vpp_tap",), "quad": ("quad_dummies",)}
+CELLS.update({name: SWEPT_CHECKS[kind] for name, (kind, _) in sweep.read_table().items()
+              if kind in SWEPT_CHECKS})
 
 GROUND = "VSS"
 ISLAND_SUPPLY = "VPP"

@@ -98,14 +98,7 @@ def table(comparisons):
 
 def main(argv):
     cells = argv[1:] or list(PNP_CELLS)
-    netlists = spice.extract(cells)
-    comparisons = [compare(cell, netlists[cell], spice.ROOT / "build" / "check" / cell) for cell in cells]
-    print(table(comparisons))
-    failed = [c.cell for c in comparisons if not c.passed]
-    if failed:
-        print(f"outside {TOLERANCE:.0%}: {' '.join(failed)}")
-        return 1
-    return 0
+    return spice.compare_cells(cells, compare, table, f"{TOLERANCE:.0%}")
 
 
 if __name__ == "__main__":

@@ -115,3 +115,15 @@ def kit_value(text, name, known):
         return float(eval(expression, {"__builtins__": {}, "max": max}, dict(known)))
     except Exception as error:
         raise CheckError(f"cannot evaluate {name} = {expression}: {error}") from error
+
+
+def compare_cells(cells, compare, table, limit):
+    """Extract the cells, compare each, print the table; 1 when any lies outside the limit."""
+    netlists = extract(cells)
+    comparisons = [compare(cell, netlists[cell], ROOT / "build" / "check" / cell) for cell in cells]
+    print(table(comparisons))
+    failed = [c.cell for c in comparisons if not c.passed]
+    if failed:
+        print(f"outside {limit}: {' '.join(failed)}")
+        return 1
+    return 0
