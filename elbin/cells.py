@@ -5,7 +5,7 @@ import klayout.db as db
 
 from elbin import sweep, tech
 from elbin.primitives import draw
-from elbin.primitives.draw import box
+from elbin.primitives.draw import LayoutError, box
 from elbin.primitives.guard_ring import guard_ring
 from elbin.primitives.mim_array import mim_array
 from elbin.primitives.nwell_island import nwell_island
@@ -42,6 +42,9 @@ MIM_CELLS = {
 }
 
 
+TAP_GAP = 0.2          # met1 space added between a rail and a tap strip
+ISLAND_MARGIN = 0.4    # um from the device to the island's tap ring
+
 PORTS = {"plain": "D G S B VSS", "island": "D G S VPP VSS", "guard": "D G S B VSS"}
 
 
@@ -67,27 +70,43 @@ def _ptap_below(top, bottom_of_layout, left, right):
     _label_rail(top, "VSS", ("met1", m1))
 
 
-def _ntap_above(top, device):
-    """Body tap above the gate rail, in one n-well with the device."""
+def _body_taps(top, device):
+    """n-tap above the gate rail, and one below the source rail where LU.3 needs it.
+
+    Both sit in one n-well with the device, which is returned."""
     width = draw.tap_width()
-    tap_low = round(device.rails["G"][1].top + rule("m1.2") + 0.2, 4)
     tap_right = max(device.diff.right, 1.0)
+    well = rule("diff/tap.10")
+    tap_low = round(device.rails["G"][1].top + rule("m1.2") + TAP_GAP, 4)
     m1 = draw.tap_strip(top, "n", 0, tap_low, tap_right, tap_low + width)
     _label_rail(top, "B", ("met1", m1))
-    well = rule("diff/tap.10")
-    return box(top, "nwell", -well, device.nwell.bottom,
-               max(device.nwell.right, tap_right + well), tap_low + width + well)
+    right = max(device.nwell.right, tap_right + well)
+    top_edge = tap_low + width + well
+    nwell = box(top, "nwell", -well, device.nwell.bottom, right, top_edge)
+    if draw.unreached_pdiff(top).is_empty():
+        return nwell
+
+    # SECOND TAP BELOW
+    tap_high = round(tech.snap_down(_extent(device.cell).bottom - rule("m1.2") - TAP_GAP), 4)
+    draw.tap_strip(top, "n", 0, tap_high - width, tap_right, tap_high)
+    nwell = box(top, "nwell", -well, tap_high - width - well, right, top_edge)
+    draw.check_tap_reach(top)
+    return nwell
 
 
 def _plain(top, device):
-    """pfet, an n-tap above it in the same well, a p-tap below."""
-    nwell = _ntap_above(top, device)
-    bottom = min(_extent(device.cell).bottom, nwell.bottom - rule("diff/tap.11"))
+    """pfet with its n-taps in the same well, a p-tap below."""
+    nwell = _body_taps(top, device)
+    bottom = min(_extent(top).bottom, nwell.bottom - rule("diff/tap.11"))
     _ptap_below(top, bottom, 0, nwell.right - rule("diff/tap.10"))
 
 
-def _island(top, device, layout, port="VPP", margin=0.4):
+def _island(top, device, layout, port="VPP", margin=None):
     """The device inside an n-well with its own tap ring, a p-tap below."""
+    margin = ISLAND_MARGIN if margin is None else margin
+    draw.check_finite(("island margin", margin))
+    if margin < 0:
+        raise LayoutError(f"island margin {margin} um is negative")
     extent = _extent(device.cell)
     inner_w = tech.snap(extent.width() + 2 * margin)
     inner_h = tech.snap(extent.height() + 2 * margin)
@@ -100,12 +119,18 @@ def _island(top, device, layout, port="VPP", margin=0.4):
                                                bottom.right + dx, bottom.top + dy)))
     _ptap_below(top, island.nwell.bottom + dy - rule("diff/tap.11"),
                 island.nwell.left + dx, island.nwell.right + dx)
+    draw.check_tap_reach(top)
 
 
 def _guard(top, device, layout, margin=None):
-    nwell = _ntap_above(top, device)
+    least = round(rule("psdm.1") + rule("psd.5a"), 4)
+    if margin is None:
+        margin = least
+    draw.check_finite(("guard margin", margin))
+    if margin < least - 1e-9:
+        raise LayoutError(f"guard margin {margin} um is under psdm.1 + psd.5a ({least} um)")
+    nwell = _body_taps(top, device)
     inside = top.dbbox()
-    margin = max(margin or 0, rule("psdm.1") + rule("psd.5a"))
     x1 = tech.snap(min(inside.left, nwell.left) - margin)
     y1 = tech.snap(min(inside.bottom, nwell.bottom) - margin)
     x2 = tech.snap(max(inside.right, nwell.right) + margin)
@@ -135,7 +160,7 @@ def _draw_pfet(layout, top, arrangement, device_name, w, l, fingers, dummies, ma
     if arrangement == "plain":
         _plain(top, device)
     elif arrangement == "island":
-        _island(top, device, layout, margin=margin or 0.4)
+        _island(top, device, layout, margin=margin)
     else:
         _guard(top, device, layout, margin)
     return device

@@ -70,7 +70,8 @@ def layer(name):
 # Magic's GDS output style gives the grow of a generated layer in nm.  A
 # magic-gds pattern names the line after which the grow is read, and a
 # magic-slots entry names the line before a slots line and the place of the
-# value on it.
+# value on it.  A magic-reach pattern names a templayer of Magic's drc
+# output style, whose grows add up to the reach of a latch-up rule.
 RULE_SOURCES = {
     "nwell.1": ("klayout", None),
     "nwell.2a": ("klayout", None),
@@ -146,6 +147,7 @@ RULE_SOURCES = {
     "PSDM on xpc": ("magic-gds", r"\n\s*or\s+xhrpoly,uhrpoly,xpc(?=\s)"),
     "URPM": ("magic-gds", r"\n\s*layer URPM(?=\s)"),
     "pnparea": ("magic-gds", r"\n\s*templayer pnparea pnp(?=\s)"),
+    "LU.3": ("magic-reach", r"\n\s*templayer ntap_reach\s"),
     "xpc slot border": ("magic-slots", (r"\n\s*and-not xpc_horiz(?=\s)", 0)),
     "xpc slot width": ("magic-slots", (r"\n\s*and-not xpc_horiz(?=\s)", 1)),
     "xpc slot space": ("magic-slots", (r"\n\s*and-not xpc_horiz(?=\s)", 2)),
@@ -218,6 +220,23 @@ def _magic_slot(name, pattern, place):
     return int(found.group(1).split()[place]) * 1e-3
 
 
+def _magic_reach(name, pattern):
+    """Sum of the grows that build one templayer of Magic's drc output style."""
+    text = magic_tech_file().read_text()
+    start = text.find("\nstyle drc\n")
+    if start < 0:
+        raise TechError("no drc output style in Magic's tech file")
+    found = re.search(pattern, text[start:])
+    if not found:
+        raise TechError(f"no templayer for {name} in Magic's drc output style")
+    body = text[start + found.end():]
+    end = re.search(r"\n\s*(templayer|layer|style)\s", body)
+    grows = re.findall(r"\n\s*grow\s+(\d+)", body[:end.start() if end else len(body)])
+    if not grows:
+        raise TechError(f"no grow for {name} in Magic's drc output style")
+    return sum(int(g) for g in grows) * 1e-3
+
+
 @lru_cache(maxsize=None)
 def rule(name):
     """Rule value in um (um2 for areas) by the kit's rule name."""
@@ -230,6 +249,8 @@ def rule(name):
         value = _magic_rule(name, pattern)
     elif source == "magic-slots":
         value = _magic_slot(name, *pattern)
+    elif source == "magic-reach":
+        value = _magic_reach(name, pattern)
     else:
         value = _magic_grow(name, pattern)
     return round(value, 6)
@@ -239,6 +260,12 @@ def snap(value):
     """Round up to the manufacturing grid."""
     steps = round(value / GRID, 6)
     return round(-(-steps // 1) * GRID, 6)
+
+
+def snap_down(value):
+    """Round down to the manufacturing grid."""
+    steps = round(value / GRID, 6)
+    return round((steps // 1) * GRID, 6)
 
 
 def on_grid(value):

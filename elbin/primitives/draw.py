@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from elbin import tech
@@ -6,6 +8,21 @@ from elbin.tech import rule
 
 class LayoutError(ValueError):
     pass
+
+
+def check_finite(*named):
+    """Refuse a NaN, an infinite or a non-numeric size by its name, given as (name, value) pairs."""
+    for name, value in named:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LayoutError(f"{name} = {value!r} is not a finite number of um")
+
+
+def cell_name(kind, w, l, tail=""):
+    """elbin_KIND_wW_lL_TAIL, with the decimal point of each size written as p."""
+    def text(value):
+        return f"{value:g}".replace(".", "p")
+    name = f"elbin_{kind}_w{text(w)}_l{text(l)}"
+    return f"{name}_{tail}" if tail else name
 
 
 def new_layout():
@@ -118,8 +135,8 @@ def tap_ring(cell, kind, x1, y1, x2, y2):
     return strips
 
 
-def tap_strip(cell, kind, x1, y1, x2, y2):
-    """Contacted tap from diffusion to met1, returns the met1 box.
+def tap_strip(cell, kind, x1, y1, x2, y2, metal=True):
+    """Contacted tap from diffusion to met1, returns the met1 box (the li box without metal).
 
     kind 'n' is an n-tap (nsdm), 'p' a p-tap (psdm).  The contacts run along
     the long side, so the tap overlaps them by licon.7 at both ends."""
@@ -140,6 +157,8 @@ def tap_strip(cell, kind, x1, y1, x2, y2):
         placed = licons(cell, x1 + tap_end, cy1, x2 - tap_end, cy1 + contact)
         li_box = box(cell, "li1", placed[0].left - rule("li.5"), cy1,
                      placed[-1].right + rule("li.5"), cy1 + contact)
+        if not metal:
+            return li_box
         mc = mcons(cell, placed[0].left, cy1, placed[-1].right, cy1 + contact)
         half = strap_width() / 2
         m1 = box(cell, "met1", min(x1, mc[0].left - rule("m1.5")), middle - half,
@@ -150,8 +169,36 @@ def tap_strip(cell, kind, x1, y1, x2, y2):
         placed = licons(cell, cx1, y1 + tap_end, cx1 + contact, y2 - tap_end)
         li_box = box(cell, "li1", cx1, placed[0].bottom - rule("li.5"),
                      cx1 + contact, placed[-1].top + rule("li.5"))
+        if not metal:
+            return li_box
         mc = mcons(cell, cx1, placed[0].bottom, cx1 + contact, placed[-1].top)
         half = strap_width() / 2
         m1 = box(cell, "met1", middle - half, min(y1, mc[0].bottom - rule("m1.5")),
                  middle + half, max(y2, mc[-1].top + rule("m1.5")))
     return m1
+
+
+# LATCH-UP REACH
+
+def _flat(cell, name):
+    return db.Region(cell.begin_shapes_rec(index(cell.layout(), name)))
+
+
+def unreached_pdiff(cell):
+    """p-diffusion of the cell farther than LU.3 from every n-tap contact in its well.
+
+    The reach is measured from the contact cuts, as Magic's rule grows it from
+    the tap contacts and keeps it inside the n-well."""
+    pdiff = _flat(cell, "diff") & _flat(cell, "psdm")
+    contacts = _flat(cell, "licon1") & _flat(cell, "tap") & _flat(cell, "nsdm")
+    reach = int(round(rule("LU.3") / cell.layout().dbu))
+    return pdiff - (contacts.sized(reach) & _flat(cell, "nwell"))
+
+
+def check_tap_reach(cell):
+    missed = unreached_pdiff(cell)
+    if not missed.is_empty():
+        where = missed.bbox().to_dtype(cell.layout().dbu)
+        raise LayoutError(
+            f"{cell.name}: p-diffusion at {where} lies more than LU.3 ({rule('LU.3')} um) "
+            "from every n-tap contact")

@@ -12,6 +12,7 @@ class GuardRing:
 
 def guard_ring(layout, inner_width, inner_height, name=None):
     """Ring whose inner edge runs from (0, 0) to the given size."""
+    draw.check_finite(("inner width", inner_width), ("inner height", inner_height))
     for label, value in (("width", inner_width), ("height", inner_height)):
         if value <= 0:
             raise LayoutError(f"guard ring inner {label} must be positive, got {value}")

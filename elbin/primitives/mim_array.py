@@ -24,6 +24,7 @@ class MimArray:
 
 
 def check_parameters(unit_width, unit_length, rows, columns):
+    draw.check_finite(("unit width", unit_width), ("unit length", unit_length))
     for name, value in (("rows", rows), ("columns", columns)):
         if not isinstance(value, int) or isinstance(value, bool) or value < 1:
             raise LayoutError(f"{name} must be a whole number of at least 1, got {value!r}")
@@ -35,9 +36,7 @@ def check_parameters(unit_width, unit_length, rows, columns):
 
 
 def cell_name(unit_width, unit_length, rows, columns):
-    def text(value):
-        return f"{value:g}".replace(".", "p")
-    return f"elbin_cap_mim_m3_1_w{text(unit_width)}_l{text(unit_length)}_{rows}x{columns}"
+    return draw.cell_name("cap_mim_m3_1", unit_width, unit_length, f"{rows}x{columns}")
 
 
 def mim_array(layout, unit_width, unit_length, rows, columns):

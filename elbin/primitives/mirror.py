@@ -26,9 +26,10 @@ def mirror(layout, w, l, ratio, device="pfet_01v8"):
     """Reference diode and output on one row; ports IN (gate and reference drain), OUT, S.
 
     Each unit has two fingers, so the output is k times the reference."""
+    draw.check_finite(("W", w), ("L", l))
     if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio < 1:
         raise LayoutError(f"mirror ratio must be a whole number of at least 1, got {ratio!r}")
-    name = f"elbin_mirror_{device}_w{w:g}_l{l:g}_r{ratio}".replace(".", "p")
+    name = draw.cell_name(f"mirror_{device}", w, l, f"r{ratio}")
     order = unit_order(ratio)
     row = unit_row(layout, name, device, w, l, FINGERS, order,
                    {"R": "IN", "O": "IN"}, {"R": "IN", "O": "OUT"}, ["IN"])

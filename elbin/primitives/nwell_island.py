@@ -15,6 +15,7 @@ class Island:
 
 def nwell_island(layout, inner_width, inner_height, name=None):
     """Island whose free inner area runs from (0, 0) to the given size."""
+    draw.check_finite(("inner width", inner_width), ("inner height", inner_height))
     for label, value in (("width", inner_width), ("height", inner_height)):
         if value <= 0:
             raise LayoutError(f"island inner {label} must be positive, got {value}")

@@ -31,6 +31,7 @@ class Pfet:
 
 
 def check_parameters(device, w, l, fingers):
+    draw.check_finite(("W", w), ("L", l))
     if device not in DEVICES:
         raise LayoutError(f"unknown device {device!r}, expected one of {sorted(DEVICES)}")
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
@@ -45,9 +46,7 @@ def check_parameters(device, w, l, fingers):
 
 
 def cell_name(device, w, l, fingers, dummies):
-    def text(value):
-        return f"{value:g}".replace(".", "p")
-    return f"elbin_{device}_w{text(w)}_l{text(l)}_f{fingers}" + ("_d" if dummies else "")
+    return draw.cell_name(device, w, l, f"f{fingers}" + ("_d" if dummies else ""))
 
 
 # SHARED PIECES
@@ -121,7 +120,7 @@ def draw_gate_group(cell, xs, l, w, with_npc=True):
     box(cell, "poly", xs[0], strap_low, xs[-1] + l, strap_high)
     contacts = []
     for x in xs:
-        cx = round(x + (l - contact) / 2, 4)
+        cx = round(x + tech.snap_down((l - contact) / 2), 4)
         contacts.append(box(cell, "licon1", cx, contact_low, cx + contact, contact_low + contact))
     if with_npc:
         draw_npc(cell, contacts)
@@ -130,8 +129,8 @@ def draw_gate_group(cell, xs, l, w, with_npc=True):
     min_length = tech.snap(rule("li.6") / contact) + tech.GRID
     if li_right - li_left < min_length:
         centre = (li_left + li_right) / 2
-        li_left = tech.snap(centre - min_length / 2) - tech.GRID
-        li_right = li_left + min_length
+        li_left = tech.snap_down(centre - min_length / 2)
+        li_right = tech.snap(centre + min_length / 2)
     box(cell, "li1", li_left, contact_low, li_right, contact_low + contact)
     for c in contacts:
         box(cell, "mcon", c.left, c.bottom, c.right, c.top)
@@ -162,14 +161,14 @@ def draw_dummy(cell, x, outer_strip_x, l, w):
     contact = rule("licon.3")
     low, top = dummy_contact_row()
     box(cell, "poly", x, low - rule("licon.8a"), x + l, w + rule("poly.8"))
-    cx = round(x + (l - contact) / 2, 4)
+    cx = round(x + tech.snap_down((l - contact) / 2), 4)
     box(cell, "licon1", cx, low, cx + contact, top)
     npc = rule("NPC")
     box(cell, "npc", cx - npc, low - npc, cx + contact + npc, top + npc)
     outer_cx = round(outer_strip_x + (strip_width() - contact) / 2, 4)
     reach = rule("li.5")
     box(cell, "li1", min(cx - reach, outer_cx), low, max(cx + reach, outer_cx) + contact, top)
-    box(cell, "li1", outer_cx, low, outer_cx + contact, round(w / 2, 4))
+    box(cell, "li1", outer_cx, low, outer_cx + contact, tech.snap(w / 2))
 
 
 def draw_strip_via(cell, window, via_low):
@@ -206,7 +205,7 @@ def pfet(layout, w, l, fingers=1, device="pfet_01v8", dummies=True):
     result = Pfet(cell, device, w, l, fingers, dummies)
     strap = draw.strap_width()
 
-    # STRIPS AND GATES
+    # DIFFUSION AND STRIP CONTACTS
     extra = 1 if dummies else 0
     gates = fingers + 2 * extra
     strip_x, gate_x, length = finger_frame(l, gates)

@@ -20,20 +20,12 @@ class Quad:
     rails: dict = field(default_factory=dict)   # net -> (metal, box)
 
 
-def _name(w, l, fingers):
-    def text(value):
-        return f"{value:g}".replace(".", "p")
-    return f"elbin_quad_w{text(w)}_l{text(l)}_f{fingers}"
-
-
-def side_line(cell, x, ends):
-    """Vertical met1 line at x joining met2 rails through a via1 at each end.
-
-    ends holds (rail box, rail side) pairs; each rail is stretched to the line."""
+def side_line(cell, x, rails):
+    """Vertical met1 line at x joining met2 rails through a via1 on each, every rail stretched to it."""
     size = rule("via.1a_a")
     half = draw.strap_width() / 2
     centres = []
-    for rail, _ in ends:
+    for rail in rails:
         middle = round((rail.bottom + rail.top) / 2, 4)
         left = min(rail.left, round(x - size / 2 - rule("m2.5"), 4))
         right = max(rail.right, round(x + size / 2 + rule("m2.5"), 4))
@@ -47,13 +39,14 @@ def side_line(cell, x, ends):
 
 
 def quad(layout, w, l, fingers=2):
-    """Two rows of units, the lower one mirrored so both share one source rail.
+    """Two rows of units, the lower one mirrored so both share one source rail over an n-tap.
 
     Device A has gate GA and drain DA, device B has GB and DB, and both share
     the source S.  Each device has four units of `fingers` fingers.  GA and DA
     are joined between the rows by met1 lines on the left, GB and DB on the
     right."""
-    name = _name(w, l, fingers)
+    draw.check_finite(("W", w), ("L", l))
+    name = draw.cell_name("quad", w, l, f"f{fingers}")
     if layout.cell(name) is not None:
         raise LayoutError(f"cell {name} drawn twice")
     gate_of = {letter: nets[0] for letter, nets in NETS.items()}
@@ -65,8 +58,13 @@ def quad(layout, w, l, fingers=2):
     result = Quad(cell, rows)
 
     # ROWS
+    # The lower row sits low enough for an n-tap to fit under the shared
+    # source rail, so the rows' inner halves meet LU.3 whatever the width.
     upper, lower = rows
-    shift = round(upper.source_rail.bottom + upper.source_rail.top, 4)
+    rail = upper.source_rail
+    tap_height = draw.tap_width()
+    drop = max(0.0, tech.snap(tap_height - (rail.top - rail.bottom)))
+    shift = round(rail.bottom + rail.top - drop, 4)
     flip = db.DTrans(db.DTrans.M0, db.DVector(0, shift))
     cell.insert(db.DCellInstArray(upper.cell.cell_index(), db.DTrans()))
     cell.insert(db.DCellInstArray(lower.cell.cell_index(), flip))
@@ -86,9 +84,15 @@ def quad(layout, w, l, fingers=2):
         ends = []
         for row in rows:
             rails = row.gate_rails if net.startswith("G") else row.drain_rails
-            ends.append((moved(rails[net], row), x))
+            ends.append(moved(rails[net], row))
         result.rails[net] = ("met1", side_line(cell, tech.snap(x) if x > 0 else -tech.snap(-x), ends))
-    result.rails["S"] = ("met1", upper.source_rail)
+
+    # BODY TAP UNDER THE SOURCE RAIL
+    # Contacted to li only, because the widened met1 rail passes over it.
+    draw.tap_strip(cell, "n", 0, round(rail.top - tap_height, 4), upper.length, rail.top,
+                   metal=False)
+    result.rails["S"] = ("met1", box(cell, "met1", 0, round(rail.bottom - drop, 4),
+                                     upper.length, rail.top))
     well = upper.nwell
     bottom = moved(lower.nwell, lower)
     result.nwell = box(cell, "nwell", well.left, bottom.bottom, well.right, well.top)

@@ -34,6 +34,7 @@ def minimum_length():
 
 
 def check_parameters(w, l):
+    draw.check_finite(("W", w), ("L", l))
     allowed = widths()
     if not any(abs(w - value) < 1e-9 for value in allowed):
         raise LayoutError(f"W = {w} um is not a width of {DEVICE}, expected one of {sorted(allowed)}")
@@ -45,9 +46,7 @@ def check_parameters(w, l):
 
 
 def cell_name(w, l):
-    def text(value):
-        return f"{value:g}".replace(".", "p")
-    return f"elbin_{DEVICE}_w{text(w)}_l{text(l)}"
+    return draw.cell_name(DEVICE, w, l)
 
 
 def _head(cell, inner_x, outer_x, w):

@@ -89,7 +89,7 @@ def unit_row(layout, name, device, w, l, fingers, order, gate_of, drain_of, gate
         level = gate_order.index(net)
         middle = round(near + level * pitch, 4)
         via_low = round(middle - size / 2, 4)
-        vx = round((pad.left + pad.right) / 2 - size / 2, 4)
+        vx = round(tech.snap_down((pad.left + pad.right) / 2 - size / 2), 4)
         if level:
             box(cell, "met1", vx - rule("via.4a"), pad.bottom,
                 vx + size + rule("via.4a"), via_low + size + rule("via.5a"))
