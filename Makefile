@@ -41,6 +41,14 @@ signoff-primitives: gds
 signoff-synapse: gds
 	signoff run signoff/synapse.toml
 
+# RANDOM DRAW
+# A score of the generators on random legal parameters, never a gate of make test.
+.PHONY: random-draw
+SEED ?= 20261222
+COUNT ?= 40
+random-draw: $(VENV)/.done
+	$(PY) -m elbin.random_draw --seed $(SEED) --count $(COUNT)
+
 # TESTS
 pytest: gds
 	$(PY) -m pytest -q tests

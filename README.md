@@ -33,6 +33,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `signoff run signoff/primitives.toml` | DRC, LVS, extraction, the match and table_point benches and the planted faults of the 72 primitive test cells (25 with hand-written schematics, 47 swept from `cells/sweep.tsv`), 25 s on two cores on 2026-12-22 as measured by `time taskset -c 0,1 signoff run signoff/primitives.toml` |
 | `make layout-check` | our layout check of the built GDS for a closed guard ring, a dummy at each end of every quad row and an n-tap ring on VPP in the island, on the 16 guard, island and quad test cells, hand-written and swept |
 | `make sizing` | device tables in `elbin/sizing/tables` and the sizing report `docs/sizing_results.md`, from ngspice runs at every corner (see `docs/sizing.md`); `make test` runs it and fails if the committed files change |
+| `make random-draw SEED=N COUNT=40` | COUNT cells with random legal parameters, the seven swept kinds in turn, built in `build/random-draw/N` and judged by signoff's DRC, LVS and extraction. It prints how many are clean and the first reasons of each failing cell. This is a score, run by hand and not by `make test` or CI. A run of 40 cells took 21 s on two cores on 2026-12-23 as measured by `time taskset -c 4,5 make random-draw SEED=20261222 COUNT=40` |
 
 Built files go to `build/`, which is not committed.
 
