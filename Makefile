@@ -32,7 +32,7 @@ sizing: $(VENV)/.done
 
 # The committed tables must come out of a fresh run unchanged.
 sizing-check: sizing
-	git diff --exit-code -- elbin/sizing/tables docs/sizing_results.md
+	git diff --exit-code -- elbin/sizing/tables doc/sizing_results.md
 
 # SIGNOFF
 signoff: signoff-primitives signoff-synapse

@@ -14,7 +14,7 @@ def parse(argv):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (at most 3)")
     parser.add_argument("--build", type=Path, default=Path("build/sizing"))
     parser.add_argument("--tables", type=Path, default=tables.TABLES)
-    parser.add_argument("--report", type=Path, default=spice.ROOT / "docs" / "sizing_results.md")
+    parser.add_argument("--report", type=Path, default=spice.ROOT / "doc" / "sizing_results.md")
     return parser.parse_args(argv)
 
 

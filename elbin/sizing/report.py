@@ -173,7 +173,7 @@ def prediction_section(tune, folder):
 def build(tune, basic, distortion, folder):
     sections = [HEADER, "# Sizing results",
                 "Written by `make sizing` from the schematic-level runs in build/sizing. "
-                "docs/sizing.md describes the method.",
+                "doc/sizing.md describes the method.",
                 devices_section(folder), basic_section(basic, folder), follower_section(tune, folder),
                 well_section(tune, folder), distortion_section(distortion), prediction_section(tune, folder)]
     return "\n\n".join(sections) + "\n"

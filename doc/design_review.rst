@@ -1,0 +1,182 @@
+Design review findings
+======================
+
+These tables follow each finding of the plan's design review ("Design review of the synapse plan") from its failing case to the test or run that must close it, and a finding is marked closed only when that test or run has been made in full. Figures in the failing case and the fix are those of the review (its own calculations and schematic-level ngspice runs), and figures in the state come from the run named beside them. Equation numbers refer to Shoemaker, "A Methodology for Long Time Constant Log-Domain Filters in CMOS".
+
+First review
+------------
+
+The first round found nine serious faults, and the plan was corrected before work started. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1. Well term of the time constant
+     - The expression for tau in the plan shortens tau as VPP falls, against its own statement that the bias for a given corner rises about 150 times, and with a pfet slope factor of 2.2 it gives a factor of 3.8e4. At fixed source-gate voltage the lvt follower carried 3 to 31 times more current with its body at VPP than at VDD. At tt the corner rose far faster than I_B (6.8 Hz at 100 nA, 1090 Hz at 600 nA, regular M_R), and a predictor built on the closed form missed the ``prediction`` row by 5 times or more.
+     - serious
+     - One I0 convention, referred to the body of each device, and the derived formula with unequal body factors. The corner is predicted from extracted device curves (the source-gate voltage of the follower against I_B at its real body and source, and the conductance of M_R at that voltage). The closed form is kept for the weak-inversion study.
+     - The tau_follower study with VPP = VDD against VPP = VDD - 0.5 V, and the ``prediction`` row at every corner.
+     - Open, sign settled. In the tau_follower study of ``make sizing``, lowering VPP by 0.5 V lengthened tau 19 to 29 times with M_R in the VDD well (``doc/sizing.md``). The predictor of ``make sizing`` came within 1.10 of the schematic-level AC runs at all nine points for the lead arrangement. The ``prediction`` row waits for the tune bench and the extracted cell.
+   * - R2. IN below ground behind an ideal sink
+     - At ss, 0 C and 1.5 V, IN sat at -0.16 V with 100 nA of bias and at -0.24 V at the 500 Hz setting, yet every row passed because the ideal current source kept sinking below ground. The floor of 0.15 V in the plan came from one low-bias point.
+     - serious
+     - Every bench sinks IN through an nfet_01v8 mirror and measures the current with a 0 V source. IN of 0.15 V or more at 75 nA and the top of the rated bias is a constraint of the sizing search, and the benches print the lowest IN voltage.
+     - A bench run on the extracted cell at ss, 0 C, 75 nA and the highest rated bias, and a test that no bench deck drives IN with an ideal source.
+     - Open. The synapse benches are not built yet.
+   * - R3. Schematic-level rows not covered by the pending list
+     - With a schematic but no layout, signoff judges the separate item ROW/schematic. On a small trial project the pending row NAME:spec:ROW covered ROW but not ROW/schematic, and the verdict was SIGNOFF FAIL.
+     - serious
+     - The locked pending list holds ``synapse:spec:*/schematic``, which the project narrows row by row.
+     - A CI run with the synapse schematic and benches in place before the layout, ending in SIGNOFF OPEN.
+     - Open. The synapse schematic is not drawn yet, and ``signoff/pending`` does not carry ``synapse:spec:*/schematic`` at present.
+   * - R4. gmin outside signoff
+     - The sizing sweeps, our Monte Carlo and the Verilog-A comparison run ngspice outside signoff at the default gmin. A pfet (W 1 um, L 4 um) with 0.7 V across its drain junction leaked 0.71 pA instead of 0.011 pA. At C = 0.2 pF the 100 Hz setting then gave a gain of 0.86 instead of 0.99, and 0.24 instead of 0.87 at 10 nA of bias.
+     - serious
+     - One options file (``benches/options.spice``) is included by the ``[spice]`` settings of signoff and by every deck of ours.
+     - A pytest that fails when a deck lacks the include, and one point of the sizing table compared with the same point simulated by signoff.
+     - Closed. ``tests/test_decks.py`` fails on a bench deck without the include. The ``table_point`` row of ``signoff/primitives.toml`` biases the extracted ``tc_pfet_island`` where the follower curve of ``make sizing`` gives 10 pA, and ``signoff run signoff/primitives.toml`` read 0.991 to 1.007 times that current at tt, ss and ff. The tt deck of that run, rerun in ngspice from a copy with the options file and gmin taken out of its header, read 13.0 pA.
+   * - R5. Eq. 9 cannot check the THD method
+     - Eq. 9 is the small-signal equation, so integrating it gives no distortion and never the paper's 3.8%.
+     - serious
+     - Integrate Eq. 8 with a single input. It gave 3.84% THD with the mean 1.3% low at eta = 1.4, against the paper's 3.8% and 2%.
+     - A model test that reproduces 3.8% THD from Eq. 8 within 0.2 percentage points.
+     - Open. The behavioural model is not built yet.
+   * - R6. THD margin with the SKY130 slope factor
+     - The pfet slope factor at ss and 0 C is 2.28 to 2.30 (W 2 um, L 2 um). Eq. 15 gives 5.2% THD at that corner with hM = 2.3, and one schematic-level cell gave 4.96% at ss and 0 C. Another sizing gave 3.2%, so the margin depends on the quad.
+     - serious
+     - THD is a constraint of the sizing search at every corner, from Eq. 15 with the extracted hM and from the schematic. A wide quad (W 20 um, L 1 um) lowered the slope factor to 1.63 to 1.84.
+     - The THD table of the sizing report at all nine corner and temperature points, and the ``thd`` row.
+     - Open. ``make sizing`` gives THD at all nine points for the lead candidate (1.75% to 2.89% from the schematic transient, 2.33% to 3.75% from Eq. 15, in ``doc/sizing_results.md``). The sizing search and the ``thd`` row are not built yet.
+   * - R7. Supply current at the sizing point
+     - A regular M_R with a long lvt follower needs 680 nA of bias for 100 Hz, so the supply draws 0.87 to 1.37 uA against 100 nA. The search had no bound on the bias current.
+     - serious
+     - (1 + 1/k_B) I_B of 76 nA or less at the 100 Hz setting is a hard bound of the search at all nine points, and the type and size of the follower come out of the search. M_R in the VPP island with the follower is evaluated as well.
+     - The bias table of the sizing report and the ``supply_current`` row.
+     - Open. The sizing search is not built yet.
+   * - R8. CI time
+     - The locked rows imply about 449 bench runs, near 28 minutes on two cores, and about 50 minutes with our Monte Carlo, the faults, the drawn checks and the build. Running the synapse signoff in both ``make`` and ``make test`` would take about 78 minutes.
+     - serious
+     - CI runs ``make test`` only, with one signoff run per configuration. The gain bench uses the bias from the sizing table with no search, searches take two or three secant steps, and our Monte Carlo loops over seeds inside one ngspice process per worker.
+     - ``make test`` timed under ``taskset -c 0,1`` at the first layout of the synapse and at every review after it.
+     - Open. The synapse has no layout yet.
+   * - R9. Lowest bias below the leakage, and ringing at IN
+     - With an lvt M_R at ff and 70 C the 5 Hz corner needed about 110 fA of follower bias, below the tens of fA of junction leakage into V1, so leakage set the lowest corner. At 0.15 pA the impedance at IN peaked by 30 dB at 9 kHz, which the output does not show because the filter removes it.
+     - serious
+     - The lowest rated bias must be at least ten times the leakage into V1 at ff and 70 C. The tune and floor benches print the peaking of the impedance at IN. The earlier rule that the follower pole lie above the unity-gain frequency of the input loop at 75 nA cannot be met at pico-ampere bias, and the step bench of R11 replaces it.
+     - The floor bench at ff and 70 C, and the IN peaking figure at the lowest rated bias.
+     - Open. The synapse benches are not built yet.
+
+Smaller corrections
+-------------------
+
+The first review also made two minor corrections.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - VPP tap and LVS
+     - The plan did not say that a missing VPP tap also fails LVS, because the body of the follower then floats.
+     - minor
+     - The plan now says so, and our layout check still names the cause.
+     - The planted fault ``vpp_tap_missing`` of ``signoff/primitives.toml``, which must make ``make layout-check`` print "no n-tap joined to VPP".
+     - Open for LVS. The fault passed in ``signoff run signoff/primitives.toml``, where the layout check exited with 2 and named the missing tap. No LVS run of a cell without the tap has been made.
+   * - MiM over devices
+     - The kit's older KLayout deck forbids capm across diffusion, poly, local interconnect and met1 edges, while the newer one allows MiM over devices.
+     - minor
+     - The test cells of the MiM primitive settle which deck signoff runs before the synapse floorplan puts the array over the transistors.
+     - ``tc_mim_over_pfet`` in ``signoff run signoff/primitives.toml``.
+     - Closed for the decks that signoff runs (see the section below).
+
+Review of the sizing change
+---------------------------
+
+The sizing study and a schematic-level probe moved the plan toward a larger M_R and a follower bias of pico-amperes to nano-amperes, to win headroom at ss and 0 C. The review of that change checked each fault by a schematic-level ngspice run where a run could decide it. The probe has a quad of W 20 um and L 1 um, an lvt M_R of W 1 um and L 1 um and an lvt follower of W 4 um and L 1 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R10. M_R loads the follower
+     - M_R takes its current from V1, so the follower carries I_B less a share a = I0R / I0F of it. The probe has a of about 0.25. Its transient at the 100 Hz setting (10 nA mean, modulation 0.5) gave 5.25%, 5.36% and 5.39% THD at ff 70 C, tt 27 C and ss 0 C, above the 5% row. Eq. 15 has no term in a.
+     - serious
+     - The search holds a at 0.05 or less and takes THD from the schematic transient. A W 20 um follower gave 2.9% to 3.1%, and the point with a W 40 um quad, M_R of W 2 um and L 1 um and a W 40 um follower gave 1.7% to 2.0%. The behavioural model and the Verilog-A view carry the loading term where a is not negligible.
+     - THD from the transient at all nine points in the search report, the ``thd`` row, and a model test that reproduces the THD of the probe with a = 0.25 within one percentage point.
+     - Open. The sizing search, the benches and the behavioural model are not built yet.
+   * - R11. The peaking bound of the current gain cannot fail
+     - The plan bounded the peaking of the output current gain to catch ringing in the input loop. The lowpass puts the resonance of the loop 380 to 7500 times above the corner, so the output cannot show it, and the probe measured no peaking at 5 nA to 75 nA. The quality factor of the loop is largest (4 to 6) when I_B is 1% to 2% of the input current, near the 100 Hz setting at 75 nA, which a step at the lowest bias misses.
+     - moderate
+     - The step bench steps the input from 5 nA to 75 nA and back at the 100 Hz setting and at the top of the rated bias, and the lowest IN voltage of the transient must stay at 0.15 V or more. The tune bench prints the peaking of the impedance at IN.
+     - ``in_min_v`` of the step bench in the search report and on the extracted cell, and the overshoot figure of the datasheet.
+     - Open. The step and tune benches and the sizing search are not built yet.
+   * - R12. The predictor's conductance was ambiguous
+     - Read as a conductance in siemens, fc = G_R / (2 pi C UT) comes out about 39 times high and the ``prediction`` row fails everywhere. The plan did not name the current-like G_R (UT times the channel conductance), and with a as large as 0.05 the follower curve must be read at I_B / (1 + a).
+     - minor
+     - The plan names the current-like G_R and the share of the bias that the follower carries.
+     - A predictor test at one point against a hand calculation, and the ``prediction`` row.
+     - Open. ``elbin.sizing.predict.corner_frequency`` takes the current-like G_R from the resistor curve (UT times the channel conductance at VSD = 0). It reads the follower curve at the whole of I_B = k_B I_BIAS, not at I_B / (1 + a), so the share is not in the code yet. No test compares the predictor with a hand calculation. ``tests/test_sizing_tables.py`` checks only that 2 nA at tt and 27 C predicts 100 Hz within 10%.
+   * - R13. A probe figure was misquoted
+     - The plan quoted the corner of the probe as 12 to 17 kHz at 2 nA, which contradicts linear tuning from 78 pA to 160 pA for 100 Hz. That run had reached 20 nA. At 2 nA the probe gave 1.6 to 1.9 kHz.
+     - minor
+     - The figure is corrected, and the top of the rated bias is set from the bias for 500 Hz at ss and 0 C with margin, below the bias where ``in_headroom`` fails.
+     - The tune and headroom benches at ss and 0 C.
+     - Open. The plan now quotes 1.6 to 1.9 kHz at 2 nA. The tune and headroom benches are not built yet.
+
+The same reading found these sound: leakage into V1 and V0 at ff and 70 C (0.12 pA to 0.23 pA, against 15 pA to 50 pA of bias for 5 Hz at the new point), slewing at the 100 Hz setting, the figures at VDD 1.95 V, and start-up at the lowest bias (about 0.1 s, with no latched state).
+
+Second reading
+--------------
+
+A second reading of the plan and the specification was filed later as an issue. It found its cases by reading alone, with no simulation, and gave them no severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - Case 1. No gate checks IN at 75 nA and the top of the rated bias
+     - The bench table of the plan prints the lowest IN voltage but judges it nowhere, the ``state`` bench stops at 50 nA, and only the schematic-level sizing search holds the 0.15 V bound.
+     - not graded
+     - The locked specification row ``in_headroom`` requires ``headroom.in_min_v`` of 0.15 V or more at all nine corner and temperature points, and its stretch twin ``in_headroom_1v4`` asks the same at 1.4 V. The ``headroom`` bench sinks 75 nA through the nfet_01v8 mirror at the highest rated I_BIAS on the extracted cell and prints the voltage at IN. The 0.15 V bound is the compliance of the nfet sink that drives IN, as the port table gives it.
+     - The ``in_headroom`` row of ``signoff/synapse.toml`` at all nine points.
+     - Open. The row ``synapse:spec:in_headroom`` is pending until the headroom bench and the synapse schematic exist. The earlier pending miss ``misses:in_headroom_75na`` has been dropped.
+
+MiM over devices
+----------------
+
+The first review left open whether the MiM array may sit over the transistors. The test cell ``tc_mim_over_pfet`` places a 2x2 array of 5 um by 5 um units over a three-finger pfet with its n-well and n-tap, so capm edges cross n-well, diffusion, tap, poly, li and met1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Result
+   * - ``signoff run signoff/primitives.toml`` with ``tc_mim_over_pfet`` in the cell list
+     - DRC clean in both decks that signoff runs (the kit's ``sky130A_mr.drc`` in KLayout and Magic's full rules), LVS matched, SIGNOFF PASS.
+
+The decks that signoff runs accept capm over devices, so the synapse floorplan may put the array over the transistors. The rule that forbids it, capm.10 ("capm must not straddle nwell, diff, tap, poly, li, m1"), stands only in the kit's older ``sky130A.lydrc``, which signoff does not run. A pass here does not show that capm.10 is met, and a tape-out that must meet it would need the array beside the devices.

@@ -32,7 +32,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make gds` | GDS of every test cell in `build/gds` |
 | `signoff run signoff/primitives.toml` | DRC, LVS, extraction, the match and table_point benches and the planted faults of the 72 primitive test cells (25 with hand-written schematics, 47 swept from `cells/sweep.tsv`), 25 s on two cores on 2026-12-22 as measured by `time taskset -c 0,1 signoff run signoff/primitives.toml` |
 | `make layout-check` | our layout check of the built GDS for a closed guard ring, a dummy at each end of every quad row and an n-tap ring on VPP in the island, on the 16 guard, island and quad test cells, hand-written and swept |
-| `make sizing` | device tables in `elbin/sizing/tables` and the sizing report `docs/sizing_results.md`, from ngspice runs at every corner (see `docs/sizing.md`); `make test` runs it and fails if the committed files change |
+| `make sizing` | device tables in `elbin/sizing/tables` and the sizing report `doc/sizing_results.md`, from ngspice runs at every corner (the method is in `doc/sizing.md`). `make test` runs it and fails if the committed files change |
 
 Built files go to `build/`, which is not committed.
 
@@ -44,5 +44,5 @@ Built files go to `build/`, which is not committed.
 | `cells/` | hand-written SPICE schematics of the primitive test cells, the sweep table `sweep.tsv` and the schematics that `python -m elbin.sweep` writes from it |
 | `benches/` | ngspice decks and the common options file |
 | `signoff/` | configurations, locked limits, pending list |
-| `docs/` | design review table, studies and short reports |
+| `doc/` | the design review table `design_review.rst`, the sizing study and its report, short reports |
 | `tests/` | pytest, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` |

@@ -2,7 +2,7 @@
 
 # Sizing results
 
-Written by `make sizing` from the schematic-level runs in build/sizing. docs/sizing.md describes the method.
+Written by `make sizing` from the schematic-level runs in build/sizing. doc/sizing.md describes the method.
 
 ## Extracted values of the lead candidate
 

@@ -1,6 +1,6 @@
 # Sizing from extracted devices
 
-The synapse is sized from ngspice sweeps of the SKY130 pfets rather than from textbook constants. `make sizing` runs the sweeps at tt, ss and ff and at 0, 27 and 70 C, writes the device tables in `elbin/sizing/tables/`, and checks the relations of Shoemaker's paper and the corner predictor against schematic-level runs of the cell. All figures below come from that run, and the full tables are in `docs/sizing_results.md`, which the same run writes. On two cores it takes about 40 s.
+The synapse is sized from ngspice sweeps of the SKY130 pfets rather than from textbook constants. `make sizing` runs the sweeps at tt, ss and ff and at 0, 27 and 70 C, writes the device tables in `elbin/sizing/tables/`, and checks the relations of Shoemaker's paper and the corner predictor against schematic-level runs of the cell. All figures below come from that run, and the full tables are in `doc/sizing_results.md`, which the same run writes. On two cores it takes about 40 s.
 
 ## Device convention
 
