@@ -25,7 +25,7 @@ layout-check: gds
 	$(PY) -m elbin.check.layout build/gds
 
 # SIZING
-# At most three single-threaded ngspice processes run at once.
+# Two single-threaded ngspice processes at once, one for each core of CI's machine.
 SIZING_JOBS ?= 2
 sizing: $(VENV)/.done
 	$(PY) -m elbin.sizing --jobs $(SIZING_JOBS)

@@ -91,9 +91,9 @@ The first review also made two minor corrections.
    * - VPP tap and LVS
      - The plan did not say that a missing VPP tap also fails LVS, because the body of the follower then floats.
      - minor
-     - The plan now says so, and our layout check still names the cause.
-     - The planted fault ``vpp_tap_missing`` of ``signoff/primitives.toml``, which must make ``make layout-check`` print "no n-tap joined to VPP".
-     - Open for LVS. The fault passed in ``signoff run signoff/primitives.toml``, where the layout check exited with 2 and named the missing tap. No LVS run of a cell without the tap has been made.
+     - The plan now says so. Since the LU.3 repair the generator itself refuses an island with no n-tap within reach of its devices, and our layout check still names a ring that no VPP label reaches.
+     - The planted fault ``vpp_tap_missing`` of ``signoff/primitives.toml``, which must make ``make gds`` fail with the LU.3 message, and ``vpp_label_off_tap``, which must make ``make layout-check`` print "no n-tap joined to VPP".
+     - Open for LVS. Both faults were caught in ``signoff run signoff/primitives.toml`` on 2026-12-23. A cell without the tap can no longer be built, so no LVS run of one has been made.
    * - MiM over devices
      - The kit's older KLayout deck forbids capm across diffusion, poly, local interconnect and met1 edges, while the newer one allows MiM over devices.
      - minor
@@ -164,6 +164,46 @@ A second reading of the plan and the specification was filed later as an issue. 
      - The locked specification row ``in_headroom`` requires ``headroom.in_min_v`` of 0.15 V or more at all nine corner and temperature points, and its stretch twin ``in_headroom_1v4`` asks the same at 1.4 V. The ``headroom`` bench sinks 75 nA through the nfet_01v8 mirror at the highest rated I_BIAS on the extracted cell and prints the voltage at IN. The 0.15 V bound is the compliance of the nfet sink that drives IN, as the port table gives it.
      - The ``in_headroom`` row of ``signoff/synapse.toml`` at all nine points.
      - Open. The row ``synapse:spec:in_headroom`` is pending until the headroom bench and the synapse schematic exist. The earlier pending miss ``misses:in_headroom_75na`` has been dropped.
+
+Random draw of the primitives
+-----------------------------
+
+A random draw of 40 legal parameter sets (``make random-draw SEED=20261222 COUNT=40``) found these faults in the generators. The scores before and after the repair are in ``doc/primitives.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - P1. Gate contacts off the grid at odd lengths
+     - The gate and dummy contacts were centred on the gate, which puts them on a half-grid point when L is an odd multiple of 5 nm (L = 0.355 um, 5.005 um). licon, mcon, li, npc and the met1 jogs of quads and mirrors followed (x.1b), a one-finger gate li was re-centred to 0.077 um of enclosure (li.5), and a quad had a 0.169 um contact where half-grid ends rounded apart (licon.3, ct.1_a).
+     - serious
+     - Contacts are placed on the grid at the nearest point on the low side of the centre, the li of a short gate contact row is widened outward to the grid on both sides, and the quad's via jogs are snapped the same way.
+     - ``tests/test_grid_and_taps.py`` builds nine cells at odd lengths and finds no vertex off the 5 nm grid. The failing rows and four more at odd lengths are in ``cells/sweep.tsv`` and ``signoff run signoff/primitives.toml``.
+     - Closed. All 85 test cells were clean in DRC and matched in LVS in ``signoff run signoff/primitives.toml`` on 2026-12-23.
+   * - P2. p-diffusion beyond LU.3 of every n-tap
+     - A plain pfet had one n-tap strip above its gate rail and failed Magic's LU.3 at W = 14.5 um and 20 um. A quad that is both tall and long (W 13.83 um, L 1.84 um, four fingers a unit) left the inner halves of its rows more than 15 um from the island's ring.
+     - serious
+     - The reach (14.915 um, the sum of the grows of Magic's ``ntap_reach`` layer) is read from the kit. A plain or guarded pfet gets a second n-tap below its source rail when the first does not reach, and the quad has an n-tap under its shared source rail, contacted to li only. Every test cell is checked for reach when it is drawn, and a size that the taps cannot reach is refused with the LU.3 message.
+     - ``tests/test_grid_and_taps.py`` (diffusion at the reach passes and 5 nm past it fails, a plain pfet gets its second tap only when needed, sizes beyond two taps are refused). The plain pfets of W 14.5 um and 20 um and the tall quads are in the primitives sign-off.
+     - Closed for the test cells. The synapse layout must call the same reach check.
+   * - P3. Guard margin raised silently
+     - ``elbin/cells.py`` raised a guard margin below 0.505 um to 0.505 um without saying so.
+     - minor
+     - A margin under psdm.1 + psd.5a is refused with the rule's name, and a negative island margin is refused.
+     - ``tests/test_grid_and_taps.py``, a margin 5 nm under the rule and one at it.
+     - Closed.
+   * - P4. A size that is no number
+     - A NaN or infinite W or L ended in a Python conversion error rather than a layout error naming the parameter.
+     - minor
+     - Every generator refuses a NaN, an infinite or a non-numeric size by its name before anything is drawn.
+     - ``tests/test_grid_and_taps.py``, 56 cases over every generator.
+     - Closed.
 
 MiM over devices
 ----------------

@@ -1,0 +1,56 @@
+# Layout primitives
+
+Every primitive is drawn by Python with klayout.db from rule values that `elbin/tech.py` reads from the kit's own rule files by rule name. Each primitive draws its device in a cell of its own, and `elbin/cells.py` places it in a test cell with its taps and port labels. A test cell is signed off alone in `signoff/primitives.toml` against a SPICE schematic, hand-written for the `tc_` cells and written by `python -m elbin.sweep` from `cells/sweep.tsv` for the `sw_` cells.
+
+## Ports
+
+| Primitive | Net | Metal | Place |
+|---|---|---|---|
+| pfet_01v8, pfet_01v8_lvt | G | met1 | rail above the diffusion, over the gate contacts |
+| | S | met1 | rail below the diffusion |
+| | D | met2 | rail over the diffusion |
+| quad | GA, DA | met1 | lines left of the rows |
+| | GB, DB | met1 | lines right of the rows |
+| | S | met1 | rail between the rows, shared by both |
+| mirror | IN | met2 | gate rail above the row, joined to the reference drain on the left |
+| | OUT | met2 | rail over the diffusion |
+| | S | met1 | rail below the row |
+| mim_array | TOP | met4 | strap over the top plates |
+| | BOT | met3 | rail of the bottom plates |
+| res_xhigh_po | R0, R1 | met1 | heads at the two ends |
+| pnp_05v5 | E, B, C | met1 | emitter, base ring and collector ring |
+
+The test cells add these ports.
+
+| Test cell | Net | Metal | Place |
+|---|---|---|---|
+| plain and guarded pfet | B | met1 | n-tap strip above the gate rail |
+| every cell with a p-tap strip | VSS | met1 | p-tap strip below the device |
+| guarded pfet | VSS | met1 | bottom side of the p-tap guard ring |
+| island pfet | VPP | met1 | bottom side of the island's n-tap ring |
+| quad, mirror | B | met1 | bottom side of the island's n-tap ring |
+
+## Taps and latch-up
+
+Magic's full rules require every p-diffusion to lie within LU.3 of an n-tap contact in its own n-well. The kit builds the rule as a layer grown from the n-tap contacts in steps that stay inside the n-well, and the steps add up to 14.915 um, which `tech.rule("LU.3")` reads. When a test cell is drawn, `draw.check_tap_reach` grows the n-tap contact cuts by that distance inside the n-well and refuses the cell if any p-diffusion is left over.
+
+- A plain or guarded pfet has an n-tap strip above its gate rail. Where that strip does not reach the bottom of the diffusion (from W of about 14 um), a second strip is drawn below the source rail in the same n-well. With both strips, W up to about 26 um is reached, and a wider device is refused.
+- The quad has an n-tap strip under its shared source rail, between the two rows. It is contacted to li only, because the source rail passes over it on met1, and it joins B through the n-well. With the island's ring above and below, each row is reached at any length for unit W up to about 26 um.
+- A mirror and an island pfet sit inside an n-tap ring, which reaches a single row from both sides.
+
+## Grid
+
+Every vertex lies on the 5 nm grid for any W and L on that grid. Gate and dummy contacts are placed on the grid point nearest the centre of the gate on its low side, so a gate of odd length in 5 nm steps has its contact 2.5 nm off centre. The li of a short gate contact row is widened outward to the grid on both sides to keep li.5.
+
+## Random draw
+
+`make random-draw SEED=N COUNT=40` draws COUNT legal parameter sets over the seven swept kinds in turn, builds them in `build/random-draw/N`, and prints how many are clean in signoff's DRC, LVS and extraction. It is a score and never gates CI. A failing case it finds goes into `cells/sweep.tsv`, where it stays in the primitives sign-off for good.
+
+| Run | Code | Clean | Failures |
+|---|---|---|---|
+| `make random-draw SEED=20261222 COUNT=40` | before the repair | 21 of 40 | 15 with off-grid vertices (x.1b), one of them with li.5, and 5 with LU.3, one of them off the grid too |
+| `make random-draw SEED=20261222 COUNT=40` | after the repair | 40 of 40 | none |
+| `make random-draw SEED=1 COUNT=40` | after the repair | 40 of 40 | none, one draw refused (a mirror of W 0.45 um, too narrow for two drain rails) |
+| `make random-draw SEED=2 COUNT=40` | after the repair | 40 of 40 | none |
+
+All runs were made on 2026-12-23. A run of 40 cells takes about 22 s on two cores. An earlier draw of 40 with the same seed, made with a script that was not kept, scored 26 of 40, so the two draws are not the same cells.
