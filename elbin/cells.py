@@ -201,8 +201,8 @@ def build_mirror_cell(layout, name):
     return draw_mirror_cell(layout, name, *MIRROR_CELLS[name])
 
 
-def draw_mirror_cell(layout, name, w, l, ratio):
-    return _ringed(layout, name, mirror(layout, w, l, ratio))
+def draw_mirror_cell(layout, name, w, l, ratio, device="pfet_01v8"):
+    return _ringed(layout, name, mirror(layout, w, l, ratio, device))
 
 
 def build_mim_cell(layout, name):
