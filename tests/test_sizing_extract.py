@@ -195,3 +195,27 @@ def test_sweep_with_v1_outside_the_supply_fails(behavioural_run, tmp_path):
     sweep.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(extract.ExtractionError, match="V1"):
         extract.read_sweeps(tmp_path, (TEMP,), behavioural_sweeps())
+
+
+def test_input_fit_for_the_quads_asked_for(behavioural_run):
+    sweep_list = behavioural_sweeps()
+    point = extract.read_sweeps(behavioural_run, (TEMP,), sweep_list)[TEMP]
+    fits, _, _, _ = extract.extract_point("tt", TEMP, point, sweep_list, quads=(BEHAVIOURAL,))
+    assert {row["range"] for row in fits if row["source"] == row["body"]} == {"weak", "input"}
+    assert all(row["range"] == "weak" for row in fits if row["source"] != row["body"])
+
+
+def test_candidate_sweeps_fit_every_device_once():
+    quad, follower, resistor = Device("pfet_01v8", 40, 1), Device("pfet_01v8_lvt", 40, 1), Device("pfet_01v8_lvt", 2, 1)
+    found = extract.candidate_sweeps(quad, [follower], [resistor, follower])
+    fits = sorted((sweep.device, sweep.source, sweep.body) for sweep in found if sweep.role == "fit")
+    assert fits == sorted((device, source, body) for device in (quad, follower, resistor)
+                          for source, body in extract.FIT_BIASES)
+    assert {sweep.device for sweep in found if sweep.role == "follower"} == {follower}
+    assert {sweep.device for sweep in found if sweep.role == "plus"} == {resistor, follower}
+
+
+def test_extraction_without_a_follower_fails(tmp_path):
+    with pytest.raises(extract.ExtractionError, match="follower"):
+        extract.extract_tables(tmp_path / "tables", tmp_path / "runs", Device("pfet_01v8", 8, 1), [],
+                               [Device("pfet_01v8_lvt", 0.42, 4)])

@@ -18,13 +18,6 @@ def parse(argv):
     return parser.parse_args(argv)
 
 
-def extraction_jobs(build):
-    sweep_list = extract.sweeps()
-    jobs = [(extract.device_deck(spice.models(corner), TEMPS, sweep_list), build / f"device_{corner}",
-             extract.device_outputs(TEMPS)) for corner in CORNERS]
-    return sweep_list, jobs
-
-
 def cell_jobs(build):
     jobs = []
     for corner in CORNERS:
@@ -35,26 +28,12 @@ def cell_jobs(build):
     return jobs
 
 
-def write_tables(build, sweep_list, folder):
-    rows = {kind: [] for kind in tables.FILES}
-    for corner in CORNERS:
-        results = extract.read_sweeps(build / f"device_{corner}", TEMPS, sweep_list)
-        for temp in TEMPS:
-            fits, followers, resistors, probes = extract.extract_point(corner, temp, results[temp], sweep_list)
-            rows["device"] += fits
-            rows["follower"] += followers
-            rows["resistor"] += resistors
-            rows["operating"].append(probes)
-    for kind, found in rows.items():
-        tables.write_table(kind, found, folder)
-
-
 def main(argv=None):
     args = parse(sys.argv[1:] if argv is None else argv)
     build = args.build.resolve()
-    sweep_list, jobs = extraction_jobs(build)
-    spice.run_all(jobs + cell_jobs(build), args.jobs)
-    write_tables(build, sweep_list, args.tables)
+    sweep_list = extract.sweeps()
+    spice.run_all(extract.extraction_jobs(build, sweep_list) + cell_jobs(build), args.jobs)
+    extract.write_tables(build, sweep_list, args.tables)
     predict.reload()
 
     tune, basic = {}, {}

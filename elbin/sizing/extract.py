@@ -1,11 +1,12 @@
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from elbin.sizing import spice
-from elbin.sizing.devices import (DEVICES, FOLLOWERS, INPUT_MEAN, KIT_PREFIX, QUAD, QUADS, RESISTORS,
-                                  VDD, VPP, thermal_voltage)
+from elbin.sizing import spice, tables
+from elbin.sizing.devices import (CORNERS, DEVICES, FOLLOWERS, INPUT_MEAN, KIT_PREFIX, QUAD, QUADS, RESISTORS,
+                                  TEMPS, VDD, VPP, thermal_voltage)
 
 VSG_MIN = -0.3
 VSG_MAX = 1.5
@@ -16,6 +17,9 @@ VSG_STEP = 0.0005
 FIT_VSD = 0.2                          # V, above 4 UT at 70 C
 CONDUCTANCE_STEP = 1e-3                # V either side of VSD = 0
 CONDUCTANCE_FLOOR = 1e-15              # A
+# ngspice stops its Newton steps a few uV from V1 with a wide quad (3 uV with W 40 um), and
+# 10 uV of spread over a sweep moves a current by at most 0.05% at 0 C.
+V1_SPREAD = 1e-5                       # V
 PROBE_FREQUENCY = 1e3
 # Source and body of the fits. With the source at the body only VSB = 0 matters, so one
 # row stands for a device at VDD in the VDD well and at VPP in the island alike.
@@ -128,7 +132,7 @@ def read_sweeps(folder, temps, sweep_list, vdd=VDD):
             currents.append(raw if sweep.role == "follower" else -raw)
         if len(vsg) < 3 or np.any(np.diff(vsg) <= 0):
             raise ExtractionError(f"{path}: sweep is not increasing")
-        if not (0 < v1.min() and v1.max() < vdd) or np.ptp(v1) > 1e-6:
+        if not (0 < v1.min() and v1.max() < vdd) or np.ptp(v1) > V1_SPREAD:
             raise ExtractionError(f"{path}: V1 of {v1[0]:.4g} V is not a steady point inside the supply")
         ac_path = folder / f"ac_{t}.txt"
         ac = spice.read_table(ac_path)
@@ -216,7 +220,7 @@ def node_voltage(node, v1, vdd=VDD, vpp=VPP):
     return {"vdd": vdd, "vpp": vpp, "v1": v1}[node]
 
 
-def extract_point(corner, temp, point, sweep_list, vdd=VDD, vpp=VPP):
+def extract_point(corner, temp, point, sweep_list, vdd=VDD, vpp=VPP, quads=QUADS):
     """Rows of the device table, follower curve and resistor curve for one corner and temperature."""
     ut = thermal_voltage(temp)
     v1 = point["v1"]
@@ -228,7 +232,7 @@ def extract_point(corner, temp, point, sweep_list, vdd=VDD, vpp=VPP):
             vs = node_voltage(sweep.source, v1, vdd, vpp)
             vb = vs if sweep.body == sweep.source else node_voltage(sweep.body, v1, vdd, vpp)
             windows = [("weak", fit_window(sweep.device))]
-            if sweep.device in QUADS and sweep.body == sweep.source:
+            if sweep.device in quads and sweep.body == sweep.source:
                 windows.append(("input", INPUT_RANGE))
             for name, window in windows:
                 try:
@@ -253,3 +257,40 @@ def extract_point(corner, temp, point, sweep_list, vdd=VDD, vpp=VPP):
                       for v, g in zip(grid, curve)]
     probes = dict(corner=corner, temp=temp, v1=v1, **point["probes"])
     return fits, followers, resistors, probes
+
+
+# TABLES OF A DEVICE LIST
+def extraction_jobs(build, sweep_list, corners=CORNERS, temps=TEMPS, reference=QUAD,
+                    resistor=RESISTORS[0]):
+    return [(device_deck(spice.models(corner), temps, sweep_list, reference=reference, resistor=resistor),
+             Path(build) / f"device_{corner}", device_outputs(temps)) for corner in corners]
+
+
+def write_tables(build, sweep_list, folder, corners=CORNERS, temps=TEMPS, quads=QUADS):
+    rows = {kind: [] for kind in tables.FILES}
+    for corner in corners:
+        results = read_sweeps(Path(build) / f"device_{corner}", temps, sweep_list)
+        for temp in temps:
+            fits, followers, resistors, probes = extract_point(corner, temp, results[temp], sweep_list,
+                                                               quads=quads)
+            rows["device"] += fits
+            rows["follower"] += followers
+            rows["resistor"] += resistors
+            rows["operating"].append(probes)
+    return [tables.write_table(kind, found, folder) for kind, found in rows.items()]
+
+
+def candidate_sweeps(quad, followers, resistors):
+    """Sweeps with fit rows for the quad, every follower and every resistor, each device once."""
+    devices = tuple(dict.fromkeys((quad, *followers, *resistors)))
+    return sweeps(devices, tuple(followers), tuple(resistors))
+
+
+def extract_tables(folder, build, quad, followers, resistors, corners=CORNERS, temps=TEMPS, jobs=2):
+    """Paths of the four tables for these devices, a multi-finger device given by its total W."""
+    if not followers or not resistors:
+        raise ExtractionError("extraction needs at least one follower and one resistor")
+    sweep_list = candidate_sweeps(quad, followers, resistors)
+    # drain probe on the first resistor
+    spice.run_all(extraction_jobs(build, sweep_list, corners, temps, quad, resistors[0]), jobs)
+    return write_tables(build, sweep_list, folder, corners, temps, quads=(quad,))

@@ -43,7 +43,8 @@ def load(folder=tables.TABLES):
 def _select(rows, **wanted):
     found = [row for row in rows if all(row[key] == value for key, value in wanted.items())]
     if not found:
-        raise PredictionError(f"no table rows for {wanted}")
+        named = " ".join(f"{key} {getattr(value, 'name', value)}" for key, value in wanted.items())
+        raise PredictionError(f"no table rows for {named}")
     return found
 
 
@@ -80,6 +81,14 @@ def resistor_g_ut(vsg, corner, temp, body, device=RESISTOR, folder=tables.TABLES
 def total_capacitance(cap, corner, temp, resistor_body, folder=tables.TABLES):
     point = operating_point(corner, temp, folder)
     return cap + point["c_gate_quad_f"] + point[f"c_drain_resistor_{resistor_body}_f"]
+
+
+def share(corner, temp, arrangement="island", follower=FOLLOWER, resistor=RESISTOR, folder=tables.TABLES):
+    """Share a = I0R / I0F of the weak-inversion fits with the source at V1 and each device's body."""
+    setup = ARRANGEMENTS[arrangement]
+    f_row = device_row(corner, temp, follower, "v1", setup.follower_body, folder=folder)
+    r_row = device_row(corner, temp, resistor, "v1", setup.resistor_body, folder=folder)
+    return r_row["i0_a"] / f_row["i0_a"]
 
 
 def corner_frequency(i_bias, corner, temp, arrangement="island", k_b=1.0, cap=2e-12,

@@ -107,8 +107,10 @@ The table gives the worst ratio either way of predicted to simulated corner over
 
 The lead arrangement stays within 1.1 at all nine points, and the worst points are at the lowest bias and 70 C. With M_R in the VDD well the predictor exceeds the limit of 1.5 at 70 C by 72% (tt), 157% (ss) and 30% (ff), always at 20 pA. There the junction leakage of the M_R drain into V0 acts as a parasitic pseudo-resistor (Section IV-A), the simulated corner sits above the prediction and the passband gain falls to 0.63. The predictor has no leakage term, so for the VDD well it holds only above about 0.1 nA at 70 C.
 
+Other devices get tables of their own from `elbin.sizing.extract.extract_tables`. It takes the quad that sets V1 and whose gate is probed, the followers and the resistors, runs one device deck per corner for just those devices with the fits of each, and writes the four tables into a folder that the predictor then reads. A multi-finger device is given by its total W. The drain probe sees the first resistor of the list. `elbin.sizing.predict.share` returns a = I0R / I0F from the weak-inversion fits with the source at V1 and the body of each device in the arrangement.
+
 ## Open points
 
 - The predictor needs a leakage term before the search can use it for M_R in the VDD well at low bias.
-- The tables hold V1 at the 10 nA mean input of the lead quad. Another quad, or the 5 nA and 50 nA inputs of the state row, move V1 and with it the follower and resistor curves in the VDD-well arrangement.
+- Each set of tables holds V1 at the 10 nA mean input of its own quad. The 5 nA and 50 nA inputs of the state row move V1 and with it the follower and resistor curves in the VDD-well arrangement.
 - The schematic cell has an ideal capacitor and drawn junction areas of 0.29 um times W, so the extracted cell will differ in leakage and in the capacitance at V0.
