@@ -43,7 +43,8 @@ def load(folder=tables.TABLES):
 def _select(rows, **wanted):
     found = [row for row in rows if all(row[key] == value for key, value in wanted.items())]
     if not found:
-        raise PredictionError(f"no table rows for {wanted}")
+        named = " ".join(f"{key} {getattr(value, 'name', value)}" for key, value in wanted.items())
+        raise PredictionError(f"no table rows for {named}")
     return found
 
 
@@ -82,17 +83,26 @@ def total_capacitance(cap, corner, temp, resistor_body, folder=tables.TABLES):
     return cap + point["c_gate_quad_f"] + point[f"c_drain_resistor_{resistor_body}_f"]
 
 
+def share(corner, temp, arrangement="island", follower=FOLLOWER, resistor=RESISTOR, folder=tables.TABLES):
+    """Share a = I0R / I0F of the weak-inversion fits with the source at V1 and each device's body."""
+    setup = ARRANGEMENTS[arrangement]
+    f_row = device_row(corner, temp, follower, "v1", setup.follower_body, folder=folder)
+    r_row = device_row(corner, temp, resistor, "v1", setup.resistor_body, folder=folder)
+    return r_row["i0_a"] / f_row["i0_a"]
+
+
 def corner_frequency(i_bias, corner, temp, arrangement="island", k_b=1.0, cap=2e-12,
                      follower=FOLLOWER, resistor=RESISTOR, folder=tables.TABLES):
     """Predicted corner frequency in Hz at a bias reference current I_BIAS (I_B = k_B I_BIAS).
 
-    M_F carries I_B at the source-gate voltage read from its curve. M_R sees the same
-    voltage, as its gate is on IN and its source on V1, and UT times its conductance at
-    VSD = 0 is G_R. Then fc = G_R / (2 pi C UT), with C the capacitor plus the gate of
-    M_OUT and the drain of M_R.
+    M_F carries I_B / (1 + a) at the source-gate voltage read from its curve, with a the
+    share of M_R. M_R sees the same voltage, as its gate is on IN and its source on V1,
+    and UT times its conductance at VSD = 0 is G_R. Then fc = G_R / (2 pi C UT), with C
+    the capacitor plus the gate of M_OUT and the drain of M_R.
     """
     setup = ARRANGEMENTS[arrangement]
-    vsg = follower_vsg(k_b * i_bias, corner, temp, setup.follower_body, follower, folder)
+    a = share(corner, temp, arrangement, follower, resistor, folder)
+    vsg = follower_vsg(k_b * i_bias / (1 + a), corner, temp, setup.follower_body, follower, folder)
     g_ut = resistor_g_ut(vsg, corner, temp, setup.resistor_body, resistor, folder)
     capacitance = total_capacitance(cap, corner, temp, setup.resistor_body, folder)
     return g_ut / (2 * math.pi * capacitance * thermal_voltage(temp))
