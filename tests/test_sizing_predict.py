@@ -41,9 +41,9 @@ def hand_frequency(current):
 
 def test_prediction_against_a_hand_calculation():
     predicted = predict.corner_frequency(BIAS, "tt", 27, "island", k_b=1.0, cap=CAP)
-    assert predicted == pytest.approx(hand_frequency(BIAS / (1 + hand_share())), rel=1e-3)
-    # the curve read at the whole I_B lies outside the tolerance
-    assert abs(hand_frequency(BIAS) / predicted - 1) > 0.01
+    assert predicted == pytest.approx(hand_frequency(BIAS), rel=1e-3)
+    # the curve read at I_B / (1 + a) lies outside the tolerance
+    assert abs(hand_frequency(BIAS / (1 + hand_share())) / predicted - 1) > 0.01
 
 
 def test_share_from_the_device_rows():

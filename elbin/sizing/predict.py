@@ -95,14 +95,13 @@ def corner_frequency(i_bias, corner, temp, arrangement="island", k_b=1.0, cap=2e
                      follower=FOLLOWER, resistor=RESISTOR, folder=tables.TABLES):
     """Predicted corner frequency in Hz at a bias reference current I_BIAS (I_B = k_B I_BIAS).
 
-    M_F carries I_B / (1 + a) at the source-gate voltage read from its curve, with a the
-    share of M_R. M_R sees the same voltage, as its gate is on IN and its source on V1,
-    and UT times its conductance at VSD = 0 is G_R. Then fc = G_R / (2 pi C UT), with C
-    the capacitor plus the gate of M_OUT and the drain of M_R.
+    M_F carries I_B at the source-gate voltage read from its curve. M_R sees the same
+    voltage, as its gate is on IN and its source on V1, and UT times its conductance at
+    VSD = 0 is G_R. Then fc = G_R / (2 pi C UT), with C the capacitor plus the gate of
+    M_OUT and the drain of M_R.
     """
     setup = ARRANGEMENTS[arrangement]
-    a = share(corner, temp, arrangement, follower, resistor, folder)
-    vsg = follower_vsg(k_b * i_bias / (1 + a), corner, temp, setup.follower_body, follower, folder)
+    vsg = follower_vsg(k_b * i_bias, corner, temp, setup.follower_body, follower, folder)
     g_ut = resistor_g_ut(vsg, corner, temp, setup.resistor_body, resistor, folder)
     capacitance = total_capacitance(cap, corner, temp, setup.resistor_body, folder)
     return g_ut / (2 * math.pi * capacitance * thermal_voltage(temp))

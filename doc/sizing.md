@@ -89,23 +89,23 @@ Eq. 15 with the large-signal hM overstates the distortion by 0.3 to 1.2 points a
 
 ## Corner predictor
 
-`elbin.sizing.predict.corner_frequency` reads the committed tables. It takes I_B = k_B I_BIAS and the share a = I0R / I0F of design review R12, reads the source-gate voltage of M_F from its curve at I_B / (1 + a), reads G_R of M_R at that voltage from the resistor curve, and returns fc = G_R / (2 pi C UT) with C the capacitor plus the gate of M_OUT and the drain of M_R. It raises an error when I_B or the voltage lies outside the curves. The tune bench's prediction_ratio calls it with the corner, the temperature and the arrangement.
+`elbin.sizing.predict.corner_frequency` reads the committed tables. It takes I_B = k_B I_BIAS, reads the source-gate voltage of M_F from its curve, reads G_R of M_R at that voltage from the resistor curve, and returns fc = G_R / (2 pi C UT) with C the capacitor plus the gate of M_OUT and the drain of M_R. It raises an error when I_B or the voltage lies outside the curves. The tune bench's prediction_ratio calls it with the corner, the temperature and the arrangement.
 
 The table gives the worst ratio either way of predicted to simulated corner over I_BIAS of 20 pA to 50 nA, where the simulated corners of the lead arrangement span 0.44 Hz to 3.3 kHz (from `make sizing`).
 
 | Corner | T (C) | Island (lead) | M_R in the VDD well | VPP = VDD |
 |---|---|---|---|---|
-| tt | 0 | 1.020 | 1.428 | 1.015 |
-| tt | 27 | 1.021 | 1.293 | 1.015 |
-| tt | 70 | 1.080 | 2.805 | 1.080 |
-| ss | 0 | 1.010 | 1.428 | 1.012 |
-| ss | 27 | 1.013 | 1.344 | 1.013 |
-| ss | 70 | 1.113 | 4.001 | 1.127 |
-| ff | 0 | 1.036 | 1.670 | 1.028 |
-| ff | 27 | 1.037 | 1.388 | 1.025 |
-| ff | 70 | 1.075 | 2.307 | 1.064 |
+| tt | 0 | 1.004 | 1.160 | 1.004 |
+| tt | 27 | 1.003 | 1.149 | 1.006 |
+| tt | 70 | 1.056 | 2.580 | 1.066 |
+| ss | 0 | 1.007 | 1.305 | 1.009 |
+| ss | 27 | 1.007 | 1.275 | 1.007 |
+| ss | 70 | 1.100 | 3.852 | 1.120 |
+| ff | 0 | 1.002 | 1.093 | 1.004 |
+| ff | 27 | 1.002 | 1.089 | 1.004 |
+| ff | 70 | 1.033 | 1.948 | 1.040 |
 
-The lead arrangement stays within 1.12 at all nine points, and the worst points are at the lowest bias and 70 C. The share a is 0.010 to 0.039 in the island and 0.035 to 0.47 with M_R in the VDD well, and it lowers every prediction. From 0.2 nA to 50 nA in the island the prediction is now 0.96 to 1.00 of the simulated corner, where the same curves read at the whole I_B gave 0.99 to 1.01 (`make sizing` at commit 64dc585). With M_R in the VDD well the predictor exceeds the limit of 1.5 at ff and 0 C by 11% and at 70 C by 87% (tt), 167% (ss) and 54% (ff), always at 20 pA. There the junction leakage of the M_R drain into V0 acts as a parasitic pseudo-resistor (Section IV-A), the simulated corner sits above the prediction and the passband gain falls to 0.63. The predictor has no leakage term, so for the VDD well it holds only above about 0.1 nA at 70 C.
+The lead arrangement stays within 1.1 at all nine points, and the worst points are at the lowest bias and 70 C. With M_R in the VDD well the predictor exceeds the limit of 1.5 at 70 C by 72% (tt), 157% (ss) and 30% (ff), always at 20 pA. There the junction leakage of the M_R drain into V0 acts as a parasitic pseudo-resistor (Section IV-A), the simulated corner sits above the prediction and the passband gain falls to 0.63. The predictor has no leakage term, so for the VDD well it holds only above about 0.1 nA at 70 C.
 
 Other devices get tables of their own from `elbin.sizing.extract.extract_tables`. It takes the quad that sets V1 and whose gate is probed, the followers and the resistors, runs one device deck per corner for just those devices with the fits of each, and writes the four tables into a folder that the predictor then reads. A multi-finger device is given by its total W. The drain probe sees the first resistor of the list. `elbin.sizing.predict.share` returns a = I0R / I0F from the weak-inversion fits with the source at V1 and the body of each device in the arrangement.
 
