@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds layout-check sizing sizing-check signoff signoff-primitives signoff-synapse test pytest pending clean
+.PHONY: all env gds layout-check sizing sizing-check sizing-search chosen-check signoff signoff-primitives signoff-synapse test pytest pending clean
 
 all: signoff
 
@@ -34,6 +34,16 @@ sizing: $(VENV)/.done
 sizing-check: sizing
 	git diff --exit-code -- elbin/sizing/tables doc/sizing_results.md
 
+# The search runs by hand on four cores. make test re-evaluates the chosen point
+# alone, whose committed figures must come out unchanged.
+SEARCH_JOBS ?= 4
+sizing-search: $(VENV)/.done
+	$(PY) -m elbin.sizing.search --jobs $(SEARCH_JOBS)
+
+chosen-check: $(VENV)/.done
+	$(PY) -m elbin.sizing.search --chosen-only --jobs $(SIZING_JOBS)
+	git diff --exit-code -- elbin/sizing/chosen_figures.csv
+
 # SIGNOFF
 signoff: signoff-primitives signoff-synapse
 signoff-primitives: gds
@@ -57,7 +67,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest layout-check sizing-check signoff pending
+test: pytest layout-check sizing-check chosen-check signoff pending
 
 clean:
 	rm -rf build

@@ -65,38 +65,41 @@ class Candidate:
         return cls(**values)
 
 
-def _junction_terms(w, fingers, junctions):
-    ad, as_, pd, ps = junctions(w, fingers)
-    return f"AD={ad:.4g} AS={as_:.4g} PD={pd:.4g} PS={ps:.4g}"
+def _terms(values):
+    return " ".join(f"{key}={values[key]:.6g}" for key in ("AD", "AS", "PD", "PS"))
 
 
-def simple_junctions(w, fingers):
-    """Drain and source of one strip 0.29 um wide per finger, as the sizing study assumed."""
-    area = 0.29 * w * fingers
-    perimeter = (2 * w + 0.58) * fingers
-    return area, area, perimeter, perimeter
+def subcircuit(candidate, name, prefix=KIT_PREFIX):
+    """Schematic-level cell with the kit's MiM device as C, ports VDD VPP VSS IN OUT IBIAS.
 
-
-def subcircuit(candidate, name, junctions=simple_junctions, prefix=KIT_PREFIX):
-    """Schematic-level cell with the kit's MiM device as C, ports VDD VPP VSS IN OUT IBIAS."""
+    Each device is one finger of W = w with the kit's m, and its junctions are those
+    that the primitives draw, shared strips split between the fingers as Magic does."""
+    from elbin.sizing import geometry
     c = candidate
     quad_m = 4 * c.quad_fingers
-    quad = f"W={c.quad_w:g} L={c.quad_l:g} m={quad_m} {_junction_terms(c.quad_w, 1, junctions)}"
-    follower = (f"W={c.follower_w:g} L={c.follower_l:g} m={c.follower_fingers} "
-                f"{_junction_terms(c.follower_w, 1, junctions)}")
-    resistor = f"W={c.resistor_w:g} L={c.resistor_l:g} {_junction_terms(c.resistor_w, 1, junctions)}"
+    quad_rows = geometry.row_junctions("quad", c.quad_w, c.quad_l, c.quad_fingers)
+    quad_in = geometry.per_finger(quad_rows["A"], quad_m)
+    quad_out = geometry.per_finger(quad_rows["B"], quad_m)
+    follower = geometry.per_finger(
+        geometry.pfet_junctions(c.follower_w, c.follower_l, c.follower_fingers), c.follower_fingers)
+    resistor = geometry.pfet_junctions(c.resistor_w, c.resistor_l, 1)
     kind, w, l = BIAS_MIRROR
-    mirror = f"W={w:g} L={l:g} {_junction_terms(w, 1, junctions)}"
+    mirror = geometry.row_junctions("mirror", w, l, ratio=c.k_b, device=kind)
+    reference = geometry.per_finger(mirror["R"], MIRROR_FINGERS)
+    output = geometry.per_finger(mirror["O"], MIRROR_FINGERS * c.k_b)
     well = "VPP" if c.resistor_well == "vpp" else "VDD"
     return "\n".join([
         f".subckt {name} VDD VPP VSS IN OUT IBIAS",
-        f"XMIN IN V1 VDD VDD {prefix}pfet_01v8 {quad}",
-        f"XMOUT OUT V0 VDD VDD {prefix}pfet_01v8 {quad}",
-        f"XMF VSS IN V1 VPP {prefix}{c.follower_kind} {follower}",
-        f"XMR V0 IN V1 {well} {prefix}{c.resistor_kind} {resistor}",
-        f"XMBR IBIAS IBIAS VDD VDD {prefix}{kind} {mirror} m={MIRROR_FINGERS}",
-        f"XMB V1 IBIAS VDD VDD {prefix}{kind} {mirror} m={MIRROR_FINGERS * c.k_b}",
-        f"XC V0 VDD {prefix}cap_mim_m3_1 W={c.mim_unit:g} L={c.mim_unit:g} m={c.mim_units}",
+        f"XMIN IN V1 VDD VDD {prefix}pfet_01v8 W={c.quad_w:g} L={c.quad_l:g} m={quad_m} {_terms(quad_in)}",
+        f"XMOUT OUT V0 VDD VDD {prefix}pfet_01v8 W={c.quad_w:g} L={c.quad_l:g} m={quad_m} "
+        f"{_terms(quad_out)}",
+        f"XMF VSS IN V1 VPP {prefix}{c.follower_kind} W={c.follower_w:g} L={c.follower_l:g} "
+        f"m={c.follower_fingers} {_terms(follower)}",
+        f"XMR V0 IN V1 {well} {prefix}{c.resistor_kind} W={c.resistor_w:g} L={c.resistor_l:g} "
+        f"{_terms(resistor)}",
+        f"XMBR IBIAS IBIAS VDD VDD {prefix}{kind} W={w:g} L={l:g} m={MIRROR_FINGERS} {_terms(reference)}",
+        f"XMB V1 IBIAS VDD VDD {prefix}{kind} W={w:g} L={l:g} m={MIRROR_FINGERS * c.k_b} {_terms(output)}",
+        *geometry.mim_lines("C", "V0", "VDD", c.mim_unit, c.mim_unit, c.mim_units),
         ".ends",
     ])
 

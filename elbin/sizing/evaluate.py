@@ -8,15 +8,16 @@ from elbin.sizing.candidate import subcircuit
 from elbin.sizing.devices import KIT_PREFIX
 
 VDDS = (1.4, 1.5, 1.95)
+TRANSIENT_VDDS = (1.4, 1.5)      # THD and the step are bounded at 1.5 V and printed at 1.4 V
 VPP_OFFSET = 0.5
 SINK = "sky130_fd_pr__nfet_01v8 W=4 L=2"
 INPUT_MEAN = 10e-9
 STATE_INPUTS = (5e-9, 10e-9, 20e-9, 50e-9)
 HEADROOM_INPUT = 75e-9
-SWEEP_BIASES = tuple(10.0 ** (k / 6) for k in range(-76, -41))     # I_BIAS, 0.2 pA to 0.1 uA
-AC = "ac dec 10 1e-4 1e6"
-THD = dict(frequency=100.0, modulation=0.5, periods=12, analysed=8, step=5e-6)
-STEP = dict(low=5e-9, high=75e-9, up=2e-3, down=12e-3, stop=22e-3, edge=1e-6, step=2e-6)
+SWEEP_BIASES = tuple(10.0 ** (k / 4) for k in range(-48, -27))     # I_BIAS, 1 pA to 0.1 uA
+AC = "ac dec 8 1e-3 1e5"
+THD = dict(frequency=100.0, modulation=0.5, periods=12, analysed=8, step=1e-5)
+STEP = dict(low=5e-9, high=75e-9, up=2e-3, down=12e-3, stop=22e-3, edge=1e-6, step=5e-6)
 
 
 class EvaluationError(RuntimeError):
@@ -212,7 +213,7 @@ def thd_waveform():
     return f"dc {INPUT_MEAN:g} sin({INPUT_MEAN:g} {THD['modulation'] * INPUT_MEAN:g} {THD['frequency']:g})"
 
 
-def transient_deck(models, batch, temps, settings, kind, vdds=VDDS):
+def transient_deck(models, batch, temps, settings, kind, vdds=TRANSIENT_VDDS):
     """THD at the 100 Hz setting, or the input step at the 100 Hz setting and the highest bias."""
     waveform = thd_waveform() if kind == "thd" else step_waveform()
     body, tags = _instances(batch, vdds, waveform)

@@ -8,7 +8,7 @@ from elbin.sizing import spice, tables
 from elbin.sizing.devices import (CORNERS, DEVICES, FOLLOWERS, INPUT_MEAN, KIT_PREFIX, QUAD, QUADS, RESISTORS,
                                   TEMPS, VDD, VPP, thermal_voltage)
 
-VSG_MIN = -0.3
+VSG_MIN = -0.45
 VSG_MAX = 1.5
 # Each sweep point starts from the solution of the one before, and below abstol ngspice
 # accepts a current that is still off by about the square of the step in units of
@@ -35,7 +35,7 @@ WINDOW_FLOOR = 1e-12
 WINDOW_POINTS = 8
 
 FOLLOWER_CURRENTS = tuple(10.0 ** (k / 8) for k in range(-96, -39))   # 1 pA to 10 uA
-RESISTOR_VSG = tuple(round(0.02 * k, 2) for k in range(-10, 51))        # -0.2 V to 1 V
+RESISTOR_VSG = tuple(round(0.02 * k, 2) for k in range(-20, 51))        # -0.4 V to 1 V
 
 
 class ExtractionError(ValueError):

@@ -155,3 +155,22 @@ def mirror_area(w, l, ratio, device="pfet_01v8"):
     top = cells.draw_mirror_cell(layout, SCRATCH, w, l, ratio, device)
     width, height = _size(_placed_extent(top))
     return round(width * height, 4)
+
+
+def array_shape(units):
+    """Rows and columns of a near-square array of the given number of units."""
+    rows = max(1, int(units ** 0.5))
+    return rows, -(-units // rows)
+
+
+def cell_area(candidate):
+    """Estimated area in um2 of C and the devices: the larger of the MiM array and the devices.
+
+    The array is placed over the transistors, so the two do not add up."""
+    c = candidate
+    width, height = array_size(c.mim_unit, c.mim_unit, *array_shape(c.mim_units))
+    devices = (quad_area(c.quad_w, c.quad_l, c.quad_fingers)
+               + pfet_area(c.follower_w, c.follower_l, c.follower_fingers, c.follower_kind)
+               + pfet_area(c.resistor_w, c.resistor_l, 1, c.resistor_kind)
+               + mirror_area(2.0, 4.0, c.k_b))
+    return round(max(width * height, devices), 1)

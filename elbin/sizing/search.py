@@ -30,13 +30,15 @@ class SearchError(RuntimeError):
 # SPACE
 
 def coarse_space():
-    quads = [(2.5, 1.0, 2), (5.0, 1.0, 2)]
-    resistors = [(LVT, 1.0, 1.0, "vpp"), (LVT, 2.0, 1.0, "vpp"), (LVT, 4.0, 1.0, "vpp"),
-                 (LVT, 2.0, 2.0, "vpp"), (LVT, 2.0, 1.0, "vdd")]
-    followers = [(LVT, 10.0, 1.0, 4), (LVT, 10.0, 1.0, 8), (REGULAR, 10.0, 1.0, 4)]
-    capacitors = [(10.0, 6), (10.0, 10), (10.0, 14)]
-    return [Candidate(*q, *r, *f, *c)
+    quads = [(5.0, 1.0, 2), (5.0, 1.0, 4)]
+    resistors = [(LVT, 1.0, 1.0, "vpp"), (LVT, 1.0, 2.0, "vpp"), (LVT, 1.0, 4.0, "vpp"),
+                 (LVT, 2.0, 4.0, "vpp"), (LVT, 1.0, 2.0, "vdd")]
+    followers = [(LVT, 10.0, 1.0, 4), (LVT, 10.0, 1.0, 8), (LVT, 10.0, 1.0, 12)]
+    capacitors = [(10.0, 8), (10.0, 12)]
+    grid = [Candidate(*q, *r, *f, *c)
             for q, r, f, c in itertools.product(quads, resistors, followers, capacitors)]
+    regular = [Candidate(*q, LVT, 1.0, 2.0, "vpp", REGULAR, 10.0, 1.0, 8, 10.0, 10) for q in quads]
+    return grid + regular
 
 
 def neighbours(candidate):
@@ -187,7 +189,7 @@ def evaluate_batch(batch, build, workers, rated=None, transients=True, device_fi
     for corner in CORNERS:
         table = {}
         for new, old in remap.items():
-            for vdd in evaluate.VDDS:
+            for vdd in evaluate.TRANSIENT_VDDS:
                 for temp in TEMPS:
                     table[(evaluate.tag(new, vdd), temp)] = settings[(corner, evaluate.tag(old, vdd), temp)]
         for kind in ("thd", "step"):
@@ -195,11 +197,11 @@ def evaluate_batch(batch, build, workers, rated=None, transients=True, device_fi
             jobs.append((text, build / f"{kind}_{corner}", outputs))
     _run_all(jobs, workers)
     for corner in CORNERS:
-        new_tags = [evaluate.tag(new, vdd) for new in remap for vdd in evaluate.VDDS]
+        new_tags = [evaluate.tag(new, vdd) for new in remap for vdd in evaluate.TRANSIENT_VDDS]
         thd = evaluate.read_thd(build / f"thd_{corner}", TEMPS, new_tags)
         step = evaluate.read_step(build / f"step_{corner}", TEMPS, new_tags)
         for new, old in remap.items():
-            for vdd in evaluate.VDDS:
+            for vdd in evaluate.TRANSIENT_VDDS:
                 for temp in TEMPS:
                     t = evaluate.tag(new, vdd)
                     results[old]["figures"][(corner, temp, vdd)].update(thd[(t, temp)])
@@ -246,12 +248,16 @@ def device_figures_from(tables_for):
 
 
 # RANKING
+# The share and the predictor come from device tables extracted at 1.5 V, so
+# they are judged at 1.5 V alone.
+STRETCH_BOUNDS = tuple(b for b in judge.BOUNDS if b.name not in ("share", "prediction"))
 
 def verdicts_of(result):
     """Verdicts at 1.5 V (and 1.95 V where a bound asks) and at 1.4 V, or None when not judged."""
     if result["error"] or result.get("screened"):
         return None, None
-    return judge.judge(result["figures"]), judge.judge(result["figures"], supplies=(judge.STRETCH_SUPPLY,))
+    return (judge.judge(result["figures"]),
+            judge.judge(result["figures"], STRETCH_BOUNDS, supplies=(judge.STRETCH_SUPPLY,)))
 
 
 def rank_key(result):
@@ -312,6 +318,7 @@ def read_chosen(path=CHOSEN):
 FIGURE_COLUMNS = ("setting_a", "fc_lowest_hz", "gain_lowest", "fc_highest_hz", "shift_pct",
                   "idd_na", "bias_supply_na", "in_head_v", "step_in_min_v", "thd_pct",
                   "leak_v1_a", "share", "prediction_ratio")
+TRANSIENT_FIGURES = ("thd_pct", "step_in_min_v")
 
 
 def figures_text(result):
@@ -321,7 +328,8 @@ def figures_text(result):
             for vdd in evaluate.VDDS:
                 figures = result["figures"][(corner, temp, vdd)]
                 lines.append(f"{corner},{temp},{vdd:g}," + ",".join(
-                    f"{figures[name]:.4g}" for name in FIGURE_COLUMNS))
+                    "-" if vdd not in evaluate.TRANSIENT_VDDS and name in TRANSIENT_FIGURES
+                    else f"{figures[name]:.4g}" for name in FIGURE_COLUMNS))
     return "\n".join(lines) + "\n"
 
 
@@ -391,6 +399,8 @@ def report_text(chosen, ranked, count, space_note):
         "",
         "## The same bounds at 1.4 V",
         "",
+        "The share and the predictor come from device tables extracted at 1.5 V and are not judged here.",
+        "",
         "| Bound | Figure | Limit | Worst | Margin | Where | State |",
         "|---|---|---|---|---|---|---|",
         *_verdict_rows(stretch),
@@ -410,13 +420,15 @@ def report_text(chosen, ranked, count, space_note):
 
 # MAIN
 
-def evaluate_all(candidates, build, workers, device_figures, done):
+def evaluate_all(candidates, build, workers, tables, done):
     results = []
+    device_figures = device_figures_from(tables)
     fresh = [c for c in candidates if c not in done]
     for start in range(0, len(fresh), BATCH):
         batch = fresh[start:start + BATCH]
         print(f"search: batch of {len(batch)} from {start + 1} of {len(fresh)}", flush=True)
-        found = evaluate_batch(batch, build / f"batch_{len(done) + start:03d}", workers,
+        tables.prepare(batch)
+        found = evaluate_batch(batch, build / f"batch_{len(done):03d}", workers,
                                device_figures=device_figures)
         for result in found:
             done[result["candidate"]] = result
@@ -433,24 +445,41 @@ def parse(argv):
     return parser.parse_args(argv)
 
 
-def tables_factory(build, workers):
-    """Device tables for the quad, follower and M_R of each candidate, extracted once."""
-    from elbin.sizing import extract
-    made = {}
+class DeviceTables:
+    """Device tables extracted once for each quad, with the followers and resistors asked for."""
 
-    def tables_for(candidate):
+    def __init__(self, build, workers):
+        self.build, self.workers = build, workers
+        self.folders = {}
+
+    def prepare(self, batch):
+        from elbin.sizing import extract
+        wanted = {}
+        for c in batch:
+            if (c.quad, c.follower, c.resistor) not in self.folders:
+                group = wanted.setdefault(c.quad, (set(), set()))
+                group[0].add(c.follower)
+                group[1].add(c.resistor)
+        for quad, (followers, resistors) in sorted(wanted.items()):
+            number = len(set(self.folders.values()))
+            folder = self.build / f"tables_{number:03d}"
+            extract.extract_tables(folder, self.build / f"extract_{number:03d}", quad,
+                                   tuple(sorted(followers)), tuple(sorted(resistors)), jobs=self.workers)
+            for follower in followers:
+                for resistor in resistors:
+                    self.folders[(quad, follower, resistor)] = folder
+
+    def __call__(self, candidate):
         key = (candidate.quad, candidate.follower, candidate.resistor)
-        if key not in made:
-            folder = build / f"tables_{len(made):03d}"
-            extract.extract_tables(folder, build / f"extract_{len(made):03d}", candidate.quad,
-                                   (candidate.follower,), (candidate.resistor,), jobs=workers)
-            made[key] = folder
-        return made[key]
-    return tables_for
+        if key not in self.folders:
+            raise SearchError(f"no device tables prepared for {candidate.name}")
+        return self.folders[key]
 
 
 def evaluate_chosen(build, workers, candidate, rated):
-    device_figures = device_figures_from(tables_factory(build, workers))
+    tables = DeviceTables(build / "chosen_tables", workers)
+    tables.prepare([candidate])
+    device_figures = device_figures_from(tables)
     result = evaluate_batch([candidate], build / "chosen", workers, rated=[rated],
                             device_figures=device_figures)[0]
     if result["error"]:
@@ -461,14 +490,13 @@ def evaluate_chosen(build, workers, candidate, rated):
     return result
 
 
-def search(build, workers):
-    device_figures = device_figures_from(tables_factory(build, workers))
+def search(build, workers, space=coarse_space):
+    tables = DeviceTables(build, workers)
     done = {}
-    coarse = coarse_space()
-    evaluate_all(coarse, build, workers, device_figures, done)
+    evaluate_all(space(), build, workers, tables, done)
     for round_number in range(2):
         ranked = sorted(done.values(), key=rank_key)
-        seeds = ranked[:4]
+        seeds = ranked[:3]
         fresh = []
         for result in seeds:
             fresh += [c for c in neighbours(result["candidate"]) if c not in done and c not in fresh]
@@ -476,7 +504,7 @@ def search(build, workers):
         if not fresh:
             break
         print(f"search: refinement {round_number + 1}, {len(fresh)} candidates", flush=True)
-        evaluate_all(fresh, build, workers, device_figures, done)
+        evaluate_all(fresh, build, workers, tables, done)
     ranked = sorted(done.values(), key=rank_key)
     return ranked, len(done)
 
@@ -500,9 +528,10 @@ def main(argv=None):
     chosen = evaluate_chosen(build, args.jobs, best["candidate"], best["rated"])
     CHOSEN.write_text(chosen_text(best))
     FIGURES.write_text(figures_text(chosen))
-    note = ("The coarse grid covers two quads, five M_R (four sizes in the VPP island, one in the VDD "
-            "well), three followers (two lvt widths and one regular) and three sizes of C, with k_B = 1; "
-            "two rounds of refinement step each size of the four best points up and down.")
+    note = ("The coarse grid covers two quads (W 40 um and 80 um a device), five M_R (four lvt sizes in "
+            "the VPP island and one in the VDD well), three lvt followers (W 40, 80 and 120 um) and two "
+            "sizes of C, with k_B = 1, and two points with a regular follower. Two rounds of refinement "
+            "step each size of the three best points up and down.")
     REPORT.write_text(report_text(chosen, [chosen] + [r for r in ranked[1:]], count, note))
     print(f"search: chose {best['candidate'].name} from {count} candidates in {time.time() - start:.0f} s")
     return 0

@@ -12,7 +12,7 @@ I0 is therefore the current of a saturated device with gate and source at the bo
 
 ## Method
 
-One deck per process corner holds every device of the candidate list (pfet_01v8 and pfet_01v8_lvt at W/L of 8/1, 2/2, 20/1, 0.42/4 and 4/1 um) and loops over the three temperatures. A pfet_01v8 of W 8 um and L 1 um, diode-connected at 10 nA, sets V1 for the devices whose source sits there. The source-gate voltage is swept from -0.3 V to 1.5 V in 0.5 mV steps.
+One deck per process corner holds every device of the candidate list (pfet_01v8 and pfet_01v8_lvt at W/L of 8/1, 2/2, 20/1, 0.42/4 and 4/1 um) and loops over the three temperatures. A pfet_01v8 of W 8 um and L 1 um, diode-connected at 10 nA, sets V1 for the devices whose source sits there. The source-gate voltage is swept from -0.45 V to 1.5 V in 0.5 mV steps.
 
 - I0 and eta come from a straight-line fit of ln I against VSG at VSD = 0.2 V, over a drain current of 10 pA to 1 nA per square of W/L (never below 1 pA). eta is the inverse of slope times UT, and I0 is the intercept carried to VG = VB. The rows cover the source at the body (VSB = 0, which stands for a device at VDD in the VDD well and at VPP in the island alike), and the source at V1 with the body at VDD or at VPP.
 - For the quad candidates a second fit over 5 nA to 15 nA gives the slope factor hM that Eq. 15 needs at a 10 nA mean input with modulation 0.5.
@@ -109,8 +109,27 @@ The lead arrangement stays within 1.1 at all nine points, and the worst points a
 
 Other devices get tables of their own from `elbin.sizing.extract.extract_tables`. It takes the quad that sets V1 and whose gate is probed, the followers and the resistors, runs one device deck per corner for just those devices with the fits of each, and writes the four tables into a folder that the predictor then reads. A multi-finger device is given by its total W. The drain probe sees the first resistor of the list. `elbin.sizing.predict.share` returns a = I0R / I0F from the weak-inversion fits with the source at V1 and the body of each device in the arrangement.
 
+## Search
+
+`make sizing-search` (`python -m elbin.sizing.search`) picks the synapse's sizes and its rated bias range. It writes the chosen point to `elbin/sizing/chosen.toml`, its figures at every corner, temperature and supply to `elbin/sizing/chosen_figures.csv`, and its report to `doc/sizing_search.md`. The schematic and the layout take their sizes from the chosen file. `make test` re-evaluates the chosen point alone (`make chosen-check`) and fails if its committed figures change. The search itself runs by hand.
+
+Each candidate is simulated as the layout will draw it. The quad, the follower and the bias mirror are written one finger to an instance with the kit's m, and every finger carries the junction areas and perimeters of the strips our primitives draw, split between neighbouring fingers and with the gate edge in the perimeter, as Magic extracts them (`elbin/sizing/geometry.py`). C is the kit's cap_mim_m3_1 in square units. IN is sunk through the nfet_01v8 mirror and OUT loads an nfet_01v8 diode, and every deck includes `benches/options.spice`.
+
+The evaluation takes three steps, with up to 15 candidates in one deck per process corner and each at 1.4 V, 1.5 V and 1.95 V.
+
+- A sweep of I_BIAS from 1 pA to 0.1 uA at four points a decade gives the corner at 10 nA. The rated range is read from it at 1.5 V and 1.95 V. The lowest rated bias is the largest that keeps the corner at or below 2.7 Hz at every point, rounded down to two digits, and the highest is the smallest that gives 830 Hz or more everywhere, rounded up. Both targets lie 10% inside the search's bounds. The 100 Hz setting is read at each point.
+- At the 100 Hz setting the deck measures the corner at 5, 10, 20 and 50 nA and the supply current. At the lowest and highest rated bias it measures the corner and the passband gain, at the highest bias with 75 nA sunk the voltage at IN, and with no bias at all the drain current of the follower at 10 nA in. With no bias, everything that flows into V1 leaves through the follower's channel, so that current is the leakage into V1. The current into VSS is not used, because it also carries the follower's drain junction.
+- The points that pass these figures get two transients at 1.4 V and 1.5 V: THD of the output at the 100 Hz setting (10 nA mean, modulation 0.5, FFT over the last 8 of 12 periods) and the lowest IN voltage while the input steps from 5 nA to 75 nA and back, at the 100 Hz setting and at the highest bias.
+
+The share a = I0R / I0F and the predictor's worst ratio over the rated range come from device tables that `extract_tables` writes for each quad with its followers and resistors. The predictor reads the follower curve at the whole of I_B. Reading it at I_B / (1 + a), as the plan's review item R12 asks, made the prediction worse in a scratch tune run of a W 40 um quad with an lvt M_R of W 2 um and L 1 um and a W 40 um lvt follower (predicted over simulated 0.75 to 0.86 in the island, against 0.997 to 1.010 at the whole I_B). In DC the drain of M_R sits at V1, so M_R carries no current and the follower carries all of I_B.
+
+The bounds are those of issue 10 and `elbin/sizing/judge.py`. Every bound holds at all nine corner and temperature points at 1.5 V, the tuning and gain bounds at 1.95 V too, and the leakage at ff and 70 C. Points that meet every bound are ranked by the number of bounds they meet at 1.4 V, then by area. The area is the larger of the MiM array and the devices drawn by the primitives, since the array sits over the devices.
+
+The committed chosen point and report come from `time taskset -c 2-5 make sizing-search` on 2026-12-23, which evaluated 98 candidates in 15 min 6 s on four cores. The report itself carries no time, so that a rerun writes it identically.
+
 ## Open points
 
 - The predictor needs a leakage term before the search can use it for M_R in the VDD well at low bias.
 - Each set of tables holds V1 at the 10 nA mean input of its own quad. The 5 nA and 50 nA inputs of the state row move V1 and with it the follower and resistor curves in the VDD-well arrangement.
-- The schematic cell has an ideal capacitor and drawn junction areas of 0.29 um times W, so the extracted cell will differ in leakage and in the capacitance at V0.
+- The cell runs of `make sizing` still use `synapse_candidate.spice`, with an ideal capacitor and drawn junction areas of 0.29 um times W. The search's candidates use the kit's MiM device and the primitives' junctions.
+- Magic writes a whole net's junction area and perimeter onto one shorted dummy, so the extracted cell will carry about one extra copy of that net's junction. The search does not model it.

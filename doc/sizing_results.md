@@ -109,9 +109,9 @@ Worst ratio either way of the predicted to the simulated corner over I_BIAS from
 | tt | 0 | 1.160 | 0.02 | 0.862 | within |
 | tt | 27 | 1.149 | 0.02 | 0.870 | within |
 | tt | 70 | 2.580 | 0.02 | 0.388 | exceeds by 72% |
-| ss | 0 | 1.305 | 0.02 | 0.766 | within |
+| ss | 0 | 1.304 | 0.02 | 0.767 | within |
 | ss | 27 | 1.275 | 0.02 | 0.784 | within |
-| ss | 70 | 3.852 | 0.02 | 0.260 | exceeds by 157% |
+| ss | 70 | 3.851 | 0.02 | 0.260 | exceeds by 157% |
 | ff | 0 | 1.093 | 0.02 | 0.915 | within |
 | ff | 27 | 1.089 | 0.02 | 0.918 | within |
 | ff | 70 | 1.948 | 0.02 | 0.513 | exceeds by 30% |
