@@ -125,3 +125,14 @@ def test_search_with_no_feasible_point_writes_no_chosen_file(monkeypatch, tmp_pa
     assert search.main(["--build", str(tmp_path / "build")]) == 1
     assert "no feasible point" in capsys.readouterr().err
     assert not chosen.exists()
+
+
+@pytest.mark.parametrize("candidate", [POINT, Candidate(2.5, 0.35, 4, "pfet_01v8", 0.42, 4.0, "vdd",
+                                                        "pfet_01v8", 1.5, 2.0, 1, 7.5, 3, 2)])
+def test_candidate_name_round_trip(candidate):
+    assert Candidate.from_name(candidate.name) == candidate
+
+
+def test_garbled_candidate_name_fails():
+    with pytest.raises(ValueError, match="not a candidate name"):
+        Candidate.from_name("q5x1f8_rl1x2vpp_fl10x1")

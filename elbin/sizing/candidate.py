@@ -36,6 +36,23 @@ class Candidate:
                 f"_f{kind[self.follower_kind]}{text(self.follower_w)}x{text(self.follower_l)}"
                 f"f{self.follower_fingers}_c{text(self.mim_unit)}x{self.mim_units}_k{self.k_b}")
 
+    @classmethod
+    def from_name(cls, name):
+        """The candidate that the name describes, as written by name."""
+        number = r"(\d+(?:p\d+)?)"
+        found = re.fullmatch(
+            rf"q{number}x{number}f(\d+)_r([rl]){number}x{number}(vpp|vdd)"
+            rf"_f([rl]){number}x{number}f(\d+)_c{number}x(\d+)_k(\d+)", name)
+        if not found:
+            raise ValueError(f"{name!r} is not a candidate name")
+        g = found.groups()
+        kind = {"r": "pfet_01v8", "l": "pfet_01v8_lvt"}
+
+        def size(text):
+            return float(text.replace("p", "."))
+        return cls(size(g[0]), size(g[1]), int(g[2]), kind[g[3]], size(g[4]), size(g[5]), g[6],
+                   kind[g[7]], size(g[8]), size(g[9]), int(g[10]), size(g[11]), int(g[12]), int(g[13]))
+
     @property
     def quad(self):
         return Device("pfet_01v8", self.quad_w * 4 * self.quad_fingers, self.quad_l)

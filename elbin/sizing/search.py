@@ -112,7 +112,7 @@ def settings_from_sweep(sweeps, index, rated=None):
     return settings, rated
 
 
-def evaluate_batch(batch, build, workers, rated=None, transients=True, device_figures=None):
+def evaluate_batch(batch, build, workers, rated=None, transients=True, device_figures=None, screen=True):
     """Figures of every candidate of the batch, or the reason it could not be evaluated."""
     build = Path(build)
     results = [{"candidate": c, "figures": {}, "error": None, "rated": None} for c in batch]
@@ -176,8 +176,8 @@ def evaluate_batch(batch, build, workers, rated=None, transients=True, device_fi
     # TRANSIENTS OF THE SURVIVORS
     if not transients:
         return results
-    survivors = [i for i in live if results[i]["error"] is None
-                 and judge.passes(judge.judge(results[i]["figures"], _screen_bounds(device_figures)))]
+    survivors = [i for i in live if results[i]["error"] is None and (
+        not screen or judge.passes(judge.judge(results[i]["figures"], _screen_bounds(device_figures))))]
     for i in live:
         if i not in survivors and results[i]["error"] is None:
             results[i]["screened"] = True
@@ -442,6 +442,8 @@ def parse(argv):
     parser.add_argument("--build", type=Path, default=Path("build/sizing-search"))
     parser.add_argument("--chosen-only", action="store_true",
                         help="re-evaluate the committed chosen point and rewrite its figures")
+    parser.add_argument("--evaluate", nargs="+", metavar="NAME",
+                        help="evaluate named candidates through the transients and print their bounds")
     return parser.parse_args(argv)
 
 
@@ -509,6 +511,25 @@ def search(build, workers, space=coarse_space):
     return ranked, len(done)
 
 
+def print_candidates(candidates, build, workers):
+    """Every bound of each candidate, its transients run whatever the screen says."""
+    tables = DeviceTables(build / "named_tables", workers)
+    tables.prepare(candidates)
+    results = evaluate_batch(candidates, build / "named", workers, screen=False)
+    device_figures = device_figures_from(tables)
+    for result in results:
+        print(f"{result['candidate'].name}: rated I_BIAS {result['rated']}")
+        if result["error"]:
+            print(f"  not evaluated: {result['error']}")
+            continue
+        device_figures(result)
+        for supply, bounds in ((None, judge.BOUNDS), (judge.STRETCH_SUPPLY, STRETCH_BOUNDS)):
+            for v in judge.judge(result["figures"], bounds, (supply,) if supply else None):
+                print(f"  {v.bound.name} {v.worst:.4g} at {_point(v.where)} "
+                      f"({'met' if v.holds else 'missed'})")
+    return 0
+
+
 def main(argv=None):
     args = parse(sys.argv[1:] if argv is None else argv)
     build = args.build.resolve()
@@ -518,6 +539,8 @@ def main(argv=None):
         FIGURES.write_text(figures_text(result))
         print(f"search: chosen point re-evaluated in {time.time() - start:.0f} s, figures in {FIGURES}")
         return 0
+    if args.evaluate:
+        return print_candidates([Candidate.from_name(name) for name in args.evaluate], build, args.jobs)
     ranked, count = search(build, args.jobs)
     best = ranked[0]
     main_verdicts, _ = verdicts_of(best)
