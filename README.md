@@ -33,7 +33,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `signoff run signoff/primitives.toml` | DRC, LVS, extraction, the match and table_point benches and the planted faults of the 85 primitive test cells (25 with hand-written schematics, 60 swept from `cells/sweep.tsv`), 30 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 signoff run signoff/primitives.toml` |
 | `make layout-check` | our layout check of the built GDS for a closed guard ring, a dummy at each end of every quad row and an n-tap ring on VPP in the island, on the 21 guard, island and quad test cells, hand-written and swept |
 | `make sizing` | device tables in `elbin/sizing/tables` and the sizing report `doc/sizing_results.md`, from ngspice runs at every corner (the method is in `doc/sizing.md`). `make test` runs it and fails if the committed files change |
-| `make sizing-search` | the search over the synapse's sizes and rated bias range, writing the chosen point `elbin/sizing/chosen.toml`, its figures `elbin/sizing/chosen_figures.csv` and the report `doc/sizing_search.md` (see `doc/sizing.md`). It runs by hand, not in `make test`, and took 15 min 6 s on four cores on 2026-12-23 as measured by `time taskset -c 2-5 make sizing-search` |
+| `make sizing-search` | the search over the synapse's sizes and rated bias range, writing the chosen point `elbin/sizing/chosen.toml`, its figures `elbin/sizing/chosen_figures.csv` and the report `doc/sizing_search.md` (see `doc/sizing.md`). It runs by hand, not in `make test`, and took 14 min 34 s on four cores in a clean clone on 2026-12-23 as measured by `time taskset -c 2-5 make sizing-search` |
 | `make chosen-check` | the chosen point alone re-evaluated at every corner, temperature and supply, failing if its committed figures change (43 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 make chosen-check`) |
 | `make random-draw SEED=N COUNT=40` | COUNT cells with random legal parameters, the seven swept kinds in turn, built in `build/random-draw/N` and judged by signoff's DRC, LVS and extraction. It prints how many are clean and the first reasons of each failing cell. This is a score, run by hand and not by `make test` or CI. A run of 40 cells took 21 s on two cores on 2026-12-23 as measured by `time taskset -c 4,5 make random-draw SEED=20261222 COUNT=40` |
 

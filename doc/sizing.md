@@ -125,7 +125,7 @@ The share a = I0R / I0F and the predictor's worst ratio over the rated range com
 
 The bounds are those of issue 10 and `elbin/sizing/judge.py`. Every bound holds at all nine corner and temperature points at 1.5 V, the tuning and gain bounds at 1.95 V too, and the leakage at ff and 70 C. Points that meet every bound are ranked by the number of bounds they meet at 1.4 V, then by area. The area is the larger of the MiM array and the devices drawn by the primitives, since the array sits over the devices.
 
-The committed chosen point and report come from `time taskset -c 2-5 make sizing-search` on 2026-12-23, which evaluated 98 candidates in 15 min 6 s on four cores. The report itself carries no time, so that a rerun writes it identically.
+The committed chosen point and report come from `time taskset -c 2-5 make sizing-search` on 2026-12-23, which evaluated 98 candidates. Rerun in a clean clone, the same command wrote the committed chosen file, figures and report byte for byte in 14 min 34 s on four cores. The report itself carries no time, so that a rerun writes it identically.
 
 ## Open points
 

@@ -40,6 +40,8 @@ Each figure is the worst over the nine corner and temperature points (ff at 70 C
 
 ## The same bounds at 1.4 V
 
+The share and the predictor come from device tables extracted at 1.5 V and are not judged here.
+
 | Bound | Figure | Limit | Worst | Margin | Where | State |
 |---|---|---|---|---|---|---|
 | fc_lowest | fc_lowest_hz | at most 3 | 2.71 | +0.2902 | ff 0 C 1.4 V | met |
@@ -51,20 +53,18 @@ Each figure is the worst over the nine corner and temperature points (ff at 70 C
 | in_headroom | in_head_v | at least 0.2 | 0.2001 | +0.0001111 | ss 0 C 1.4 V | met |
 | step | step_in_min_v | at least 0.15 | 0.1847 | +0.03472 | ss 0 C 1.4 V | met |
 | leakage | leakage_margin | at least 10 | 1089 | +1079 | ff 70 C 1.4 V | met |
-| share | share | at most 0.05 | 0.01028 | +0.03972 | ff 27 C 1.4 V | met |
-| prediction | prediction_ratio | at most 1.25 | 1.041 | +0.2093 | ss 0 C 1.4 V | met |
 
 ## Runners-up
 
 | Rank | Candidate | Area (um2) | Result |
 |---|---|---|---|
-| 2 | `q5x1f8_rl2x2vpp_fl10x1f12_c10x8_k1` | 1217 | meets every bound, 11 of 11 at 1.4 V |
-| 3 | `q5x1f4_rl1x2vpp_fl10x1f12_c10x6_k1` | 894 | meets every bound, 10 of 11 at 1.4 V |
-| 4 | `q5x1f4_rl1x2vpp_fl10x1f12_c10x4_k1` | 894 | meets every bound, 10 of 11 at 1.4 V |
-| 5 | `q5x1f4_rl2x2vpp_fl10x1f12_c10x6_k1` | 903 | meets every bound, 10 of 11 at 1.4 V |
-| 6 | `q5x1f4_rl1x2vpp_fl10x1f12_c10x8_k1` | 990 | meets every bound, 10 of 11 at 1.4 V |
-| 7 | `q5x1f4_rl2x2vpp_fl10x1f12_c10x8_k1` | 990 | meets every bound, 10 of 11 at 1.4 V |
-| 8 | `q5x1f4_rl4x2vpp_fl10x1f12_c10x8_k1` | 990 | meets every bound, 10 of 11 at 1.4 V |
-| 9 | `q5x1f4_rl2x2vpp_fl10x1f24_c10x8_k1` | 1108 | meets every bound, 10 of 11 at 1.4 V |
+| 2 | `q5x1f8_rl2x2vpp_fl10x1f12_c10x8_k1` | 1217 | meets every bound, 9 of 9 at 1.4 V |
+| 3 | `q5x1f4_rl1x2vpp_fl10x1f12_c10x6_k1` | 894 | meets every bound, 8 of 9 at 1.4 V |
+| 4 | `q5x1f4_rl1x2vpp_fl10x1f12_c10x4_k1` | 894 | meets every bound, 8 of 9 at 1.4 V |
+| 5 | `q5x1f4_rl2x2vpp_fl10x1f12_c10x6_k1` | 903 | meets every bound, 8 of 9 at 1.4 V |
+| 6 | `q5x1f4_rl1x2vpp_fl10x1f12_c10x8_k1` | 990 | meets every bound, 8 of 9 at 1.4 V |
+| 7 | `q5x1f4_rl2x2vpp_fl10x1f12_c10x8_k1` | 990 | meets every bound, 8 of 9 at 1.4 V |
+| 8 | `q5x1f4_rl4x2vpp_fl10x1f12_c10x8_k1` | 990 | meets every bound, 8 of 9 at 1.4 V |
+| 9 | `q5x1f4_rl2x2vpp_fl10x1f24_c10x8_k1` | 1108 | meets every bound, 8 of 9 at 1.4 V |
 
 Points are ranked by whether they meet every bound at 1.5 V and 1.95 V, then by the number of bounds they meet at 1.4 V, then by area.
