@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds layout-check sizing sizing-check sizing-search chosen-check signoff signoff-primitives signoff-synapse test pytest pending clean
+.PHONY: all env gds netlist layout-check sizing sizing-check sizing-search chosen-check signoff signoff-primitives signoff-synapse test pytest pending clean
 
 all: signoff
 
@@ -23,6 +23,24 @@ build/gds/.done: $(VENV)/.done $(SOURCES)
 
 layout-check: gds
 	$(PY) -m elbin.check.layout build/gds
+
+# SCHEMATIC
+# xschem finds our symbols from the folder it runs in, exits 0 with a symbol
+# missing, and in older releases netlists nothing without ~/.xschem.
+XSCHEM := cd xschem && xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc -o ../build/xschem
+netlist: build/xschem/synapse.spice build/xschem/tb_synapse_ac.spice
+build/xschem/synapse.spice: xschem/synapse.sch xschem/synapse.sym
+	mkdir -p build/xschem "$$HOME/.xschem"
+	rm -f $@
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -N synapse.spice synapse.sch
+	grep -q '^\.subckt synapse ' $@
+	! grep 'IS MISSING' $@
+build/xschem/tb_synapse_ac.spice: xschem/tb_synapse_ac.sch xschem/synapse.sch xschem/synapse.sym
+	mkdir -p build/xschem "$$HOME/.xschem"
+	rm -f $@
+	$(XSCHEM) -N tb_synapse_ac.spice tb_synapse_ac.sch
+	grep -q '^x1 VDD VPP 0 IN OUT IBIAS synapse$$' $@
+	! grep 'IS MISSING' $@
 
 # SIZING
 # Two single-threaded ngspice processes at once, one for each core of CI's machine.
@@ -60,7 +78,7 @@ random-draw: $(VENV)/.done
 	$(PY) -m elbin.random_draw --seed $(SEED) --count $(COUNT)
 
 # TESTS
-pytest: gds
+pytest: gds netlist
 	$(PY) -m pytest -q tests
 
 pending:

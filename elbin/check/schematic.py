@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+EXPRESSION = re.compile(r"'[^']+'")
+TOKEN = re.compile(r"[^\s=']+='[^']*'|\S+")
 
 
 class SchematicError(ValueError):
@@ -14,7 +16,7 @@ class Instance:
     name: str
     nets: list
     model: str
-    parameters: dict     # name -> value in um or plain number
+    parameters: dict     # name -> value in um or plain number, or the text of a quoted expression
 
 
 @dataclass
@@ -40,7 +42,7 @@ def _lines(path):
 
 
 def _instance(where, line):
-    tokens = line.split()
+    tokens = TOKEN.findall(line)
     plain = [t for t in tokens if "=" not in t]
     assigned = [t for t in tokens if "=" in t]
     if tokens[len(plain):] != assigned:
@@ -50,11 +52,11 @@ def _instance(where, line):
     parameters = {}
     for token in assigned:
         name, _, value = token.partition("=")
-        if not name or not NUMBER.fullmatch(value):
+        if not name or not (NUMBER.fullmatch(value) or EXPRESSION.fullmatch(value)):
             raise SchematicError(f"{where}: cannot read parameter {token!r}")
         if name in parameters:
             raise SchematicError(f"{where}: parameter {name} given twice")
-        parameters[name] = float(value)
+        parameters[name] = value if value.startswith("'") else float(value)
     return Instance(plain[0], plain[1:-1], plain[-1], parameters)
 
 

@@ -17,6 +17,7 @@ make test   # the same build, pytest, our layout check, one signoff run of each 
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
 | Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| xschem | netlists the synapse's schematic and testbench with the kit's xschemrc |
 | Python 3.11 with `venv` | the generators, the tests and the sizing code |
 
 The SKY130 kit must be under `$PDK_ROOT/sky130A`. The Python packages in `requirements.txt` (numpy, scipy, pytest, spicelib and klayout) are installed from PyPI into `build/venv`.
@@ -30,6 +31,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make` | Python environment, GDS of every test cell, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml` |
 | `make test` | the same build, pytest, our layout check, `make sizing` with a check that the committed tables come out unchanged, both signoff runs and the pending list |
 | `make gds` | GDS of every test cell in `build/gds` |
+| `make netlist` | xschem netlists of the synapse and its AC testbench in `build/xschem`, the cell as `.subckt synapse` (see `doc/synapse.md`) |
 | `signoff run signoff/primitives.toml` | DRC, LVS, extraction, the match and table_point benches and the planted faults of the 85 primitive test cells (25 with hand-written schematics, 60 swept from `cells/sweep.tsv`), 30 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 signoff run signoff/primitives.toml` |
 | `make layout-check` | our layout check of the built GDS for a closed guard ring, a dummy at each end of every quad row and an n-tap ring on VPP in the island, on the 21 guard, island and quad test cells, hand-written and swept |
 | `make sizing` | device tables in `elbin/sizing/tables` and the sizing report `doc/sizing_results.md`, from ngspice runs at every corner (the method is in `doc/sizing.md`). `make test` runs it and fails if the committed files change |
@@ -43,6 +45,7 @@ Built files go to `build/`, which is not committed.
 |---|---|
 | `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (deck, schematic and layout checks, extracted resistor and pnp against hand calculations) |
 | `cells/` | hand-written SPICE schematics of the primitive test cells, the sweep table `sweep.tsv` and the schematics that `python -m elbin.sweep` writes from it |
+| `xschem/` | schematic, symbol and AC testbench of the synapse |
 | `benches/` | ngspice decks and the common options file |
 | `signoff/` | configurations, locked limits, pending list |
 | `doc/` | the design review table `design_review.rst`, the sizing study and its report, short reports |
