@@ -81,6 +81,8 @@ def harmonic_distortion(samples, periods, harmonics=9):
     samples = np.asarray(samples, dtype=float)
     if periods < 1 or len(samples) < 4 * harmonics * periods:
         raise AnalysisError("too few samples for the harmonics asked for")
+    if len(samples) % periods:
+        raise AnalysisError(f"{len(samples)} samples do not hold {periods} whole periods")
     spectrum = np.fft.rfft(samples) / len(samples)
     fundamental = abs(spectrum[periods])
     if fundamental == 0:
