@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds layout-check sizing sizing-check sizing-search chosen-check signoff signoff-primitives signoff-synapse test pytest pending clean
+.PHONY: all env gds layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse test pytest pending clean
 
 all: signoff
 
@@ -44,6 +44,17 @@ chosen-check: $(VENV)/.done
 	$(PY) -m elbin.sizing.search --chosen-only --jobs $(SIZING_JOBS)
 	git diff --exit-code -- elbin/sizing/chosen_figures.csv
 
+# BENCH INPUTS FROM THE CHOSEN POINT
+# Device tables of the chosen devices, which the tune bench's prediction reads.
+chosen-tables: $(VENV)/.done
+	$(PY) -m elbin.sizing.chosen_tables --jobs $(SIZING_JOBS)
+
+chosen-tables-check: chosen-tables
+	git diff --exit-code -- elbin/sizing/tables/chosen
+
+bench-params: $(VENV)/.done
+	$(PY) -m elbin.sizing.bench_params
+
 # SIGNOFF
 signoff: signoff-primitives signoff-synapse
 signoff-primitives: gds
@@ -67,7 +78,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest layout-check sizing-check chosen-check signoff pending
+test: pytest layout-check sizing-check chosen-check chosen-tables-check signoff pending
 
 clean:
 	rm -rf build

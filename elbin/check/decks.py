@@ -11,13 +11,29 @@ class DeckError(Exception):
     pass
 
 
+def include_targets(deck, root=None):
+    """Paths that the .include lines of a deck may name: beside the deck, or from the project root."""
+    bases = [deck.parent] + ([Path(root)] if root is not None else [])
+    found = []
+    for line in deck.read_text(encoding="latin-1").splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            target = Path(match.group(1).strip("\"'"))
+            found.append([(base / target).resolve() for base in bases])
+    return found
+
+
 def decks(folder):
+    """Decks of a folder; a file that another one includes is part of that deck."""
     folder = Path(folder)
     if not folder.is_dir():
         raise DeckError(f"no deck folder at {folder}")
-    found = sorted(path for path in folder.rglob("*")
+    files = sorted(path for path in folder.rglob("*")
                    if path.is_file() and path.suffix.lower() in DECK_SUFFIXES
                    and path.name != OPTIONS)
+    included = {target for path in files for targets in include_targets(path, folder.parent)
+                for target in targets}
+    found = [path for path in files if path.resolve() not in included]
     if not found:
         raise DeckError(f"no deck in {folder}")
     return found

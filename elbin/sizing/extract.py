@@ -266,7 +266,8 @@ def extraction_jobs(build, sweep_list, corners=CORNERS, temps=TEMPS, reference=Q
              Path(build) / f"device_{corner}", device_outputs(temps)) for corner in corners]
 
 
-def write_tables(build, sweep_list, folder, corners=CORNERS, temps=TEMPS, quads=QUADS):
+def write_tables(build, sweep_list, folder, corners=CORNERS, temps=TEMPS, quads=QUADS,
+                 header=tables.HEADER):
     rows = {kind: [] for kind in tables.FILES}
     for corner in corners:
         results = read_sweeps(Path(build) / f"device_{corner}", temps, sweep_list)
@@ -277,7 +278,7 @@ def write_tables(build, sweep_list, folder, corners=CORNERS, temps=TEMPS, quads=
             rows["follower"] += followers
             rows["resistor"] += resistors
             rows["operating"].append(probes)
-    return [tables.write_table(kind, found, folder) for kind, found in rows.items()]
+    return [tables.write_table(kind, found, folder, header) for kind, found in rows.items()]
 
 
 def candidate_sweeps(quad, followers, resistors):
@@ -286,11 +287,12 @@ def candidate_sweeps(quad, followers, resistors):
     return sweeps(devices, tuple(followers), tuple(resistors))
 
 
-def extract_tables(folder, build, quad, followers, resistors, corners=CORNERS, temps=TEMPS, jobs=2):
+def extract_tables(folder, build, quad, followers, resistors, corners=CORNERS, temps=TEMPS, jobs=2,
+                   header=tables.HEADER):
     """Paths of the four tables for these devices, a multi-finger device given by its total W."""
     if not followers or not resistors:
         raise ExtractionError("extraction needs at least one follower and one resistor")
     sweep_list = candidate_sweeps(quad, followers, resistors)
     # drain probe on the first resistor
     spice.run_all(extraction_jobs(build, sweep_list, corners, temps, quad, resistors[0]), jobs)
-    return write_tables(build, sweep_list, folder, corners, temps, quads=(quad,))
+    return write_tables(build, sweep_list, folder, corners, temps, quads=(quad,), header=header)

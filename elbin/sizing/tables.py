@@ -44,10 +44,10 @@ def _flat(row):
     return {renames.get(key, key): value for key, value in row.items()}
 
 
-def format_table(kind, rows):
+def format_table(kind, rows, header=HEADER):
     columns = FORMATS[kind]
     out = io.StringIO()
-    out.write(HEADER + "\n")
+    out.write(header + "\n")
     out.write(",".join(name for name, _, _ in columns) + "\n")
     for row in rows:
         row = _flat(row)
@@ -55,10 +55,10 @@ def format_table(kind, rows):
     return out.getvalue()
 
 
-def write_table(kind, rows, folder=TABLES):
+def write_table(kind, rows, folder=TABLES, header=HEADER):
     path = Path(folder) / FILES[kind]
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(format_table(kind, rows))
+    path.write_text(format_table(kind, rows, header))
     return path
 
 

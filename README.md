@@ -28,11 +28,13 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | Command | Result |
 |---|---|
 | `make` | Python environment, GDS of every test cell, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml` |
-| `make test` | the same build, pytest, our layout check, `make sizing` with a check that the committed tables come out unchanged, both signoff runs and the pending list |
+| `make test` | the same build, pytest, our layout check, `make sizing` and `make chosen-tables` with a check that the committed tables come out unchanged, both signoff runs and the pending list |
 | `make gds` | GDS of every test cell in `build/gds` |
 | `signoff run signoff/primitives.toml` | DRC, LVS, extraction, the match and table_point benches and the planted faults of the 85 primitive test cells (25 with hand-written schematics, 60 swept from `cells/sweep.tsv`), 30 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 signoff run signoff/primitives.toml` |
 | `make layout-check` | our layout check of the built GDS for a closed guard ring, a dummy at each end of every quad row and an n-tap ring on VPP in the island, on the 21 guard, island and quad test cells, hand-written and swept |
 | `make sizing` | device tables in `elbin/sizing/tables` and the sizing report `doc/sizing_results.md`, from ngspice runs at every corner (the method is in `doc/sizing.md`). `make test` runs it and fails if the committed files change |
+| `make chosen-tables` | device tables of the chosen sizing point in `elbin/sizing/tables/chosen`, which the tune bench's prediction reads |
+| `make bench-params` | `benches/synapse_bias.spice`, the rated I_BIAS range, the 100 Hz setting at tt, 27 C and 1.5 V, and the size of the input sink, from the chosen sizing files. A test fails when the committed file differs |
 | `make random-draw SEED=N COUNT=40` | COUNT cells with random legal parameters, the seven swept kinds in turn, built in `build/random-draw/N` and judged by signoff's DRC, LVS and extraction. It prints how many are clean and the first reasons of each failing cell. This is a score, run by hand and not by `make test` or CI. A run of 40 cells took 21 s on two cores on 2026-12-23 as measured by `time taskset -c 4,5 make random-draw SEED=20261222 COUNT=40` |
 
 Built files go to `build/`, which is not committed.
@@ -41,9 +43,9 @@ Built files go to `build/`, which is not committed.
 
 | Folder | Contents |
 |---|---|
-| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (deck, schematic and layout checks, extracted resistor and pnp against hand calculations) |
+| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (deck, schematic and layout checks, sources at the synapse's IN, extracted resistor and pnp against hand calculations), `sizing/`, `post/` (the post scripts of the synapse's benches) |
 | `cells/` | hand-written SPICE schematics of the primitive test cells, the sweep table `sweep.tsv` and the schematics that `python -m elbin.sweep` writes from it |
-| `benches/` | ngspice decks and the common options file |
+| `benches/` | ngspice decks, the common options file and the includes of the synapse's benches: `corner.spice` (corner from one AC sweep), `corner_search.spice` (I_BIAS for a target corner) and the generated `synapse_bias.spice` |
 | `signoff/` | configurations, locked limits, pending list |
 | `doc/` | the design review table `design_review.rst`, the sizing study and its report, short reports |
 | `tests/` | pytest, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` |
