@@ -1,10 +1,9 @@
 * synapse start-up at the lowest rated bias from V0 and V1 at VSS and at VDD
 .include benches/options.spice
+.include benches/synapse_bias.spice
 
-.param lowest_a=1e-10
 .param input_a=10e-9
 .param ramp_s=10e-6 stop_s=2 step_s=1e-3
-.param sink_w=4 sink_l=2
 .param start_v=0
 .csparam supply_v={vdd}
 

@@ -1,38 +1,46 @@
 * synapse input step of 5 nA to 75 nA and back at the 100 Hz setting and the highest rated bias
 .include benches/options.spice
+.include benches/synapse_bias.spice
 
-.param setting_a=4.886e-9 highest_a=5.9e-8
+.param target_hz=100
 .param low_a=5e-9 high_a=75e-9
 .param up_s=2e-3 down_s=12e-3 stop_s=22e-3 edge_s=1e-6 step_s=5e-6
-.param sink_w=4 sink_l=2
-.csparam highest_a={highest_a}
+.csparam search_target={target_hz}
+.csparam supply={vdd}
+.csparam step_s={step_s}
+.csparam stop_s={stop_s}
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vpp vpp 0 {vdd - vpp_offset}
 Vss vss 0 0
-Ib ibias 0 {setting_a}
+Vsource source 0 {vdd}
+Ib ibias 0 dc {setting_a}
 
 Xsynapse vdd vpp vss in out ibias synapse
 
 * INPUT SINK
-Vsource source 0 {vdd}
-Isource source sink_gate dc {low_a} pwl(0 {low_a} {up_s} {low_a} {up_s + edge_s} {high_a}
+Isrc source sink_gate dc {low_a} ac 1 pwl(0 {low_a} {up_s} {low_a} {up_s + edge_s} {high_a}
 + {down_s} {high_a} {down_s + edge_s} {low_a} {stop_s} {low_a})
 XMsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
-XMsink in sink_gate 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
+XMsink sink_drain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
+Vin in sink_drain 0
 
 * OUTPUT LOAD
 Vout out load 0
 XMload load load 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 
-.tran {step_s} {stop_s} 0 {step_s}
-
 .control
-run
+let in_min_v = supply
+* 100 HZ SETTING
+.include benches/corner_search.spice
+setplot const
+tran $&step_s $&stop_s 0 $&step_s
 write step_setting.raw i(vsource) i(vout) v(in)
-alter Ib dc=$&highest_a
-run
+* HIGHEST RATED BIAS
+setplot const
+alter Ib dc = highest_a
+tran $&step_s $&stop_s 0 $&step_s
 write step_highest.raw i(vsource) i(vout) v(in)
 .endc
 .end

@@ -29,13 +29,13 @@ The first round found nine serious faults, and the plan was corrected before wor
      - serious
      - Every bench sinks IN through an nfet_01v8 mirror and measures the current with a 0 V source. IN of 0.15 V or more at 75 nA and the top of the rated bias is a constraint of the sizing search, and the benches print the lowest IN voltage.
      - A bench run on the extracted cell at ss, 0 C, 75 nA and the highest rated bias, and a test that no bench deck drives IN with an ideal source.
-     - Open until the extracted cell. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the chosen point held IN at 0.301 V or more with 75 nA sunk through the nfet_01v8 mirror at the highest rated I_BIAS (59 nA), worst at ss and 0 C, and 0.200 V at 1.4 V.
+     - Open until the extracted cell. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the chosen point held IN at 0.301 V or more with 75 nA sunk through the nfet_01v8 mirror at the highest rated I_BIAS (59 nA), worst at ss and 0 C, and 0.200 V at 1.4 V. On the schematic, ``signoff run signoff/synapse.toml`` on 2026-12-23 gave ``headroom.in_min_v`` of 0.300 V at worst (ss, 0 C) and 0.200 V at 1.4 V, and ``tests/test_bench_sources.py`` fails on a bench deck that drives IN with an ideal current source.
    * - R3. Schematic-level rows not covered by the pending list
      - With a schematic but no layout, signoff judges the separate item ROW/schematic. On a small trial project the pending row NAME:spec:ROW covered ROW but not ROW/schematic, and the verdict was SIGNOFF FAIL.
      - serious
      - The locked pending list holds ``synapse:spec:*/schematic``, which the project narrows row by row.
      - A CI run with the synapse schematic and benches in place before the layout, ending in SIGNOFF OPEN.
-     - Open. The synapse schematic is not drawn yet, and ``signoff/pending`` does not carry ``synapse:spec:*/schematic`` at present.
+     - Closed. With the schematic netlist and every bench in place and no layout, ``signoff run signoff/synapse.toml`` on 2026-12-23 judged each row on the schematic, met every one there and ended in SIGNOFF OPEN. No ``/schematic`` item failed, so ``signoff/pending`` needs no ``synapse:spec:*/schematic`` row.
    * - R4. gmin outside signoff
      - The sizing sweeps, our Monte Carlo and the Verilog-A comparison run ngspice outside signoff at the default gmin. A pfet (W 1 um, L 4 um) with 0.7 V across its drain junction leaked 0.71 pA instead of 0.011 pA. At C = 0.2 pF the 100 Hz setting then gave a gain of 0.86 instead of 0.99, and 0.24 instead of 0.87 at 10 nA of bias.
      - serious
@@ -127,7 +127,7 @@ The sizing study and a schematic-level probe moved the plan toward a larger M_R 
      - moderate
      - The step bench steps the input from 5 nA to 75 nA and back at the 100 Hz setting and at the top of the rated bias, and the lowest IN voltage of the transient must stay at 0.15 V or more. The tune bench prints the peaking of the impedance at IN.
      - ``in_min_v`` of the step bench in the search report and on the extracted cell, and the overshoot figure of the datasheet.
-     - Open until the extracted cell. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the lowest IN in the 5 nA to 75 nA step and back at the 100 Hz setting and at the highest rated bias was 0.285 V at 1.5 V and 0.185 V at 1.4 V, both at ss and 0 C.
+     - Open until the extracted cell. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the lowest IN in the 5 nA to 75 nA step and back at the 100 Hz setting and at the highest rated bias was 0.285 V at 1.5 V and 0.185 V at 1.4 V, both at ss and 0 C. The step bench on the schematic (``signoff sim`` at every corner, temperature and supply on 2026-12-23, ``doc/synapse.md``) gave 0.284 V at 1.5 V and 0.184 V at 1.4 V, with no overshoot of the output. The tune and floor benches print the impedance peaking at IN, about 24 dB at the lowest rated bias.
    * - R12. The predictor's conductance was ambiguous
      - Read as a conductance in siemens, fc = G_R / (2 pi C UT) comes out about 39 times high and the ``prediction`` row fails everywhere. The plan did not name the current-like G_R (UT times the channel conductance), and with a as large as 0.05 the follower curve must be read at I_B / (1 + a).
      - minor

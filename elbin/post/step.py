@@ -1,6 +1,6 @@
 import sys
 
-from elbin.bench import waveform
+from elbin.post import waveform
 
 RUNS = ("setting", "highest")
 

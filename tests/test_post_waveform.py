@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from elbin.bench import startup, step, thd, waveform
+from elbin.post import startup, step, thd, waveform
 from elbin.sizing import analysis
 
 CASES = Path(__file__).resolve().parent / "cases" / "bench"

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from elbin.bench import waveform
+from elbin.post import waveform
 
 
 def measure(folder, frequency, periods):
@@ -11,7 +11,7 @@ def measure(folder, frequency, periods):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m elbin.bench.thd",
+    parser = argparse.ArgumentParser(prog="python -m elbin.post.thd",
                                      description="THD of the output current of the thd bench")
     parser.add_argument("--frequency", type=float, required=True, help="of the input sine, Hz")
     parser.add_argument("--periods", type=int, required=True, help="last whole periods analysed")

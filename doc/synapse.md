@@ -58,3 +58,39 @@ A designer opens it from the `xschem/` folder with the kit's xschemrc and simula
 |---|---|
 | corner fc_hz | 101.1 Hz |
 | gain at 0.1 Hz | 1.009 |
+
+## Schematic-level sign-off
+
+`signoff run signoff/synapse.toml` judges every row of the specification on `build/xschem/synapse.spice` while the cell has no layout. The benches in `benches/` sink IN through the nfet_01v8 mirror, load OUT with the nfet_01v8 diode and take their biases from `benches/synapse_bias.spice`, which `make bench-params` writes from the chosen sizing files. The state, thd and step benches find the 100 Hz setting at each point with the secant search of `benches/corner_search.spice`. The run below ended in SIGNOFF OPEN on 2026-12-23, with every row met on the schematic and open only for the extracted cell, in 66 s on two cores as measured by `time taskset -c 0,1 signoff run signoff/synapse.toml`.
+
+| Row | Worst on the schematic | Limit | Where |
+|---|---|---|---|
+| tuning_low | 2.54 Hz | at most 20 Hz | ff, 0 C, 1.5 V |
+| tuning_high | 846 Hz | at least 500 Hz | ss, 70 C, 1.95 V |
+| prediction | 1.074 | at most 1.5 | ss, 0 C |
+| state_shift | 1.44% | at most 10% | ss, 70 C |
+| gain | 1.001 | 0.7 to 1.4 | ss, 0 C, 1.5 V |
+| gain_yield | 1 (40 of 40 samples) | at least 0.95 | every point |
+| thd | 1.31% | at most 5% | ss, 0 C |
+| lowest_corner | 2.54 Hz | at most 5 Hz | ff, 0 C |
+| lowest_corner_gain | 1.002 | at least 0.8 | ss, 0 C |
+| supply_current | 33.3 nA | at most 100 nA | ss, 70 C |
+| in_headroom | 0.300 V | at least 0.15 V | ss, 0 C |
+| in_headroom_1v4 (stretch) | 0.200 V | at least 0.15 V | ss, 0 C, 1.4 V |
+| noise_knee (stretch) | 10.6 Hz to 10.9 Hz | none | tt, ss and ff at 27 C |
+
+Every other stretch row at 1.4 V is met as well. The noise knee is that of the cell with the bench's nfet sink, whose 1/f noise dominates, and a run of the noise bench that counted the cell's devices alone gave 0.18 Hz at tt and 27 C. The 40 mismatch samples of the gain bench spread from 0.78 to 1.30, so the lower edge of the gain window is the closer one. The tune and floor benches also print the peaking of the impedance at IN (`in_peaking_db`), which no row judges. It is about 24 dB at the lowest rated bias, where the input loop rings near 16 kHz.
+
+## Start-up and input step
+
+No row reads the startup and step benches, so signoff does not run them. They were run by `signoff sim signoff/synapse.toml BENCH --corner C --schematic --at temp=0,27,70 --at vdd=1.4,1.5,1.95` for tt, ss and ff on 2026-12-23.
+
+The startup bench ramps VDD and VPP up in 10 us at the lowest rated I_BIAS, once with V0 and V1 starting at VSS and once at VDD. A log-domain loop can bias itself to an unintended point (Xu and El-Masry, "Synthesis of Log-Domain Filter with Well-Defined Operating Point", Section 1), so both starts are compared. At all 27 points both starts ended at the same operating point, the output currents agreeing within 0.037%, which is the size of the solver's error at the deck's reltol of 1e-5. The output settled to within 1% of its final value in the times below (ms). While V1 is released from VDD, IN is pulled below ground until the nfet sink's drain junction clamps it (down to -0.45 V at ff, 70 C and 1.95 V).
+
+| Corner | 0 C, 1.4 / 1.5 / 1.95 V | 27 C | 70 C |
+|---|---|---|---|
+| tt | 250 / 256 / 280 | 265 / 271 / 297 | 278 / 284 / 307 |
+| ss | 273 / 280 / 306 | 289 / 296 / 327 | 301 / 308 / 335 |
+| ff | 226 / 232 / 256 | 242 / 248 / 272 | 256 / 262 / 283 |
+
+The step bench steps the input from 5 nA to 75 nA and back at the 100 Hz setting and at the highest rated I_BIAS. The lowest IN voltage was 0.284 V at 1.5 V and 0.184 V at 1.4 V, both at ss and 0 C. The output showed no overshoot above 0.0005% of the step, and the delay to half way was 1.39 ms to 1.49 ms, set by the 100 Hz corner.
