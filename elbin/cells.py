@@ -6,7 +6,7 @@ import klayout.db as db
 from elbin import sweep, tech
 from elbin.primitives import draw
 from elbin.primitives.draw import LayoutError, box
-from elbin.primitives.guard_ring import guard_ring
+from elbin.primitives.guard_ring import guard_ring, least_margin
 from elbin.primitives.mim_array import mim_array
 from elbin.primitives.nwell_island import nwell_island
 from elbin.primitives.mirror import mirror
@@ -123,7 +123,7 @@ def _island(top, device, layout, port="VPP", margin=None):
 
 
 def _guard(top, device, layout, margin=None):
-    least = round(rule("psdm.1") + rule("psd.5a"), 4)
+    least = least_margin()
     if margin is None:
         margin = least
     draw.check_finite(("guard margin", margin))

@@ -2,12 +2,18 @@ from dataclasses import dataclass
 
 from elbin.primitives import draw
 from elbin.primitives.draw import LayoutError
+from elbin.tech import rule
 
 
 @dataclass
 class GuardRing:
     cell: object
     ring: list           # met1 boxes of the tap ring
+
+
+def least_margin():
+    """Least space in um from an n-well to the ring's inner edge."""
+    return round(rule("psdm.1") + rule("psd.5a"), 4)
 
 
 def guard_ring(layout, inner_width, inner_height, name=None):
