@@ -16,9 +16,10 @@ $(VENV)/.done: requirements.txt
 
 # LAYOUT
 gds: build/gds/.done
-build/gds/.done: $(VENV)/.done $(SOURCES)
+build/gds/.done: $(VENV)/.done $(SOURCES) elbin/sizing/chosen.toml
 	rm -rf build/gds
 	$(PY) -m elbin.cells build/gds
+	$(PY) -m elbin.layout.synapse build/gds
 	touch $@
 
 layout-check: gds
