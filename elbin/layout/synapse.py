@@ -151,7 +151,7 @@ def synapse(layout, candidate=None):
                         name=f"{NAME}_vdd_well")
     move = db.DVector(inner.left, inner.bottom)
     _place(top, well.cell, db.DTrans(move))
-    vdd_bottom, vdd_top, vdd_left, vdd_right = (side.moved(move) for side in well.ring)
+    vdd_bottom, vdd_left = well.ring[0].moved(move), well.ring[2].moved(move)
     outer = round(draw.ring_width() + rule("diff/tap.10"), 4)
 
     # FOLLOWER AND M_R
@@ -173,7 +173,7 @@ def synapse(layout, candidate=None):
         round(quad_box.left - array_box.left, 4),
         round(_centre_y(vdd_bottom) - _centre_y(bottom_rail), 4)))
     array_box = array_trans * array_box
-    bottom_rail, top_rail = array_trans * bottom_rail, array_trans * top_rail
+    top_rail = array_trans * top_rail
     via_stack(top, tech.snap(array_box.center().x), _centre_y(vdd_bottom), "met1", "met3")
     sides = pad_sides("met2", "met4")
     stack_x = tech.snap(array_box.right + rule("capm.2b_a") + sides["met3"] / 2)
@@ -189,7 +189,7 @@ def synapse(layout, candidate=None):
         resistor_x, round(follower_y + follower_box.bottom - resistor_box.bottom, 4)))
     follower_rails = {net: follower_trans * shape for net, (_, shape) in follower.rails.items()}
     resistor_rails = {net: resistor_trans * shape for net, (_, shape) in resistor.rails.items()}
-    if resistor_trans * resistor_box.right >= line_x["GB"] - half - rule("m2.2"):
+    if (resistor_trans * resistor_box).right >= line_x["GB"] - half - rule("m2.2"):
         raise LayoutError("M_R reaches the V0 line on the right")
 
     # VPP ISLAND
@@ -291,14 +291,8 @@ def synapse(layout, candidate=None):
     origin = db.DTrans(db.DVector(-edge.left, -edge.bottom))
     top.transform(origin)
     ports = {net: (metal, origin * pin) for net, (metal, pin) in pins.items()}
-    extent = top.dbbox()
-    return Synapse(top, round(extent.width(), 4), round(extent.height(), 4), ports)
-
-
-def build():
-    layout = draw.new_layout()
-    synapse(layout)
-    return layout
+    outline = top.dbbox()
+    return Synapse(top, round(outline.width(), 4), round(outline.height(), 4), ports)
 
 
 def main(argv):

@@ -44,6 +44,39 @@ The six units of C come to 1.24 pF nominal from the kit's area and edge terms (`
 
 With `top_is_subckt` set, `build/xschem/synapse.spice` holds the cell as `.subckt synapse VDD VPP VSS IN OUT IBIAS`, with the port order taken from the symbol. It is the cell's schematic for signoff's LVS and schematic-level benches, and it loads in ngspice after the kit's `.lib` line. `tests/test_synapse_netlist.py` fails when the port order or any device's type, nets, finger width, length or finger count departs from the chosen sizing file, and when the netlist is missing. The transistors carry the junction areas and perimeters of the kit's symbol template, AD = AS = 0.29 W and PD = PS = 2 (W + 0.29) a finger, which are larger than the junctions the primitives draw and that the sizing search simulates. Leakage into V1 and the drain capacitances are therefore somewhat higher on the schematic than in the search.
 
+## Layout
+
+`elbin/layout/synapse.py` draws the cell from our primitives with the sizes of `elbin/sizing/chosen.toml`, and `make gds` writes it to `build/gds/synapse.gds` beside the test cells. The floorplan has two wells under one p-tap guard ring on VSS, which is the cell's only substrate tap.
+
+- The quad sits at the bottom of the VDD n-well, with the bias mirror above it. The mirror is flipped, so its output faces the V1 line on the left and its diode faces the right. One n-tap ring on VDD encloses both.
+- The follower and M_R sit side by side in the VPP island above, with their source rails in line, so V1 joins them in one met1 line. The island has its own n-tap ring on VPP.
+- The MiM array of two rows of three units lies over both quad rows, the mirror and the lower edge of the island. Its bottom rail lies over the lower side of the VDD ring and is joined to it by a via stack. Its top rail is carried on met4 past the right end of the array, where a stack down to met2 joins V0 at M_R's drain, at capm.2b_a from the bottom plate.
+
+The quad's side lines carry V1 and IN up the left on met2 to the follower, and V0 goes up the right on met2 from GB to M_R's drain. IBIAS leaves to the right on met2 and passes under V0 on met1. VSS runs up from the follower's drain on met2 to the upper side of the guard ring. Wires between blocks use li, met1 and met2 only, and met3 and met4 carry only the capacitor's own connections.
+
+| Size | Value |
+|---|---|
+| width | 50.5 um |
+| height | 35.98 um |
+| area | 1817 um2 |
+
+The sizing search estimated 1207 um2 for the devices in their rings. The drawn cell is larger because the quad sets the width of both wells, so the island holds empty space right of the follower and the VDD well right of the mirror, and the well spacing and the guard ring add a margin all round.
+
+Every port is labelled once in the top cell, on a pin that reaches the cell's edge. Pins on the left and right edges lie at different heights, so two cells placed side by side join no nets. Heights are measured from the lower edge.
+
+| Port | Metal | Edge | Height (um) |
+|---|---|---|---|
+| VSS | met1 | bottom, whole width | 0 to 0.425 |
+| VDD | met2 | left | 8.65 to 8.91 |
+| IN | met2 | left | 11.785 to 12.045 |
+| VPP | met2 | left | 28.22 to 28.48 |
+| OUT | met2 | right | 5.515 to 5.775 |
+| IBIAS | met2 | right | 19.185 to 19.445 |
+
+`tests/test_synapse_layout.py` checks that every vertex is on the grid, that each port is labelled once on metal that reaches the edge, that the guard ring encloses every diffusion and is the only p-tap, that each of the two wells has one closed n-tap ring and the lvt devices have the island to themselves, and that the gates over diffusion are, by W and L, the schematic's fingers and two dummies a row.
+
+The cell passes DRC in the kit's KLayout deck and in Magic's full rules, LVS with device sizes and pins, and extraction (`taskset -c 2,3 signoff run signoff/synapse.toml --only drc,lvs,pex`). Magic finds 474.9 fF of wiring capacitance.
+
 ## AC testbench
 
 `xschem/tb_synapse_ac.sch` simulates the current gain against frequency at the 100 Hz setting, at tt, 27 C and VDD = 1.5 V. I_BIAS is 4.886 nA, the `setting_a` of that point in `elbin/sizing/chosen_figures.csv`. As in the benches, an nfet_01v8 mirror (W 4 um, L 2 um) fed by a 10 nA source sinks the input from IN through the 0 V source Vin, and OUT drives an nfet_01v8 diode of the same size through the 0 V source Vout. VPP is VDD - 0.5 V. A code block includes `benches/options.spice` and the kit's models, and the control block runs `ac dec 10 0.1 1e5` and prints the -3 dB corner `fc_hz` of the gain i(vout)/i(vin) and its value at 0.1 Hz.
