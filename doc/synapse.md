@@ -66,7 +66,7 @@ Every port is labelled once in the top cell, on a pin that reaches the cell's ed
 
 | Port | Metal | Edge | Height (um) |
 |---|---|---|---|
-| VSS | met1 | bottom, whole width | 0 to 0.425 |
+| VSS | met1 | bottom, under the guard ring | 0 to 0.425 |
 | VDD | met2 | left | 8.65 to 8.91 |
 | IN | met2 | left | 11.785 to 12.045 |
 | VPP | met2 | left | 28.22 to 28.48 |
