@@ -24,8 +24,6 @@ CELLS.update({name: SWEPT_CHECKS[kind] for name, (kind, _) in sweep.read_table()
 
 GROUND = "VSS"
 ISLAND_SUPPLY = "VPP"
-QUAD_GATES = ("GA", "GB")
-QUAD_SOURCE = "S"
 
 # CONNECTIVITY
 # sd is the diffusion outside the gates, so the strips of a row stay apart.
@@ -123,84 +121,212 @@ def labels_of(net):
     return set(net.name.split(",")) - {""} if net is not None else set()
 
 
+def um(value):
+    return f"{value * tech.DBU:.3f} um"
+
+
+def filled_area(polygon):
+    return polygon.area() + db.Region(polygon).holes().area()
+
+
+def outermost_ring(taps):
+    """The tap polygon with a hole that covers the most area, as a guard or island ring does."""
+    rings = [tap for tap in taps.each() if tap.holes()]
+    if not rings:
+        return None
+    return max(rings, key=lambda ring: (filled_area(ring), -ring.bbox().left, -ring.bbox().bottom))
+
+
 # GUARD RING
 def check_guard_ring(cell):
-    ptap = (cell.optional("tap") & cell.optional("psdm")).merged()
+    ring = outermost_ring((cell.optional("tap") & cell.optional("psdm")).merged())
     nwell = cell.region("nwell").merged()
+    diff = cell.region("diff").merged()
+    if ring is None:
+        return ["guard ring not closed, no p-tap of the cell forms a ring"]
+    inner = db.Region(ring).holes()
     problems = []
 
     # CLOSED AROUND EVERY N-WELL
-    holes = ptap.holes()
-    for well in nwell.not_inside(holes).each():
+    for well in nwell.not_inside(inner).each():
         problems.append(f"guard ring not closed, the n-well at {where(well)} "
-                        "lies in no hole of the p-tap")
+                        "lies outside its inner edge")
+
+    # ENCLOSING EVERY DIFFUSION AND TAP
+    taps = cell.optional("tap").merged() - db.Region(ring)
+    for kind, shapes in (("diffusion", diff), ("tap", taps)):
+        for shape in shapes.not_inside(inner).each():
+            problems.append(f"guard ring at {where(ring)} does not enclose the {kind} "
+                            f"at {where(shape)}")
 
     # JOINED TO GROUND
-    rings = [ring for ring in ptap.each() if not nwell.inside(db.Region(ring).holes()).is_empty()]
     ground = cell.net_shapes(cell.nets_named(GROUND), "tap")
-    for ring in rings:
-        if db.Region(ring).interacting(ground).is_empty():
-            problems.append(f"guard ring at {where(ring)} is not joined to {GROUND}")
+    if db.Region(ring).interacting(ground).is_empty():
+        problems.append(f"guard ring at {where(ring)} is not joined to {GROUND}")
     return problems
 
 
 # VPP ISLAND
 def check_vpp_tap(cell):
-    ntap = (cell.optional("tap") & cell.optional("nsdm")).merged()
-    nwell = cell.region("nwell").merged()
-    diff = cell.optional("diff")
     nets = cell.nets_named(ISLAND_SUPPLY)
     if not nets:
         return [f"no n-tap joined to {ISLAND_SUPPLY}, as no net carries the label "
                 f"{ISLAND_SUPPLY}"]
+    ntap = (cell.optional("tap") & cell.optional("nsdm")).merged()
     taps = ntap.interacting(cell.net_shapes(nets, "tap"))
     if taps.is_empty():
         return [f"no n-tap joined to {ISLAND_SUPPLY}"]
-
-    # A CLOSED RING IN THE N-WELL AROUND A DEVICE
+    nwell = cell.region("nwell").merged()
     problems = []
-    rings = [tap for tap in taps.each() if tap.holes()]
-    if not rings:
-        problems.append(f"the n-tap joined to {ISLAND_SUPPLY} at {where(taps)} is no closed ring")
-    for ring in rings:
-        if db.Region(ring).inside(nwell).is_empty():
-            problems.append(f"the n-tap ring joined to {ISLAND_SUPPLY} at {where(ring)} "
-                            "lies outside the n-well")
-        if diff.inside(db.Region(ring).holes()).is_empty():
-            problems.append(f"the n-tap ring joined to {ISLAND_SUPPLY} at {where(ring)} "
-                            "encloses no device")
+    for tap in taps.not_inside(nwell).each():
+        problems.append(f"the n-tap joined to {ISLAND_SUPPLY} at {where(tap)} "
+                        "lies outside the n-well")
+    for well in nwell.interacting(taps.inside(nwell)).each():
+        problems += check_island(cell, well, taps.inside(db.Region(well)))
+    return problems
+
+
+def check_island(cell, well, taps):
+    """Problems of one n-well holding an n-tap on VPP: its ring, its devices, its neighbours."""
+    ring = outermost_ring(taps)
+    if ring is None:
+        return [f"the n-tap joined to {ISLAND_SUPPLY} at {where(taps)} is no closed ring"]
+    inner = db.Region(ring).holes()
+    well_region = db.Region(well)
+    problems = []
+
+    # DEVICES INSIDE THE RING
+    pdiff = cell.optional("diff") & cell.optional("psdm") & well_region
+    if pdiff.inside(inner).is_empty():
+        problems.append(f"the n-tap ring joined to {ISLAND_SUPPLY} at {where(ring)} encloses "
+                        "no p-diffusion in its n-well")
+
+    # A WELL OF ITS OWN
+    # Anything else in the well outside the ring belongs to a well that has merged with it.
+    other_taps = cell.optional("tap").merged() - db.Region(ring)
+    for kind, shapes in (("diffusion", cell.optional("diff").merged()), ("tap", other_taps)):
+        for shape in shapes.overlapping(well_region).not_inside(inner).each():
+            problems.append(f"the n-well of the {ISLAND_SUPPLY} island at {where(well)} is "
+                            f"merged with another well, as it holds the {kind} at "
+                            f"{where(shape)} outside the n-tap ring")
     return problems
 
 
 # QUAD DUMMIES
-def check_quad_dummies(cell):
+ALONG_X = db.Trans()
+ALONG_Y = db.Trans(db.Trans.M45)
+
+
+def spans(gate, strip, turn):
+    """Whether the gate reaches across the whole strip, for a row turned to run along x."""
+    box, edge = turn * gate.bbox(), turn * strip.bbox()
+    return box.bottom == edge.bottom and box.top == edge.top
+
+
+class Row:
+    """Gates of one diffusion strip in order along it, with boxes turned to run along x."""
+
+    def __init__(self, cell, strip, gates):
+        self.strip = strip
+        along_y = (sum(spans(gate, strip, ALONG_Y) for gate in gates)
+                   > sum(spans(gate, strip, ALONG_X) for gate in gates))
+        self.turn = ALONG_Y if along_y else ALONG_X
+        self.ends = ("bottom", "top") if along_y else ("left", "right")
+        self.gates = sorted(gates, key=lambda gate: self.box(gate).left)
+        self.nets = [cell.net_at("poly", gate) for gate in self.gates]
+        self.unit_nets = {net_key(net) for net in self.nets[1:-1]}
+
+    def box(self, shape):
+        return self.turn * shape.bbox()
+
+    def crosses(self, gate):
+        return gate.is_box() and spans(gate, self.strip, self.turn)
+
+    def lengths(self, gates):
+        return sorted({self.box(gate).width() for gate in gates})
+
+    def gaps(self, gates):
+        boxes = [self.box(gate) for gate in gates]
+        return sorted({right.left - left.right for left, right in zip(boxes, boxes[1:])})
+
+
+def net_key(net):
+    return None if net is None else net.cluster_id
+
+
+def find_rows(cell):
+    """Rows of three gates or more, lowest first."""
     diff = cell.region("diff").merged()
     gates = (cell.region("poly") & diff).merged()
+    rows = []
+    for strip in sorted(diff.each(), key=lambda strip: (strip.bbox().bottom, strip.bbox().left)):
+        in_strip = list(gates.interacting(db.Region(strip)).each())
+        if len(in_strip) > 2:
+            rows.append(Row(cell, strip, in_strip))
+    return rows
+
+
+def check_quad_dummies(cell):
     for layer in ("licon1", "li1", "mcon", "met1", "via", "met2"):
         cell.region(layer)
-    unit_nets = {net.cluster_id for name in QUAD_GATES for net in cell.nets_named(name)}
-    rows = []
-    for strip in diff.each():
-        row = sorted(gates.interacting(db.Region(strip)).each(), key=lambda gate: gate.bbox().left)
-        nets = [cell.net_at("poly", gate) for gate in row]
-        if any(net is not None and net.cluster_id in unit_nets for net in nets):
-            rows.append((strip, row, nets))
-    if not rows:
-        return [f"no quad row, as no gate is joined to {' or '.join(QUAD_GATES)}"]
 
+    # QUAD ROWS
+    # A row of one device has its unit gates on one net. A quad is two rows
+    # whose unit gates lie on the same two nets.
+    rows = [row for row in find_rows(cell) if len(row.unit_nets) > 1]
+    if not rows:
+        return ["no quad row, as no diffusion row has its unit gates on two nets"]
     problems = []
-    inner = {net.cluster_id for _, _, nets in rows for net in nets[1:-1] if net is not None}
-    for strip, row, nets in rows:
-        for side, gate, net in (("left", row[0], nets[0]), ("right", row[-1], nets[-1])):
-            start = f"no dummy at the {side} end of the row at {where(strip)}"
-            named = labels_of(net)
-            if named & set(QUAD_GATES):
-                problems.append(f"{start}, its outermost gate is on {','.join(sorted(named))}")
-            elif net is not None and net.cluster_id in inner:
-                problems.append(f"{start}, its outermost gate is joined to the unit gates")
-            elif QUAD_SOURCE not in named:
-                problems.append(f"{start}, its outermost gate is not tied to {QUAD_SOURCE}")
+    for row in rows:
+        if len(row.unit_nets) > 2:
+            problems.append(f"the quad row at {where(row.strip)} has its unit gates on "
+                            f"{len(row.unit_nets)} nets, a quad row has two")
+        elif sum(other.unit_nets == row.unit_nets for other in rows) < 2:
+            problems.append(f"the quad row at {where(row.strip)} has no second row on its two "
+                            "gate nets")
+
+    # DUMMY AT EACH END
+    strips = (cell.optional("diff") - cell.optional("poly")).merged()
+    unit_nets = set().union(*(row.unit_nets for row in rows))
+    for row in rows:
+        for side, end in zip(row.ends, (0, -1)):
+            cause = dummy_fault(cell, row, strips, unit_nets, end)
+            if cause:
+                problems.append(f"no dummy at the {side} end of the row at {where(row.strip)}, "
+                                f"its outermost gate {cause}")
     return problems
+
+
+def dummy_fault(cell, row, strips, unit_nets, end):
+    """Why the outermost gate at one end is no dummy, or None when it is one."""
+    gate, net = row.gates[end], row.nets[end]
+    neighbour = row.gates[1 if end == 0 else -2]
+    if not row.crosses(gate):
+        return "does not cross the diffusion"
+    if net_key(net) in unit_nets:
+        named = labels_of(net)
+        return "is joined to the unit gates" + (f", on {','.join(sorted(named))}" if named else "")
+
+    # SHORTED DEVICE
+    beside = strips.interacting(db.Region(gate))
+    if beside.count() < 2:
+        return "has no diffusion outside it"
+    tied = cell.net_shapes([net], "sd") if net is not None else db.Region()
+    if not beside.not_overlapping(tied).is_empty():
+        return "is not tied to the strips on both sides of it"
+
+    # LENGTH AND PITCH OF THE UNIT GATES
+    units = row.gates[1:-1]
+    lengths = row.lengths(units)
+    if row.lengths([gate]) != lengths:
+        return (f"is {um(row.box(gate).width())} long, the row's gates "
+                f"{' and '.join(map(um, lengths))}")
+    gaps = row.gaps(units)
+    gap = row.gaps([gate, neighbour] if end == 0 else [neighbour, gate])
+    if gap != gaps:
+        return (f"is {um(gap[0])} from the next gate, the row's gates "
+                f"{' and '.join(map(um, gaps))} apart")
+    return None
 
 
 CHECKS = {

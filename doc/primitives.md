@@ -54,3 +54,15 @@ Every vertex lies on the 5 nm grid for any W and L on that grid. Gate and dummy 
 | `make random-draw SEED=2 COUNT=40` | after the repair | 40 of 40 | none |
 
 All runs were made on 2026-12-23. A run of 40 cells takes about 22 s on two cores. An earlier draw of 40 with the same seed, made with a script that was not kept, scored 26 of 40, so the two draws are not the same cells.
+
+## Layout check
+
+`make layout-check` (`elbin/check/layout.py`) reads the built GDS of every cell in its table, flattens it and extracts its nets through contacts and vias, with the labels on li and metal. A listed cell without its GDS, a file that cannot be read, a top cell of another name or a missing layer fails the check. The table holds the guard, island and quad test cells, hand-written and swept. The synapse joins it with all three checks once its layout is built, and none of the checks reads a label other than VSS and VPP.
+
+| Check | Passes when |
+|---|---|
+| `guard_ring` | The p-tap polygon with a hole that covers the most area is the guard ring. Every n-well, every diffusion and every other tap lies inside its inner edge, and the ring is joined to VSS. |
+| `quad_dummies` | A quad row is a diffusion row whose gates, less the outermost at each end, lie on two nets, and a quad is two such rows on the same two nets. At each end of each row the outermost gate crosses the diffusion, is on no unit gate's net, has diffusion on both sides on its own net (a shorted device), has the length of the unit gates and lies at their spacing from the next gate. |
+| `vpp_tap` | Every n-tap joined to the net labelled VPP lies in an n-well. In each such well the largest of these taps is a closed ring with p-diffusion of the well inside it, and no other diffusion or tap of the well lies outside the ring, which would mean that the island has merged with another well. |
+
+A row runs along x or y, whichever way most of its gates cross the diffusion. Each end of a quad row reports only the first of these faults, in the order the table gives them.
