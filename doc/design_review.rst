@@ -23,13 +23,13 @@ The first round found nine serious faults, and the plan was corrected before wor
      - serious
      - One I0 convention, referred to the body of each device, and the derived formula with unequal body factors. The corner is predicted from extracted device curves (the source-gate voltage of the follower against I_B at its real body and source, and the conductance of M_R at that voltage). The closed form is kept for the weak-inversion study.
      - The tau_follower study with VPP = VDD against VPP = VDD - 0.5 V, and the ``prediction`` row at every corner.
-     - Open, sign settled. In the tau_follower study of ``make sizing``, lowering VPP by 0.5 V lengthened tau 19 to 29 times with M_R in the VDD well (``doc/sizing.md``). The predictor of ``make sizing`` came within 1.10 of the schematic-level AC runs at all nine points for the lead arrangement. The ``prediction`` row waits for the tune bench and the extracted cell.
+     - Closed. The ``prediction`` row held on the extracted cell at all nine points in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``), 1.129 at worst (ff, 0 C). In the tau_follower study of ``make sizing``, lowering VPP by 0.5 V lengthened tau 19 to 29 times with M_R in the VDD well (``doc/sizing.md``). The predictor of ``make sizing`` came within 1.10 of the schematic-level AC runs at all nine points for the lead arrangement. The ``prediction`` row waits for the tune bench and the extracted cell.
    * - R2. IN below ground behind an ideal sink
      - At ss, 0 C and 1.5 V, IN sat at -0.16 V with 100 nA of bias and at -0.24 V at the 500 Hz setting, yet every row passed because the ideal current source kept sinking below ground. The floor of 0.15 V in the plan came from one low-bias point.
      - serious
      - Every bench sinks IN through an nfet_01v8 mirror and measures the current with a 0 V source. IN of 0.15 V or more at 75 nA and the top of the rated bias is a constraint of the sizing search, and the benches print the lowest IN voltage.
      - A bench run on the extracted cell at ss, 0 C, 75 nA and the highest rated bias, and a test that no bench deck drives IN with an ideal source.
-     - Open until the extracted cell. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the chosen point held IN at 0.301 V or more with 75 nA sunk through the nfet_01v8 mirror at the highest rated I_BIAS (59 nA), worst at ss and 0 C, and 0.200 V at 1.4 V. On the schematic, ``signoff run signoff/synapse.toml`` on 2026-12-23 gave ``headroom.in_min_v`` of 0.300 V at worst (ss, 0 C) and 0.200 V at 1.4 V, and ``tests/test_bench_sources.py`` fails on a bench deck that drives IN with an ideal current source.
+     - Closed. On the extracted cell ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``) gave ``headroom.in_min_v`` of 0.300 V at worst (ss, 0 C) and 0.200 V at 1.4 V. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the chosen point held IN at 0.301 V or more with 75 nA sunk through the nfet_01v8 mirror at the highest rated I_BIAS (59 nA), worst at ss and 0 C, and 0.200 V at 1.4 V. On the schematic, ``signoff run signoff/synapse.toml`` on 2026-12-23 gave ``headroom.in_min_v`` of 0.300 V at worst (ss, 0 C) and 0.200 V at 1.4 V, and ``tests/test_bench_sources.py`` fails on a bench deck that drives IN with an ideal current source.
    * - R3. Schematic-level rows not covered by the pending list
      - With a schematic but no layout, signoff judges the separate item ROW/schematic. On a small trial project the pending row NAME:spec:ROW covered ROW but not ROW/schematic, and the verdict was SIGNOFF FAIL.
      - serious
@@ -53,13 +53,13 @@ The first round found nine serious faults, and the plan was corrected before wor
      - serious
      - THD is a constraint of the sizing search at every corner, from Eq. 15 with the extracted hM and from the schematic. A wide quad (W 20 um, L 1 um) lowered the slope factor to 1.63 to 1.84.
      - The THD table of the sizing report at all nine corner and temperature points, and the ``thd`` row.
-     - Open for the ``thd`` row. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the chosen point's THD from the transient at the 100 Hz setting was 1.29% at worst (ss, 0 C) over all nine points at 1.5 V, and 1.29% at 1.4 V. Its quad of W 160 um a device is wide for a low slope factor.
+     - Closed. The ``thd`` row held on the extracted cell in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``), 1.22% at worst (ss, 0 C). At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the chosen point's THD from the transient at the 100 Hz setting was 1.29% at worst (ss, 0 C) over all nine points at 1.5 V, and 1.29% at 1.4 V. Its quad of W 160 um a device is wide for a low slope factor.
    * - R7. Supply current at the sizing point
      - A regular M_R with a long lvt follower needs 680 nA of bias for 100 Hz, so the supply draws 0.87 to 1.37 uA against 100 nA. The search had no bound on the bias current.
      - serious
      - (1 + 1/k_B) I_B of 76 nA or less at the 100 Hz setting is a hard bound of the search at all nine points, and the type and size of the follower come out of the search. M_R in the VPP island with the follower is evaluated as well.
      - The bias table of the sizing report and the ``supply_current`` row.
-     - Open for the ``supply_current`` row. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the bias part of the supply, (1 + 1/k_B) I_B with k_B = 1, was 11.4 nA at worst at the 100 Hz setting (ss, 70 C) against the search's bound of 76 nA.
+     - Closed. The ``supply_current`` row held on the extracted cell in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``), 34.2 nA at worst (ss, 70 C). At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the bias part of the supply, (1 + 1/k_B) I_B with k_B = 1, was 11.4 nA at worst at the 100 Hz setting (ss, 70 C) against the search's bound of 76 nA.
    * - R8. CI time
      - The locked rows imply about 449 bench runs, near 28 minutes on two cores, and about 50 minutes with our Monte Carlo, the faults, the drawn checks and the build. Running the synapse signoff in both ``make`` and ``make test`` would take about 78 minutes.
      - serious
@@ -71,7 +71,7 @@ The first round found nine serious faults, and the plan was corrected before wor
      - serious
      - The lowest rated bias must be at least ten times the leakage into V1 at ff and 70 C. The tune and floor benches print the peaking of the impedance at IN. The earlier rule that the follower pole lie above the unity-gain frequency of the input loop at 75 nA cannot be met at pico-ampere bias, and the step bench of R11 replaces it.
      - The floor bench at ff and 70 C, and the IN peaking figure at the lowest rated bias.
-     - Open for the floor bench. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the follower's channel current with no bias at ff and 70 C, which is the leakage into V1 with the primitives' junction areas, was 0.09 pA, and the lowest rated I_BIAS (0.1 nA) is 1090 times that at 1.5 V and 1096 times at 1.95 V. The IN peaking figure comes with the tune and floor benches.
+     - Closed. In ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``) the floor bench met ``lowest_corner`` (2.34 Hz at worst, ff and 0 C, and within it at ff and 70 C) and ``lowest_corner_gain`` (0.953 at worst) on the extracted cell, and the tune and floor benches print the impedance peaking at IN, about 24 dB at the lowest rated bias. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the follower's channel current with no bias at ff and 70 C, which is the leakage into V1 with the primitives' junction areas, was 0.09 pA, and the lowest rated I_BIAS (0.1 nA) is 1090 times that at 1.5 V and 1096 times at 1.95 V. The IN peaking figure comes with the tune and floor benches.
 
 Smaller corrections
 -------------------
@@ -121,25 +121,25 @@ The sizing study and a schematic-level probe moved the plan toward a larger M_R 
      - serious
      - The search holds a at 0.05 or less and takes THD from the schematic transient. A W 20 um follower gave 2.9% to 3.1%, and the point with a W 40 um quad, M_R of W 2 um and L 1 um and a W 40 um follower gave 1.7% to 2.0%. The behavioural model and the Verilog-A view carry the loading term where a is not negligible.
      - THD from the transient at all nine points in the search report, the ``thd`` row, and a model test that reproduces the THD of the probe with a = 0.25 within one percentage point.
-     - Open for the ``thd`` row and the model. With ``python -m elbin.sizing.search --evaluate`` on 2026-12-23 the chosen point with its follower cut to one finger of W 5 um, which raises a to 0.25, gave 2.80% THD at worst (ff, 0 C) against 1.29% for the chosen point (a = 0.010), and its step bound failed (IN fell to 0.126 V). The search holds a at 0.05 or less and takes THD from the transient.
+     - Open for the model. The ``thd`` row held on the extracted cell in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``), 1.22% at worst. The model's loading term is open. With ``python -m elbin.sizing.search --evaluate`` on 2026-12-23 the chosen point with its follower cut to one finger of W 5 um, which raises a to 0.25, gave 2.80% THD at worst (ff, 0 C) against 1.29% for the chosen point (a = 0.010), and its step bound failed (IN fell to 0.126 V). The search holds a at 0.05 or less and takes THD from the transient.
    * - R11. The peaking bound of the current gain cannot fail
      - The plan bounded the peaking of the output current gain to catch ringing in the input loop. The lowpass puts the resonance of the loop 380 to 7500 times above the corner, so the output cannot show it, and the probe measured no peaking at 5 nA to 75 nA. The quality factor of the loop is largest (4 to 6) when I_B is 1% to 2% of the input current, near the 100 Hz setting at 75 nA, which a step at the lowest bias misses.
      - moderate
      - The step bench steps the input from 5 nA to 75 nA and back at the 100 Hz setting and at the top of the rated bias, and the lowest IN voltage of the transient must stay at 0.15 V or more. The tune bench prints the peaking of the impedance at IN.
      - ``in_min_v`` of the step bench in the search report and on the extracted cell, and the overshoot figure of the datasheet.
-     - Open until the extracted cell. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the lowest IN in the 5 nA to 75 nA step and back at the 100 Hz setting and at the highest rated bias was 0.285 V at 1.5 V and 0.185 V at 1.4 V, both at ss and 0 C. The step bench on the schematic (``signoff sim`` at every corner, temperature and supply on 2026-12-23, ``doc/synapse.md``) gave 0.284 V at 1.5 V and 0.184 V at 1.4 V, with no overshoot of the output. The tune and floor benches print the impedance peaking at IN, about 24 dB at the lowest rated bias.
+     - Closed. On the extracted cell the step bench (``signoff sim`` at every corner, temperature and supply on 2026-12-23, ``doc/synapse.md``) gave a lowest IN of 0.281 V at 1.5 V and 0.182 V at 1.4 V (ss, 0 C). At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the lowest IN in the 5 nA to 75 nA step and back at the 100 Hz setting and at the highest rated bias was 0.285 V at 1.5 V and 0.185 V at 1.4 V, both at ss and 0 C. The step bench on the schematic (``signoff sim`` at every corner, temperature and supply on 2026-12-23, ``doc/synapse.md``) gave 0.284 V at 1.5 V and 0.184 V at 1.4 V, with no overshoot of the output. The tune and floor benches print the impedance peaking at IN, about 24 dB at the lowest rated bias.
    * - R12. The predictor's conductance was ambiguous
      - Read as a conductance in siemens, fc = G_R / (2 pi C UT) comes out about 39 times high and the ``prediction`` row fails everywhere. The plan did not name the current-like G_R (UT times the channel conductance), and with a as large as 0.05 the follower curve must be read at I_B / (1 + a).
      - minor
      - The plan names the current-like G_R and the share of the bias that the follower carries.
      - A predictor test at one point against a hand calculation, and the ``prediction`` row.
-     - Open for the ``prediction`` row. ``elbin.sizing.predict.corner_frequency`` takes the current-like G_R, and ``tests/test_sizing_predict.py`` compares it at one point with a hand calculation from the tables within 1%. The reading at I_B / (1 + a) was tried and not adopted: in DC the drain of M_R sits at V1, so M_R carries none of the bias, and in a scratch tune run of a W 40 um lvt follower with an lvt M_R of W 2 um and L 1 um the reading at I_B / (1 + a) gave 0.75 to 0.86 of the simulated corner against 0.997 to 1.010 at the whole I_B. The search's predictor came within 1.041 of the simulated corner over the rated range at all nine points for the chosen point.
+     - Closed. The ``prediction`` row held on the extracted cell in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``), 1.129 at worst. ``elbin.sizing.predict.corner_frequency`` takes the current-like G_R, and ``tests/test_sizing_predict.py`` compares it at one point with a hand calculation from the tables within 1%. The reading at I_B / (1 + a) was tried and not adopted: in DC the drain of M_R sits at V1, so M_R carries none of the bias, and in a scratch tune run of a W 40 um lvt follower with an lvt M_R of W 2 um and L 1 um the reading at I_B / (1 + a) gave 0.75 to 0.86 of the simulated corner against 0.997 to 1.010 at the whole I_B. The search's predictor came within 1.041 of the simulated corner over the rated range at all nine points for the chosen point.
    * - R13. A probe figure was misquoted
      - The plan quoted the corner of the probe as 12 to 17 kHz at 2 nA, which contradicts linear tuning from 78 pA to 160 pA for 100 Hz. That run had reached 20 nA. At 2 nA the probe gave 1.6 to 1.9 kHz.
      - minor
      - The figure is corrected, and the top of the rated bias is set from the bias for 500 Hz at ss and 0 C with margin, below the bias where ``in_headroom`` fails.
      - The tune and headroom benches at ss and 0 C.
-     - Open. The plan now quotes 1.6 to 1.9 kHz at 2 nA. The tune and headroom benches are not built yet.
+     - Closed. The tune and headroom benches on the extracted cell in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``) met ``tuning_high`` (778 Hz at worst) and ``in_headroom`` (0.300 V) with the rated range set from the bias for 830 Hz at ss and 0 C. The plan now quotes 1.6 to 1.9 kHz at 2 nA. The tune and headroom benches are not built yet.
 
 The same reading found these sound: leakage into V1 and V0 at ff and 70 C (0.12 pA to 0.23 pA, against 15 pA to 50 pA of bias for 5 Hz at the new point), slewing at the 100 Hz setting, the figures at VDD 1.95 V, and start-up at the lowest bias (about 0.1 s, with no latched state).
 
@@ -163,7 +163,7 @@ A second reading of the plan and the specification was filed later as an issue. 
      - not graded
      - The locked specification row ``in_headroom`` requires ``headroom.in_min_v`` of 0.15 V or more at all nine corner and temperature points, and its stretch twin ``in_headroom_1v4`` asks the same at 1.4 V. The ``headroom`` bench sinks 75 nA through the nfet_01v8 mirror at the highest rated I_BIAS on the extracted cell and prints the voltage at IN. The 0.15 V bound is the compliance of the nfet sink that drives IN, as the port table gives it.
      - The ``in_headroom`` row of ``signoff/synapse.toml`` at all nine points.
-     - Open. The row ``synapse:spec:in_headroom`` is pending until the headroom bench and the synapse schematic exist. The earlier pending miss ``misses:in_headroom_75na`` has been dropped.
+     - Closed. The ``in_headroom`` row held on the extracted cell in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``), 0.300 V at worst (ss, 0 C), and its stretch twin 0.200 V. The row ``synapse:spec:in_headroom`` has left the pending list, as did the earlier miss ``misses:in_headroom_75na``.
 
 Random draw of the primitives
 -----------------------------
@@ -191,7 +191,7 @@ A random draw of 40 legal parameter sets (``make random-draw SEED=20261222 COUNT
      - serious
      - The reach (14.915 um, the sum of the grows of Magic's ``ntap_reach`` layer) is read from the kit. A plain or guarded pfet gets a second n-tap below its source rail when the first does not reach, and the quad has an n-tap under its shared source rail, contacted to li only. Every test cell is checked for reach when it is drawn, and a size that the taps cannot reach is refused with the LU.3 message.
      - ``tests/test_grid_and_taps.py`` (diffusion at the reach passes and 5 nm past it fails, a plain pfet gets its second tap only when needed, sizes beyond two taps are refused). The plain pfets of W 14.5 um and 20 um and the tall quads are in the primitives sign-off.
-     - Closed for the test cells. The synapse layout must call the same reach check.
+     - Closed. The synapse layout calls the same reach check on its top cell.
    * - P3. Guard margin raised silently
      - ``elbin/cells.py`` raised a guard margin below 0.505 um to 0.505 um without saying so.
      - minor

@@ -77,6 +77,31 @@ Every port is labelled once in the top cell, on a pin that reaches the cell's ed
 
 The cell passes DRC in the kit's KLayout deck and in Magic's full rules, LVS with device sizes and pins, and extraction (`taskset -c 2,3 signoff run signoff/synapse.toml --only drc,lvs,pex`). Magic finds 474.9 fF of wiring capacitance.
 
+## Extracted cell
+
+`signoff run signoff/synapse.toml` on 2026-12-23 judged every row on the netlist that Magic extracts from the layout and ended in SIGNOFF PASS, with DRC, LVS and extraction clean and the seven planted faults caught. It took 3 min 10 s on two cores as measured by `time taskset -c 0,1 signoff run signoff/synapse.toml`. The table sets the extracted figures beside the schematic-level run of the section below.
+
+| Row | Extracted, worst | Schematic, worst | Limit | Where (extracted) |
+|---|---|---|---|---|
+| tuning_low | 2.34 Hz | 2.54 Hz | at most 20 Hz | ff, 0 C, 1.5 V |
+| tuning_high | 778 Hz | 846 Hz | at least 500 Hz | ss, 70 C, 1.95 V |
+| prediction | 1.129 | 1.074 | at most 1.5 | ff, 0 C |
+| state_shift | 1.24% | 1.44% | at most 10% | ss, 70 C |
+| gain | 1.001 | 1.001 | 0.7 to 1.4 | ss, 0 C, 1.5 V |
+| gain_yield | 1 (40 of 40) | 1 | at least 0.95 | every point |
+| thd | 1.22% | 1.31% | at most 5% | ss, 0 C |
+| lowest_corner | 2.34 Hz | 2.54 Hz | at most 5 Hz | ff, 0 C |
+| lowest_corner_gain | 0.953 | 1.002 | at least 0.8 | ss, 70 C |
+| supply_current | 34.2 nA | 33.3 nA | at most 100 nA | ss, 70 C |
+| in_headroom | 0.300 V | 0.300 V | at least 0.15 V | ss, 0 C |
+| in_headroom_1v4 (stretch) | 0.200 V | 0.200 V | at least 0.15 V | ss, 0 C, 1.4 V |
+| area (stretch) | 1817 um2 | | at most 2500 um2 | |
+| noise_knee (stretch) | 11.8 Hz | 10.8 Hz | none | tt, 27 C |
+
+Every stretch row at 1.4 V is met on the extracted cell too. At the 100 Hz setting the corner, the passband gain and THD of the extracted cell lie within 10% of the schematic's, so no difference needs a separate account. The corners at the ends of the rated range fall by about 8%, because the extracted cell carries wiring and plate capacitance at V0 that the schematic lacks (Magic finds 475 fF of wiring capacitance over the cell), and the predictor, which knows only C and the gate of M_OUT, reads correspondingly higher. The gain at the lowest bias at ss and 70 C falls from 1.002 to 0.953, still well above its 0.8 limit. Its cause has not been traced.
+
+The step and startup benches, which no row reads, were run on the extracted cell by `signoff sim signoff/synapse.toml BENCH --corner C --at temp=0,27,70 --at vdd=1.4,1.5,1.95` for tt, ss and ff. In the step the lowest IN voltage was 0.281 V at 1.5 V and 0.182 V at 1.4 V (ss, 0 C), with no overshoot above 0.006% of the step. Start-up ended at one operating point from both initial states at every point (spread at most 0.038%) and settled within 352 ms (ss, 27 C, 1.95 V).
+
 ## AC testbench
 
 `xschem/tb_synapse_ac.sch` simulates the current gain against frequency at the 100 Hz setting, at tt, 27 C and VDD = 1.5 V. I_BIAS is 4.886 nA, the `setting_a` of that point in `elbin/sizing/chosen_figures.csv`. As in the benches, an nfet_01v8 mirror (W 4 um, L 2 um) fed by a 10 nA source sinks the input from IN through the 0 V source Vin, and OUT drives an nfet_01v8 diode of the same size through the 0 V source Vout. VPP is VDD - 0.5 V. A code block includes `benches/options.spice` and the kit's models, and the control block runs `ac dec 10 0.1 1e5` and prints the -3 dB corner `fc_hz` of the gain i(vout)/i(vin) and its value at 0.1 Hz.
