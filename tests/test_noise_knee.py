@@ -47,7 +47,7 @@ def test_parts_add_up_to_the_output_noise(noise_run):
 
 
 def test_missing_output_fails(tmp_path):
-    with pytest.raises(knee.KneeError, match="no noise output"):
+    with pytest.raises(knee.KneeError, match="no raw file"):
         knee.spectra(tmp_path / knee.RAW)
 
 

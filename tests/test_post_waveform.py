@@ -1,4 +1,7 @@
 import math
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -87,8 +90,21 @@ def test_thd_post_prints_its_figures(tmp_path, monkeypatch, capsys):
 
 # READING
 
-def test_ngspice_raw_file_is_read():
-    run = waveform.read(CASES / "rc.raw", ["v(out)", "I(V1)"])
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    """The raw file that ngspice writes for the RC charge of tests/cases/bench/rc.spice."""
+    folder = tmp_path_factory.mktemp("rc")
+    (folder / "rc.spice").write_text((CASES / "rc.spice").read_text())
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    done = subprocess.run([ngspice, "-b", "rc.spice"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "rc.raw"
+
+
+def test_ngspice_raw_file_is_read(rc_raw):
+    run = waveform.read(rc_raw, ["v(out)", "I(V1)"])
     assert run["time"][-1] == pytest.approx(5e-6)
     assert run["v(out)"][-1] == pytest.approx(1 - math.exp(-(5e-6 - 10e-9) / 1e-6), abs=1e-3)
     assert run["I(V1)"][-1] == pytest.approx(-(1 - run["v(out)"][-1]) / 1e3, rel=1e-6)
@@ -105,8 +121,8 @@ def test_missing_raw_file_fails(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("damage", ["truncated", "text", "count"])
-def test_garbled_raw_file_fails(tmp_path, damage):
-    data = (CASES / "rc.raw").read_bytes()
+def test_garbled_raw_file_fails(tmp_path, damage, rc_raw):
+    data = rc_raw.read_bytes()
     garbled = {"truncated": data[:len(data) * 2 // 3],
                "text": b"this is not a raw file\n",
                "count": data.replace(b"No. Points: 44", b"No. Points: 4x")}[damage]
@@ -116,9 +132,9 @@ def test_garbled_raw_file_fails(tmp_path, damage):
         waveform.read(path, ["v(out)"])
 
 
-def test_missing_vector_fails():
+def test_missing_vector_fails(rc_raw):
     with pytest.raises(waveform.BenchError, match="no vector v\\(in\\)"):
-        waveform.read(CASES / "rc.raw", ["v(in)"])
+        waveform.read(rc_raw, ["v(in)"])
 
 
 def test_vector_that_is_not_finite_fails(tmp_path):

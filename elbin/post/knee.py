@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
+
+from elbin.post import waveform
 
 RAW = "noise.raw"
 AXIS = "frequency"
@@ -18,15 +19,11 @@ class KneeError(ValueError):
 
 def spectra(path):
     """Frequency and the 1/f and white parts of the output noise density squared, from a .noise raw file."""
-    path = Path(path)
-    if not path.is_file():
-        raise KneeError(f"no noise output {path}")
     try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
-        names = raw.get_trace_names()
-        waves = {name: np.real(np.asarray(raw.get_trace(name).get_wave(), dtype=complex)) for name in names}
-    except Exception as error:
-        raise KneeError(f"{path}: {error}") from error
+        waves = waveform.read_all(path, AXIS)
+    except waveform.BenchError as error:
+        raise KneeError(str(error)) from error
+    names = list(waves)
     if names[:1] != [AXIS] or TOTAL not in waves:
         raise KneeError(f"{path}: no {AXIS} and {TOTAL} of a .noise run")
     frequency = waves[AXIS]

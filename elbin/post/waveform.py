@@ -26,32 +26,43 @@ def run_folder():
     return Path(folder)
 
 
-def read(path, names):
-    """Time and the named vectors of one plot of an ngspice binary raw file."""
+def read_all(path, axis="time"):
+    """Every vector of the one plot of an ngspice binary raw file, axis first, real and finite."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no raw file {path}")
     try:
         raw = RawRead(path, dialect="ngspice", verbose=False)
         plots = raw.get_nr_plots()
-        found = {name.lower(): name for name in raw.get_trace_names()}
-        missing = [name for name in ("time", *names) if name.lower() not in found]
-        vectors = {name: np.asarray(raw.get_wave(found[name.lower()])) for name in ("time", *names)
-                   if name not in missing}
+        vectors = {name: np.asarray(raw.get_wave(name)) for name in raw.get_trace_names()}
     except Exception as error:
         raise BenchError(f"{path}: not a raw file that can be read: {error}") from error
     if plots != 1:
         raise BenchError(f"{path}: {plots} plots, one expected")
-    if missing:
-        raise BenchError(f"{path}: no vector {', '.join(missing)} (it holds {', '.join(found.values())})")
+    if axis not in {name.lower() for name in vectors}:
+        raise BenchError(f"{path}: no {axis} axis (it holds {', '.join(vectors)})")
     for name, values in vectors.items():
-        if np.iscomplexobj(values) or not np.all(np.isfinite(values)):
+        if np.iscomplexobj(values):
+            if np.any(values.imag != 0):
+                raise BenchError(f"{path}: {name} is not real throughout")
+            values = values.real
+        if not np.all(np.isfinite(values)):
             raise BenchError(f"{path}: {name} is not real and finite throughout")
         vectors[name] = values.astype(float)
-    time = vectors["time"]
-    if len(time) < 3 or np.any(np.diff(time) <= 0):
-        raise BenchError(f"{path}: time does not rise over at least three points")
+    scale = vectors[next(name for name in vectors if name.lower() == axis)]
+    if len(scale) < 3 or np.any(np.diff(scale) <= 0):
+        raise BenchError(f"{path}: {axis} does not rise over at least three points")
     return vectors
+
+
+def read(path, names, axis="time"):
+    """The axis and the named vectors of an ngspice binary raw file, names matched in any case."""
+    vectors = read_all(path, axis)
+    found = {name.lower(): name for name in vectors}
+    missing = [name for name in (axis, *names) if name.lower() not in found]
+    if missing:
+        raise BenchError(f"{Path(path)}: no vector {', '.join(missing)} (it holds {', '.join(vectors)})")
+    return {name: vectors[found[name.lower()]] for name in (axis, *names)}
 
 
 # DISTORTION
