@@ -165,6 +165,64 @@ A second reading of the plan and the specification was filed later as an issue. 
      - The ``in_headroom`` row of ``signoff/synapse.toml`` at all nine points.
      - Closed. The ``in_headroom`` row held on the extracted cell in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``), 0.300 V at worst (ss, 0 C), and its stretch twin 0.200 V. The row ``synapse:spec:in_headroom`` has left the pending list, as did the earlier miss ``misses:in_headroom_75na``.
 
+Review of the built synapse
+---------------------------
+
+Once the synapse was sized, drawn and signed off, one reader who had only the locked specification, the plan and the documents of the chosen point and the layout looked for faults, and ran schematic-level ngspice decks where a run could decide one. No row of the specification failed at 1.5 V or 1.95 V. The reader also found sound the predictor's reading at the whole I_B, the leakage into V1 (0.36 pA at zero bias at ff and 70 C, a margin of 280 against 10), VPP drawing leakage only, the state independence from 2.5 nA to 75 nA, and the impedance peaking at IN, which showed no sustained ringing. The reader noted that the bias range now runs from 0.1 nA to 59 nA rather than in pico-amperes, and that the IBIAS pin falls to 0.35 V at 59 nA at sf, 0 C and 1.4 V, which the bias generator of the next release must allow for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - F1. The kit's sf corner is the slowest for the cell
+     - The kit's sf parameter file makes the pfets slower than at ss (pfet_01v8_lvt threshold shift -0.149 against -0.090) and the nfets fast, though the library header names it slow N and fast P. At sf and 0 C the reader's runs gave IN of 0.205 V at 1.5 V and 0.105 V at 1.4 V with 75 nA at the highest bias, and 0.189 V and 0.091 V in the step, against 0.300 V and 0.200 V at ss. The locked rows run tt, ss and ff only, so CI does not watch this margin.
+     - moderate
+     - The crossings are relabelled in ``doc/synapse.md`` and ``signoff/crossings.toml``. The sizing search should hold its headroom, step, corner and gain bounds at sf and fs as well.
+     - ``signoff sim signoff/crossings.toml headroom --corner sf_typical`` and the step bench at sf, 0 C, both at 0.15 V or more at 1.5 V, and a search report with sf and fs points.
+     - Open. With the headroom bench trimmed to a true 75 nA, sf at 0 C gave 0.202 V at 1.5 V and 0.100 V at 1.4 V (``signoff sim`` on 2026-12-23), listed as ``misses:crossing_sf_cold_in_headroom_1v4``. The search has no sf or fs points yet.
+   * - F2. A quoted mismatch spread of the gain could not be reproduced
+     - A schematic-level run was quoted as spreading the 40 gain samples from 0.78 to 1.30. The reader's runs with the kit's mismatch (mult of 32 on the quad) gave 0.949 to 1.062 at tt, ss and ff, and 0.950 to 1.030 on the extracted cell. The quoted spread fits a sigma taken per finger.
+     - moderate
+     - The sentence is removed from ``doc/synapse.md``. Which sampler and netlist gave the wider spread is to be found, since a spread four times too wide could fail a correct cell at ``gain_yield_1v4``.
+     - The gain bench's 40 schematic samples at ss and 0 C with a sigma within 1.5 times that of the extracted cell.
+     - Open. The ``gain_yield`` rows read 1 in every sample on the schematic and the extracted cell.
+   * - F3. Magic counts the V0 junction twice
+     - Magic writes a whole net's junction onto one shorted dummy, and the drain-side dummy of M_R carries V0's junction a second time. The reader's DC runs at 0.1 nA gave a floor gain of 0.972 on the extracted netlist and 1.008 with that dummy's source area and perimeter set to zero, against 1.006 on the schematic (ss, 70 C).
+     - minor
+     - The cause is written into ``doc/synapse.md``. The drain-side dummy of M_R could be dropped or its V0 diffusion shrunk, and the search could model V0's junction with a bound on V0 - V1 at the lowest bias and 70 C.
+     - The floor bench on the extracted cell at ss and 70 C within 1% of the schematic.
+     - Open. ``lowest_corner_gain`` holds at 0.953 on the extracted cell against 0.8.
+   * - F4. The headroom bench sank less than 75 nA
+     - At IN's low voltage the bench's nfet mirror sank 71.6 nA at ss, 0 C and 1.5 V, and 67.9 nA at sf, 0 C and 1.4 V, instead of 75 nA.
+     - minor
+     - ``benches/headroom.spice`` scales its reference until 75 nA flows into IN, fails the run when four trims do not reach it within 0.1%, and prints ``sunk_na``.
+     - The headroom bench printing ``sunk_na = 75`` beside ``in_min_v``.
+     - Closed. ``signoff sim`` on 2026-12-23 gave 0.298 V at ss, 0 C and 1.5 V and 0.196 V at 1.4 V on the schematic, with 75 nA sunk.
+   * - F5. The quad's centre n-tap is tied to VDD through the well only
+     - The n-tap under the quad's source rail is contacted to li only and reaches VDD through the n-well. It meets LU.3, but neither DRC nor LVS sees a tap with no low-resistance path to its supply.
+     - minor
+     - In the synapse, where the source and the body are both VDD, mcons can join the tap's li to the source rail. The primitive cannot, because its test cells keep S and B apart.
+     - A layout check that every n-tap reaches its supply net through metal.
+     - Open.
+   * - F6. The step delay at the lowest bias is not reported
+     - The plan's step bench prints the output delay at the lowest bias for the datasheet. The reader measured 31 ms up and 70 ms down at ss, 0 C and 0.1 nA (a 2.10 Hz corner).
+     - minor
+     - The step bench prints ``delay_ms`` at the lowest rated bias as well.
+     - The step bench at ss and 0 C with the lowest-bias delay in the datasheet.
+     - Open.
+   * - F7. The noise knee is the bench's sink
+     - The ``noise_knee`` stretch row reads 10.6 Hz to 12 Hz, set by the 1/f noise of the bench's nfet sink, while the cell's own devices gave 0.18 Hz.
+     - minor
+     - Report the cell's own contributions in the row and keep the sink's figure in the datasheet.
+     - A noise bench run that lists each device's contribution.
+     - Open. ``doc/synapse.md`` says which figure the row carries.
+
 Random draw of the primitives
 -----------------------------
 

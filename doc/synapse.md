@@ -98,7 +98,7 @@ The cell passes DRC in the kit's KLayout deck and in Magic's full rules, LVS wit
 | area (stretch) | 1817 um2 | | at most 2500 um2 | |
 | noise_knee (stretch) | 11.8 Hz | 10.8 Hz | none | tt, 27 C |
 
-Every stretch row at 1.4 V is met on the extracted cell too. At the 100 Hz setting the corner, the passband gain and THD of the extracted cell lie within 10% of the schematic's, so no difference needs a separate account. The corners at the ends of the rated range fall by about 8%, because the extracted cell carries wiring and plate capacitance at V0 that the schematic lacks (Magic finds 475 fF of wiring capacitance over the cell), and the predictor, which knows only C and the gate of M_OUT, reads correspondingly higher. The gain at the lowest bias at ss and 70 C falls from 1.002 to 0.953, still well above its 0.8 limit. Its cause has not been traced.
+Every stretch row at 1.4 V is met on the extracted cell too. At the 100 Hz setting the corner, the passband gain and THD of the extracted cell lie within 10% of the schematic's, so no difference needs a separate account. The corners at the ends of the rated range fall by about 8%, because the extracted cell carries wiring and plate capacitance at V0 that the schematic lacks (Magic finds 475 fF of wiring capacitance over the cell), and the predictor, which knows only C and the gate of M_OUT, reads correspondingly higher. The gain at the lowest bias at ss and 70 C falls from 1.002 to 0.953, still well above its 0.8 limit. Leakage into V0 sets it, since V0 - V1 = UT ln(1 + I_L / G_R). Magic writes the whole junction of a net onto one shorted dummy, and the drain-side dummy of M_R carries the V0 junction a second time. With that dummy's source area and perimeter set to zero in a copy of the extracted netlist, the gain at ss and 70 C came back to 1.008 in a schematic-level ngspice run of the review below.
 
 The step and startup benches, which no row reads, were run on the extracted cell by `signoff sim signoff/synapse.toml BENCH --corner C --at temp=0,27,70 --at vdd=1.4,1.5,1.95` for tt, ss and ff. In the step the lowest IN voltage was 0.281 V at 1.5 V and 0.182 V at 1.4 V (ss, 0 C), with no overshoot above 0.006% of the step. Start-up ended at one operating point from both initial states at every point (spread at most 0.038%) and settled within 352 ms (ss, 27 C, 1.95 V).
 
@@ -137,7 +137,7 @@ A designer opens it from the `xschem/` folder with the kit's xschemrc and simula
 | in_headroom_1v4 (stretch) | 0.200 V | at least 0.15 V | ss, 0 C, 1.4 V |
 | noise_knee (stretch) | 10.6 Hz to 10.9 Hz | none | tt, ss and ff at 27 C |
 
-Every other stretch row at 1.4 V is met as well. The noise knee is that of the cell with the bench's nfet sink, whose 1/f noise dominates, and a run of the noise bench that counted the cell's devices alone gave 0.18 Hz at tt and 27 C. The 40 mismatch samples of the gain bench spread from 0.78 to 1.30, so the lower edge of the gain window is the closer one. The tune and floor benches also print the peaking of the impedance at IN (`in_peaking_db`), which no row judges. It is about 24 dB at the lowest rated bias, where the input loop rings near 16 kHz.
+Every other stretch row at 1.4 V is met as well. The noise knee is that of the cell with the bench's nfet sink, whose 1/f noise dominates, and a run of the noise bench that counted the cell's devices alone gave 0.18 Hz at tt and 27 C. The tune and floor benches also print the peaking of the impedance at IN (`in_peaking_db`), which no row judges. It is about 24 dB at the lowest rated bias, where the input loop rings near 16 kHz.
 
 ## Start-up and input step
 
@@ -163,7 +163,7 @@ Before the corners count as closed, the short benches (gain, headroom and tune) 
 | slow transistors, smallest C | ss, low | 2.49 Hz | 1079 Hz | 0.300 / 0.200 V | 0.997 to 1.017 | 1.173 to 1.202 |
 | fast and hot, smallest C | ff, low | 2.95 Hz | 1227 Hz | 0.508 / 0.407 V | 1.007 to 1.030 | 1.069 to 1.132 |
 | fast transistors, largest C | ff, high | 2.41 Hz | 1004 Hz | 0.508 / 0.407 V | 1.007 to 1.030 | 1.122 to 1.149 |
-| slow nfets, fast pfets | sf, typical | 2.05 Hz | 924 Hz | 0.205 / 0.105 V | 0.995 to 1.015 | 1.053 to 1.102 |
-| fast nfets, slow pfets | fs, typical | 2.95 Hz | 1175 Hz | 0.608 / 0.507 V | 1.009 to 1.035 | 1.015 to 1.021 |
+| fast nfets, slow pfets | sf, typical | 2.05 Hz | 924 Hz | 0.205 / 0.105 V | 0.995 to 1.015 | 1.053 to 1.102 |
+| slow nfets, fast pfets | fs, typical | 2.95 Hz | 1175 Hz | 0.608 / 0.507 V | 1.009 to 1.035 | 1.015 to 1.021 |
 
-Every row holds at every crossing at 1.5 V. The tightest figure is the voltage at IN at sf and 0 C, 0.205 V at 1.5 V against the row's 0.15 V. At 1.4 V it falls to 0.105 V, so the stretch row `in_headroom_1v4` would miss at that crossing. The case is listed as `misses:crossing_sf_cold_in_headroom_1v4` in `signoff/pending`. The predictor takes the typical MiM capacitance, so it reads up to 1.20 where the capacitors are at their low corner, within the row's 1.5. The tune bench's prediction needs device tables at each process corner, so `make chosen-tables` writes them for sf and fs as well.
+The kit's library header names sf as slow nfets and fast pfets, but its sf parameter file makes the pfets slower than at ss (the lvt pfet's threshold shift is -0.149 against -0.090 at ss) and the nfets fast, so for this all-pfet cell sf is the slowest process point. Every row holds at every crossing at 1.5 V. The tightest figure is the voltage at IN at sf and 0 C, 0.205 V at 1.5 V against the row's 0.15 V. At 1.4 V it falls to 0.105 V, so the stretch row `in_headroom_1v4` would miss at that crossing. The case is listed as `misses:crossing_sf_cold_in_headroom_1v4` in `signoff/pending`. The predictor takes the typical MiM capacitance, so it reads up to 1.20 where the capacitors are at their low corner, within the row's 1.5. The tune bench's prediction needs device tables at each process corner, so `make chosen-tables` writes them for sf and fs as well.
