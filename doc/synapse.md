@@ -155,15 +155,15 @@ The step bench steps the input from 5 nA to 75 nA and back at the 100 Hz setting
 
 ## Crossings
 
-Before the corners count as closed, the short benches (gain, headroom and tune) were run once on the schematic at the crossings that the specification's ranges allow, outside CI. `signoff/crossings.toml` adds six corners to the synapse's configuration, and each was run by `signoff sim signoff/crossings.toml BENCH --corner C --schematic --at vdd=1.4,1.5` on 2026-12-23, at 0, 27 and 70 C because the rows name those temperatures. The resistor and capacitor corners (res and cap) move the MiM capacitance, which the specification's own corners leave at its typical value.
+Before the corners count as closed, the short benches (gain, headroom and tune) were run once on the schematic at the crossings that the specification's ranges allow, outside CI. `signoff/crossings.toml` adds six corners to the synapse's configuration, and each was run by `signoff sim signoff/crossings.toml BENCH --corner C --schematic --at vdd=1.4,1.5` on 2026-12-23, at 0, 27 and 70 C because the rows name those temperatures. The headroom column was run again after the headroom bench was trimmed to sink a true 75 nA (design review F4). The resistor and capacitor corners (res and cap) move the MiM capacitance, which the specification's own corners leave at its typical value.
 
 | Crossing | Process, passives | tuning_low worst | tuning_high worst | in_headroom at 1.5 V / 1.4 V | gain | prediction |
 |---|---|---|---|---|---|---|
-| slow and cold, largest C | ss, high | 2.03 Hz | 883 Hz | 0.300 / 0.200 V | 0.997 to 1.017 | 1.045 to 1.071 |
-| slow transistors, smallest C | ss, low | 2.49 Hz | 1079 Hz | 0.300 / 0.200 V | 0.997 to 1.017 | 1.173 to 1.202 |
-| fast and hot, smallest C | ff, low | 2.95 Hz | 1227 Hz | 0.508 / 0.407 V | 1.007 to 1.030 | 1.069 to 1.132 |
-| fast transistors, largest C | ff, high | 2.41 Hz | 1004 Hz | 0.508 / 0.407 V | 1.007 to 1.030 | 1.122 to 1.149 |
-| fast nfets, slow pfets | sf, typical | 2.05 Hz | 924 Hz | 0.205 / 0.105 V | 0.995 to 1.015 | 1.053 to 1.102 |
-| slow nfets, fast pfets | fs, typical | 2.95 Hz | 1175 Hz | 0.608 / 0.507 V | 1.009 to 1.035 | 1.015 to 1.021 |
+| slow and cold, largest C | ss, high | 2.03 Hz | 883 Hz | 0.298 / 0.196 V | 0.997 to 1.017 | 1.045 to 1.071 |
+| slow transistors, smallest C | ss, low | 2.49 Hz | 1079 Hz | 0.298 / 0.196 V | 0.997 to 1.017 | 1.173 to 1.202 |
+| fast and hot, smallest C | ff, low | 2.95 Hz | 1227 Hz | 0.508 / 0.406 V | 1.007 to 1.030 | 1.069 to 1.132 |
+| fast transistors, largest C | ff, high | 2.41 Hz | 1004 Hz | 0.508 / 0.406 V | 1.007 to 1.030 | 1.122 to 1.149 |
+| fast nfets, slow pfets | sf, typical | 2.05 Hz | 924 Hz | 0.202 / 0.100 V | 0.995 to 1.015 | 1.053 to 1.102 |
+| slow nfets, fast pfets | fs, typical | 2.95 Hz | 1175 Hz | 0.609 / 0.507 V | 1.009 to 1.035 | 1.015 to 1.021 |
 
-The kit's library header names sf as slow nfets and fast pfets, but its sf parameter file makes the pfets slower than at ss (the lvt pfet's threshold shift is -0.149 against -0.090 at ss) and the nfets fast, so for this all-pfet cell sf is the slowest process point. Every row holds at every crossing at 1.5 V. The tightest figure is the voltage at IN at sf and 0 C, 0.205 V at 1.5 V against the row's 0.15 V. At 1.4 V it falls to 0.105 V, so the stretch row `in_headroom_1v4` would miss at that crossing. The case is listed as `misses:crossing_sf_cold_in_headroom_1v4` in `signoff/pending`. The predictor takes the typical MiM capacitance, so it reads up to 1.20 where the capacitors are at their low corner, within the row's 1.5. The tune bench's prediction needs device tables at each process corner, so `make chosen-tables` writes them for sf and fs as well.
+The kit's library header names sf as slow nfets and fast pfets, but its sf parameter file makes the pfets slower than at ss (the lvt pfet's threshold shift is -0.149 against -0.090 at ss) and the nfets fast, so for this all-pfet cell sf is the slowest process point. Every row holds at every crossing at 1.5 V. The tightest figure is the voltage at IN at sf and 0 C, 0.202 V at 1.5 V against the row's 0.15 V. At 1.4 V it falls to 0.100 V, so the stretch row `in_headroom_1v4` would miss at that crossing. The case is listed as `misses:crossing_sf_cold_in_headroom_1v4` in `signoff/pending`. The predictor takes the typical MiM capacitance, so it reads up to 1.20 where the capacitors are at their low corner, within the row's 1.5. The tune bench's prediction needs device tables at each process corner, so `make chosen-tables` writes them for sf and fs as well.
