@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds netlist layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse test pytest pending clean
+.PHONY: all env gds lef netlist layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse test pytest pending clean
 
 all: signoff
 
@@ -21,6 +21,11 @@ build/gds/.done: $(VENV)/.done $(SOURCES) elbin/sizing/chosen.toml
 	$(PY) -m elbin.cells build/gds
 	$(PY) -m elbin.layout.synapse build/gds
 	touch $@
+
+# The committed LEF must equal this one, which signoff's rebuilt check compares.
+lef: build/lef/synapse.lef
+build/lef/synapse.lef: build/gds/.done
+	$(PY) -m elbin.lef build/gds/synapse.gds build/lef
 
 layout-check: gds
 	$(PY) -m elbin.check.layout build/gds
@@ -78,7 +83,7 @@ bench-params: $(VENV)/.done
 signoff: signoff-primitives signoff-synapse
 signoff-primitives: gds
 	signoff run signoff/primitives.toml
-signoff-synapse: gds netlist
+signoff-synapse: gds lef netlist
 	signoff run signoff/synapse.toml
 
 # RANDOM DRAW
