@@ -77,6 +77,21 @@ Every port is labelled once in the top cell, on a pin that reaches the cell's ed
 
 The cell passes DRC in the kit's KLayout deck and in Magic's full rules, LVS with device sizes and pins, and extraction (`taskset -c 2,3 signoff run signoff/synapse.toml --only drc,lvs,pex`). Magic finds 474.9 fF of wiring capacitance.
 
+## LEF
+
+`make lef` writes `build/lef/synapse.lef` from the built GDS with `python -m elbin.lef`, and the same file is committed as `lef/synapse.lef`. The macro is a CLASS BLOCK of the cell's outline, 50.5 um by 35.98 um. Each port is a PIN on its labelled pin shape, in the schematic's port order, and every other piece of li1 and met1 to met4 is an OBS rectangle on its own layer. The obstructions are the drawn metal itself, so the level above may route through the free tracks of each layer and across the whole cell on met5.
+
+| Pin | Direction | Use | Layer |
+|---|---|---|---|
+| VDD | INOUT | POWER | met2 |
+| VPP | INOUT | POWER | met2 |
+| VSS | INOUT | GROUND | met1 |
+| IN | INPUT | SIGNAL | met2 |
+| OUT | OUTPUT | SIGNAL | met2 |
+| IBIAS | INPUT | SIGNAL | met2 |
+
+Signoff's lef check holds each PIN to the metal of its own net and every drawn metal to a PIN or an OBS, and its rebuilt check compares the committed LEF with the one just built, so a layout change must be followed by `make lef` and a copy of the new file. `tests/test_port_names.py` checks that the xschem symbol, the committed LEF and the labels of `build/gds/synapse.gds` name the same ports in the same order with the same directions, and that a renamed, reordered or unreadable pin in any of them fails.
+
 ## AC testbench
 
 `xschem/tb_synapse_ac.sch` simulates the current gain against frequency at the 100 Hz setting, at tt, 27 C and VDD = 1.5 V. I_BIAS is 4.886 nA, the `setting_a` of that point in `elbin/sizing/chosen_figures.csv`. As in the benches, an nfet_01v8 mirror (W 4 um, L 2 um) fed by a 10 nA source sinks the input from IN through the 0 V source Vin, and OUT drives an nfet_01v8 diode of the same size through the 0 V source Vout. VPP is VDD - 0.5 V. A code block includes `benches/options.spice` and the kit's models, and the control block runs `ac dec 10 0.1 1e5` and prints the -3 dB corner `fc_hz` of the gain i(vout)/i(vin) and its value at 0.1 Hz.
