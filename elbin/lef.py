@@ -41,12 +41,6 @@ class Macro:
     pins: list = field(default_factory=list)
     obstructions: list = field(default_factory=list)  # (metal, DBox)
 
-    def pin(self, name):
-        for pin in self.pins:
-            if pin.name == name:
-                return pin
-        raise LefError(f"MACRO {self.name} has no PIN {name}")
-
 
 # READING THE LAYOUT
 
@@ -162,107 +156,107 @@ def text_of(macro, generator):
 # READING LEF
 # Only the statements that text_of writes are read, and any other line is refused.
 
+HEADER = ("VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;')
+
+
+class _Statements:
+    def __init__(self, text):
+        self.lines = [(number, line.strip()) for number, line in enumerate(text.splitlines(), 1)
+                      if line.strip() and not line.strip().startswith("#")]
+        self.at = 0
+
+    def done(self):
+        return self.at >= len(self.lines)
+
+    def next(self):
+        """(line number, line, its words without the closing semicolon, whether it has one)."""
+        if self.done():
+            raise LefError("the file ends inside a statement")
+        number, line = self.lines[self.at]
+        self.at += 1
+        return number, line, line.rstrip(";").split(), line.endswith(";")
+
+
+def _refuse(number, line):
+    raise LefError(f"line {number}: cannot read {line!r}")
+
+
+def _numbers(words, number, line):
+    try:
+        return [float(word) for word in words]
+    except ValueError:
+        _refuse(number, line)
+
+
+def _shapes(statements, into):
+    metal = None
+    while True:
+        number, line, words, closed = statements.next()
+        if words == ["END"] and not closed:
+            return
+        if closed and words[0] == "LAYER" and len(words) == 2 and words[1] in METALS:
+            metal = words[1]
+        elif closed and words[0] == "RECT" and len(words) == 5 and metal:
+            into.append((metal, db.DBox(*_numbers(words[1:], number, line))))
+        else:
+            _refuse(number, line)
+
+
+def _pin(statements, name):
+    pin = Pin(name, "", "")
+    while True:
+        number, line, words, closed = statements.next()
+        if words == ["END", name] and not closed:
+            break
+        if closed and len(words) == 2 and words[0] in ("DIRECTION", "USE"):
+            setattr(pin, words[0].lower(), words[1])
+        elif words == ["PORT"] and not closed:
+            _shapes(statements, pin.shapes)
+        else:
+            _refuse(number, line)
+    if not (pin.direction and pin.use and pin.shapes):
+        raise LefError(f"PIN {name} lacks a direction, a use or a shape")
+    return pin
+
+
+def _macro(statements, name):
+    macro = Macro(name, 0.0, 0.0, "")
+    while True:
+        number, line, words, closed = statements.next()
+        if words == ["END", name] and not closed:
+            break
+        if not closed and words[0] == "PIN" and len(words) == 2:
+            macro.pins.append(_pin(statements, words[1]))
+        elif not closed and words == ["OBS"]:
+            _shapes(statements, macro.obstructions)
+        elif closed and words[0] == "CLASS" and len(words) == 2:
+            macro.kind = words[1]
+        elif closed and words[0] == "SIZE" and len(words) == 4 and words[2] == "BY":
+            macro.width, macro.height = _numbers(words[1:4:2], number, line)
+        elif closed and (words in (["FOREIGN", name], ["ORIGIN", "0.000", "0.000"])
+                         or words[0] == "SYMMETRY"):
+            continue
+        else:
+            _refuse(number, line)
+    if macro.width <= 0 or macro.height <= 0:
+        raise LefError(f"MACRO {name} has no SIZE")
+    return macro
+
+
 def read(text):
     """The macros of a LEF file as written by text_of."""
-    statements = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if line and not line.startswith("#"):
-            statements.append((number, line))
+    statements = _Statements(text)
     macros = {}
-    at = 0
-
-    def fail(number, line):
-        raise LefError(f"line {number}: cannot read {line!r}")
-
-    def words(k):
-        number, line = statements[k]
-        return number, line, line.rstrip(";").split()
-
-    def shapes_until_end(k, into):
-        metal = None
-        while True:
-            number, line, parts = words(k)
-            if parts == ["END"]:
-                return k + 1
-            if parts[0] == "LAYER" and len(parts) == 2 and line.endswith(";"):
-                metal = parts[1]
-                if metal not in METALS:
-                    fail(number, line)
-            elif parts[0] == "RECT" and len(parts) == 5 and line.endswith(";") and metal:
-                try:
-                    left, bottom, right, top = map(float, parts[1:])
-                except ValueError:
-                    fail(number, line)
-                into.append((metal, db.DBox(left, bottom, right, top)))
-            else:
-                fail(number, line)
-            k += 1
-
-    header = {"VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;'}
-    try:
-        while at < len(statements):
-            number, line, parts = words(at)
-            if line in header:
-                at += 1
-            elif parts == ["END", "LIBRARY"]:
-                return macros
-            elif parts[0] == "MACRO" and len(parts) == 2:
-                macro = Macro(parts[1], 0.0, 0.0, "")
-                at += 1
-                while True:
-                    number, line, parts = words(at)
-                    if parts == ["END", macro.name]:
-                        at += 1
-                        break
-                    if not line.endswith(";") and parts[0] not in ("PIN", "OBS"):
-                        fail(number, line)
-                    if parts[0] == "CLASS" and len(parts) == 2:
-                        macro.kind = parts[1]
-                    elif parts[0] == "FOREIGN" and parts[1:] == [macro.name]:
-                        pass
-                    elif parts[0] == "ORIGIN" and len(parts) == 3:
-                        if list(map(float, parts[1:])) != [0.0, 0.0]:
-                            fail(number, line)
-                    elif parts[0] == "SIZE" and len(parts) == 4 and parts[2] == "BY":
-                        macro.width, macro.height = float(parts[1]), float(parts[3])
-                    elif parts[0] == "SYMMETRY":
-                        pass
-                    elif parts[0] == "PIN" and len(parts) == 2:
-                        pin = Pin(parts[1], "", "")
-                        at += 1
-                        while True:
-                            number, line, parts = words(at)
-                            if parts == ["END", pin.name]:
-                                break
-                            if parts[0] == "DIRECTION" and len(parts) == 2:
-                                pin.direction = parts[1]
-                            elif parts[0] == "USE" and len(parts) == 2:
-                                pin.use = parts[1]
-                            elif parts == ["PORT"]:
-                                at = shapes_until_end(at + 1, pin.shapes) - 1
-                            else:
-                                fail(number, line)
-                            at += 1
-                        if not (pin.direction and pin.use and pin.shapes):
-                            raise LefError(f"PIN {pin.name} lacks a direction, a use or a shape")
-                        macro.pins.append(pin)
-                    elif parts == ["OBS"]:
-                        at = shapes_until_end(at + 1, macro.obstructions) - 1
-                    else:
-                        fail(number, line)
-                    at += 1
-                if macro.width <= 0 or macro.height <= 0:
-                    raise LefError(f"MACRO {macro.name} has no SIZE")
-                macros[macro.name] = macro
-            else:
-                fail(number, line)
-    except IndexError:
-        raise LefError("the file ends inside a statement") from None
-    except ValueError as error:
-        if isinstance(error, LefError):
-            raise
-        raise LefError(str(error)) from None
+    while not statements.done():
+        number, line, words, closed = statements.next()
+        if line in HEADER:
+            continue
+        if words == ["END", "LIBRARY"] and not closed:
+            return macros
+        if words[0] == "MACRO" and len(words) == 2 and not closed:
+            macros[words[1]] = _macro(statements, words[1])
+        else:
+            _refuse(number, line)
     raise LefError("no END LIBRARY")
 
 
