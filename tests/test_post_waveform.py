@@ -85,6 +85,30 @@ def test_thd_post_prints_its_figures(tmp_path, monkeypatch, capsys):
     assert float(lines["in_min_v"]) == pytest.approx(0.6, abs=1e-6)
 
 
+def test_thd_post_takes_the_frequency_from_a_run_parameter(tmp_path, monkeypatch, capsys):
+    time, current = sine_run()
+    write_raw(tmp_path / "thd.raw", {"time": time, "i(vout)": current,
+                                     "v(in)": 0.7 - 0.1 * np.sin(2 * math.pi * FREQUENCY * time)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_SIGNAL_HZ", "100.0")
+    assert thd.main(["--frequency-parameter", "signal_hz", "--periods", "8"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["thd_pct"]) == pytest.approx(100 * math.hypot(0.03, 0.01), rel=1e-5)
+
+
+@pytest.mark.parametrize("value", [None, "fast"])
+def test_thd_post_without_a_readable_parameter_fails(tmp_path, monkeypatch, capsys, value):
+    time, current = sine_run()
+    write_raw(tmp_path / "thd.raw", {"time": time, "i(vout)": current, "v(in)": 0.7 + 0 * time})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_SIGNAL_HZ", raising=False)
+    if value is not None:
+        monkeypatch.setenv("SIGNOFF_SIGNAL_HZ", value)
+    assert thd.main(["--frequency-parameter", "signal_hz", "--periods", "8"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "SIGNOFF_SIGNAL_HZ" in captured.err
+
+
 # READING
 
 def test_ngspice_raw_file_is_read():
