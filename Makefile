@@ -3,9 +3,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds lef netlist layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse test pytest pending clean
+.PHONY: all env gds lef datasheet netlist layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse test pytest pending clean
 
-all: signoff
+all: signoff datasheet
 
 # PYTHON ENVIRONMENT
 env: $(VENV)/.done
@@ -85,6 +85,12 @@ signoff-primitives: gds
 	signoff run signoff/primitives.toml
 signoff-synapse: gds lef netlist
 	signoff run signoff/synapse.toml
+
+# DATASHEET
+# Written from the whole sign-off run of the synapse and from signoff sim runs of its own.
+DATASHEET_JOBS ?= 2
+datasheet: signoff-synapse
+	$(PY) -m elbin.datasheet --jobs $(DATASHEET_JOBS)
 
 # RANDOM DRAW
 # A score of the generators on random legal parameters, never a gate of make test.

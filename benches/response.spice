@@ -1,0 +1,50 @@
+* response: current gain against frequency at the lowest, the 100 Hz and the highest rated I_BIAS
+.include benches/options.spice
+.include benches/synapse_bias.spice
+
+.param input_mean = 10n
+.csparam supply = {vdd}
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vpp vpp 0 {vdd - vpp_offset}
+Vsource source 0 {vdd}
+
+* CELL
+Xsynapse vdd vpp 0 in out ibias synapse
+Ib ibias 0 dc {setting_a}
+
+* INPUT SINK
+Isrc source sink_gate dc {input_mean} ac 1
+XMsink_reference sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
+XMsink sink_drain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
+Vin in sink_drain 0
+
+* OUTPUT LOAD
+Vout out load 0
+XMload load load 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
+
+.control
+let in_min_v = supply
+set wr_vecnames
+set wr_singlescale
+* LOWEST RATED BIAS
+alter Ib dc = lowest_a
+.include benches/corner.spice
+let gain = corner_gain
+wrdata response_lowest.txt gain
+echo "fc_lowest_hz = $&fc"
+* 100 HZ SETTING
+alter Ib dc = setting_a
+.include benches/corner.spice
+let gain = corner_gain
+wrdata response_setting.txt gain
+echo "fc_setting_hz = $&fc"
+* HIGHEST RATED BIAS
+alter Ib dc = highest_a
+.include benches/corner.spice
+let gain = corner_gain
+wrdata response_highest.txt gain
+echo "fc_highest_hz = $&fc"
+.endc
+.end

@@ -7,7 +7,7 @@ ELBIN designs analog blocks on SKY130 for a neuromorphic sensor group. The first
 On a fresh machine two commands do all the set-up:
 
 ```
-make        # Python environment, GDS of every cell, then the signoff runs
+make        # Python environment, GDS of every cell, then the signoff runs and the datasheet
 make test   # the same build, pytest, our layout check, one signoff run of each configuration and the open items
 ```
 
@@ -20,7 +20,7 @@ make test   # the same build, pytest, our layout check, one signoff run of each 
 | xschem | netlists the synapse's schematic and testbench with the kit's xschemrc |
 | Python 3.11 with `venv` | the generators, the tests and the sizing code |
 
-The SKY130 kit must be under `$PDK_ROOT/sky130A`. The Python packages in `requirements.txt` (numpy, scipy, pytest, spicelib and klayout) are installed from PyPI into `build/venv`.
+The SKY130 kit must be under `$PDK_ROOT/sky130A`. The Python packages in `requirements.txt` (numpy, scipy, pytest, spicelib, klayout, matplotlib and pillow) are installed from PyPI into `build/venv`.
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints.
 
@@ -28,9 +28,11 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 | Command | Result |
 |---|---|
-| `make` | Python environment, GDS of every test cell, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml` |
+| `make` | Python environment, GDS of every test cell, the synapse's LEF, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml`, then `make datasheet` |
 | `make test` | the same build, pytest, our layout check, `make sizing`, `make chosen-check` and `make chosen-tables` with checks that the committed tables and the chosen point's figures come out unchanged, both signoff runs and the pending list |
 | `make gds` | GDS of every test cell in `build/gds` |
+| `make lef` | `build/lef/synapse.lef` from the built GDS, which must equal the committed `lef/synapse.lef` (signoff's rebuilt check, see `doc/synapse.md`) |
+| `make datasheet` | the whole sign-off run of the synapse, then `doc/datasheet.md` and its figures in `doc/datasheet/` from its table and from `signoff sim` runs of `signoff/datasheet.toml` on the extracted cell. It runs by hand, not in `make test` |
 | `make netlist` | xschem netlists of the synapse and its AC testbench in `build/xschem`, the cell as `.subckt synapse` (see `doc/synapse.md`) |
 | `signoff run signoff/primitives.toml` | DRC, LVS, extraction, the match and table_point benches and the planted faults of the 85 primitive test cells (25 with hand-written schematics, 60 swept from `cells/sweep.tsv`), 30 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 signoff run signoff/primitives.toml` |
 | `signoff run signoff/synapse.toml` | the synapse's rows on the xschem netlist while it has no layout, with the benches of `benches/` (see `doc/synapse.md`), 66 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 signoff run signoff/synapse.toml` |
@@ -48,10 +50,11 @@ Built files go to `build/`, which is not committed.
 
 | Folder | Contents |
 |---|---|
-| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (deck, schematic and layout checks, sources at the synapse's IN, extracted resistor and pnp against hand calculations), `sizing/`, `post/` (the post scripts of the synapse's benches) |
+| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (deck, schematic and layout checks, sources at the synapse's IN, extracted resistor and pnp against hand calculations), `sizing/`, `post/` (the post scripts of the synapse's benches), `lef.py` (the LEF writer), `datasheet/` (the datasheet's generator) |
+| `lef/` | the synapse's LEF, written by `make lef` |
 | `cells/` | hand-written SPICE schematics of the primitive test cells, the sweep table `sweep.tsv` and the schematics that `python -m elbin.sweep` writes from it |
 | `xschem/` | schematic, symbol and AC testbench of the synapse |
 | `benches/` | ngspice decks, the common options file and the includes of the synapse's benches: `corner.spice` (corner from one AC sweep), `corner_search.spice` (I_BIAS for a target corner) and the generated `synapse_bias.spice` |
 | `signoff/` | configurations, locked limits, pending list |
-| `doc/` | the design review table `design_review.rst`, the sizing study and its report, short reports |
+| `doc/` | the datasheet and its figures, the design review table `design_review.rst`, the sizing study and its report, short reports |
 | `tests/` | pytest, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` |
