@@ -32,10 +32,10 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make test` | the same build, pytest, our layout check, `make sizing`, `make chosen-check` and `make chosen-tables` with checks that the committed tables and the chosen point's figures come out unchanged, both signoff runs and the pending list |
 | `make gds` | GDS of every test cell in `build/gds` |
 | `make lef` | `build/lef/synapse.lef` from the built GDS, which must equal the committed `lef/synapse.lef` (signoff's rebuilt check, see `doc/synapse.md`) |
-| `make datasheet` | the whole sign-off run of the synapse, then `doc/datasheet.md` and its figures in `doc/datasheet/` from its table and from `signoff sim` runs of `signoff/datasheet.toml` on the extracted cell. It runs by hand, not in `make test` |
+| `make datasheet` | the whole sign-off run of the synapse, then `doc/datasheet.md` and its figures in `doc/datasheet/` from its table and from `signoff sim` runs of `signoff/datasheet.toml` on the extracted cell. It runs by hand, not in `make test`, and took 5 min 24 s on two cores on 2026-12-23, the sign-off run included, as measured by `time taskset -c 2,3 make datasheet` |
 | `make netlist` | xschem netlists of the synapse and its AC testbench in `build/xschem`, the cell as `.subckt synapse` (see `doc/synapse.md`) |
 | `signoff run signoff/primitives.toml` | DRC, LVS, extraction, the match and table_point benches and the planted faults of the 85 primitive test cells (25 with hand-written schematics, 60 swept from `cells/sweep.tsv`), 30 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 signoff run signoff/primitives.toml` |
-| `signoff run signoff/synapse.toml` | the synapse's rows on the xschem netlist while it has no layout, with the benches of `benches/` (see `doc/synapse.md`), 66 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 signoff run signoff/synapse.toml` |
+| `signoff run signoff/synapse.toml` | the synapse's DRC, LVS, extraction, LEF and rebuilt LEF, the specification's rows on the extracted cell with the benches of `benches/` (see `doc/synapse.md`) and its planted faults, 3 min 11 s on two cores on 2026-12-23 as measured by `time taskset -c 2,3 signoff run signoff/synapse.toml` |
 | `make layout-check` | our layout check of the built GDS (see `doc/primitives.md`): a p-tap guard ring on VSS around every well, diffusion and tap, a shorted dummy of the unit gates' length and spacing at each end of every quad row, and an n-tap ring on VPP around the p-diffusion of an n-well of its own, on the 21 guard, island and quad test cells, hand-written and swept |
 | `make sizing` | device tables in `elbin/sizing/tables` and the sizing report `doc/sizing_results.md`, from ngspice runs at every corner (the method is in `doc/sizing.md`). `make test` runs it and fails if the committed files change |
 | `make sizing-search` | the search over the synapse's sizes and rated bias range, writing the chosen point `elbin/sizing/chosen.toml`, its figures `elbin/sizing/chosen_figures.csv` and the report `doc/sizing_search.md` (see `doc/sizing.md`). It runs by hand, not in `make test`, and took 14 min 34 s on four cores in a clean clone on 2026-12-23 as measured by `time taskset -c 2-5 make sizing-search` |
