@@ -79,7 +79,7 @@ The cell passes DRC in the kit's KLayout deck and in Magic's full rules, LVS wit
 
 ## Extracted cell
 
-`signoff run signoff/synapse.toml` on 2026-12-23 judged every row on the netlist that Magic extracts from the layout and ended in SIGNOFF PASS, with DRC, LVS and extraction clean and the seven planted faults caught. It took 3 min 10 s on two cores as measured by `time taskset -c 0,1 signoff run signoff/synapse.toml`. The table sets the extracted figures beside the schematic-level run of the section below.
+`signoff run signoff/synapse.toml` on 2026-12-23 judged every row on the netlist that Magic extracts from the layout and ended in SIGNOFF PASS, with DRC, LVS and extraction clean and the planted faults caught. It took 3 min 10 s on two cores as measured by `time taskset -c 0,1 signoff run signoff/synapse.toml`. The table sets the extracted figures beside the schematic-level run of the section below.
 
 | Row | Extracted, worst | Schematic, worst | Limit | Where (extracted) |
 |---|---|---|---|---|
@@ -101,6 +101,21 @@ The cell passes DRC in the kit's KLayout deck and in Magic's full rules, LVS wit
 Every stretch row at 1.4 V is met on the extracted cell too. At the 100 Hz setting the corner, the passband gain and THD of the extracted cell lie within 10% of the schematic's, so no difference needs a separate account. The corners at the ends of the rated range fall by about 8%, because the extracted cell carries wiring and plate capacitance at V0 that the schematic lacks (Magic finds 475 fF of wiring capacitance over the cell), and the predictor, which knows only C and the gate of M_OUT, reads correspondingly higher. The gain at the lowest bias at ss and 70 C falls from 1.002 to 0.953, still well above its 0.8 limit. Leakage into V0 sets it, since V0 - V1 = UT ln(1 + I_L / G_R). Magic writes the whole junction of a net onto one shorted dummy, and the drain-side dummy of M_R carries the V0 junction a second time. With that dummy's source area and perimeter set to zero in a copy of the extracted netlist, the gain at ss and 70 C came back to 1.008 in a schematic-level ngspice run of the review below.
 
 The step and startup benches, which no row reads, were run on the extracted cell by `signoff sim signoff/synapse.toml BENCH --corner C --at temp=0,27,70 --at vdd=1.4,1.5,1.95` for tt, ss and ff. In the step the lowest IN voltage was 0.281 V at 1.5 V and 0.182 V at 1.4 V (ss, 0 C), with no overshoot above 0.006% of the step. Start-up ended at one operating point from both initial states at every point (spread at most 0.038%) and settled within 352 ms (ss, 27 C, 1.95 V).
+
+## LEF
+
+`make lef` writes `build/lef/synapse.lef` from the built GDS with `python -m elbin.lef`, and the same file is committed as `lef/synapse.lef`. The macro is a CLASS BLOCK of the cell's outline, 50.5 um by 35.98 um. Each port is a PIN on its labelled pin shape, in the schematic's port order, and every other piece of li1 and met1 to met4 is an OBS rectangle on its own layer. The obstructions are the drawn metal itself, so the level above may route through the free tracks of each layer and across the whole cell on met5.
+
+| Pin | Direction | Use | Layer |
+|---|---|---|---|
+| VDD | INOUT | POWER | met2 |
+| VPP | INOUT | POWER | met2 |
+| VSS | INOUT | GROUND | met1 |
+| IN | INPUT | SIGNAL | met2 |
+| OUT | OUTPUT | SIGNAL | met2 |
+| IBIAS | INPUT | SIGNAL | met2 |
+
+Signoff's lef check holds each PIN to the metal of its own net and every drawn metal to a PIN or an OBS, and its rebuilt check compares the committed LEF with the one just built, so a layout change must be followed by `make lef` and a copy of the new file. `tests/test_port_names.py` checks that the xschem symbol, the committed LEF and the labels of `build/gds/synapse.gds` name the same ports in the same order with the same directions, and that a renamed, reordered or unreadable pin in any of them fails.
 
 ## AC testbench
 
