@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds netlist layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse test pytest pending clean
+.PHONY: all env gds netlist layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse monte-carlo test pytest pending clean
 
 all: signoff
 
@@ -81,6 +81,15 @@ signoff-primitives: gds
 signoff-synapse: gds netlist
 	signoff run signoff/synapse.toml
 
+# MONTE CARLO
+# Seeds 1 to N of the extracted cell, global and mismatch. make test runs 40;
+# the 400 of doc/monte_carlo.md run by hand.
+N ?= 40
+MONTE_CARLO_JOBS ?= 2
+monte-carlo: gds netlist
+	signoff extract signoff/synapse.toml synapse
+	$(PY) -m elbin.monte_carlo --samples $(N) --jobs $(MONTE_CARLO_JOBS)
+
 # RANDOM DRAW
 # A score of the generators on random legal parameters, never a gate of make test.
 .PHONY: random-draw
@@ -97,7 +106,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest layout-check sizing-check chosen-check chosen-tables-check signoff pending
+test: pytest layout-check sizing-check chosen-check chosen-tables-check signoff monte-carlo pending
 
 clean:
 	rm -rf build
