@@ -69,7 +69,7 @@ def _spread_row(name, spread, digits):
 
 
 def _thd(value):
-    return "" if value is None else f"{value:.3g}"
+    return "-" if value is None else f"{value:.3g}"
 
 
 def text(result, command, date):
@@ -124,7 +124,8 @@ def text(result, command, date):
         "",
         "## Worst samples",
         "",
-        "The samples nearest the edges of the gain window, by the ratio of the gain to the nearer edge.",
+        "The samples nearest the edges of the gain window, by the ratio of the gain to the nearer edge. "
+        f"THD runs for seeds 1 to {runs.SAMPLES_WITH_THD} only.",
         "",
         "| seed | gain | ratio to the edge | corner (Hz) | THD (%) |",
         "|---|---|---|---|---|",
