@@ -29,7 +29,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | Command | Result |
 |---|---|
 | `make` | Python environment, GDS of every test cell, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml` |
-| `make test` | the same build, pytest, our layout check, `make sizing`, `make chosen-check` and `make chosen-tables` with checks that the committed tables and the chosen point's figures come out unchanged, both signoff runs and the pending list |
+| `make test` | the same build, pytest, our layout check, `make sizing`, `make chosen-check` and `make chosen-tables` with checks that the committed tables and the chosen point's figures come out unchanged, both signoff runs, `make monte-carlo N=40` and the pending list |
 | `make gds` | GDS of every test cell in `build/gds` |
 | `make netlist` | xschem netlists of the synapse and its AC testbench in `build/xschem`, the cell as `.subckt synapse` (see `doc/synapse.md`) |
 | `signoff run signoff/primitives.toml` | DRC, LVS, extraction, the match and table_point benches and the planted faults of the 85 primitive test cells (25 with hand-written schematics, 60 swept from `cells/sweep.tsv`), 30 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 signoff run signoff/primitives.toml` |
@@ -40,6 +40,8 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make chosen-check` | the chosen point alone re-evaluated at every corner, temperature and supply, failing if its committed figures change (43 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 make chosen-check`) |
 | `make chosen-tables` | device tables of the chosen sizing point in `elbin/sizing/tables/chosen`, which the tune bench's prediction reads |
 | `make bench-params` | `benches/synapse_bias.spice`, the rated I_BIAS range, the 100 Hz setting at tt, 27 C and 1.5 V, and the size of the input sink, from the chosen sizing files. A test fails when the committed file differs |
+| `make monte-carlo N=40` | global and mismatch Monte Carlo of the extracted synapse, seeds 1 to N at 1.5 V and 27 C on two workers, with the gain yield in the window 0.7 to 1.4, the spread of the corner and the worst seeds (see `doc/monte_carlo.md`). It fails below a yield of 95% or where a sample disagrees with its second route. `make test` runs 40 seeds, 3 min 15 s on two cores on 2026-12-23 as measured by `time taskset -c 6,7 make monte-carlo N=40` |
+| `make monte-carlo N=400` | the same by hand, which also writes `doc/monte_carlo.md`: 4 min 11 s on two cores on 2026-12-23 as measured by `time taskset -c 6,7 make monte-carlo N=400` |
 | `make random-draw SEED=N COUNT=40` | COUNT cells with random legal parameters, the seven swept kinds in turn, built in `build/random-draw/N` and judged by signoff's DRC, LVS and extraction. It prints how many are clean and the first reasons of each failing cell. This is a score, run by hand and not by `make test` or CI. A run of 40 cells took 21 s on two cores on 2026-12-23 as measured by `time taskset -c 4,5 make random-draw SEED=20261222 COUNT=40` |
 
 Built files go to `build/`, which is not committed.
