@@ -5,7 +5,7 @@ import pytest
 from elbin.post import prediction
 from elbin.sizing import predict, search, spice, tables
 from elbin.sizing.candidate import mim_capacitance
-from elbin.sizing.chosen_tables import FOLDER
+from elbin.sizing.chosen_tables import CORNERS as TABLE_CORNERS, FOLDER
 from elbin.sizing.devices import CORNERS, TEMPS
 
 CHOSEN, (LOWEST, HIGHEST) = search.read_chosen()
@@ -26,7 +26,7 @@ def test_chosen_tables_hold_the_chosen_devices_at_every_point():
     for kind, device in (("follower", CHOSEN.follower), ("resistor", CHOSEN.resistor)):
         rows = tables.read_table(kind, FOLDER)
         assert {(row["corner"], row["temp_c"]) for row in rows if row["device"] == device} == {
-            (corner, temp) for corner in CORNERS for temp in TEMPS}
+            (corner, temp) for corner in TABLE_CORNERS for temp in TEMPS}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
