@@ -3,9 +3,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds netlist layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse test pytest pending clean
+.PHONY: all env gds netlist layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse test pytest pending clean model veriloga veriloga-check
 
-all: signoff
+all: veriloga signoff
 
 # PYTHON ENVIRONMENT
 env: $(VENV)/.done
@@ -74,6 +74,24 @@ chosen-tables-check: chosen-tables
 bench-params: $(VENV)/.done
 	$(PY) -m elbin.sizing.bench_params
 
+# MODEL AND VERILOG-A VIEW
+model: $(VENV)/.done
+	$(PY) -m elbin.model
+
+# The cards take the wiring at V0 from the extracted cell.
+veriloga: build/veriloga/synapse.osdi gds $(VENV)/.done
+	signoff extract signoff/synapse.toml --to build/veriloga/extracted
+	$(PY) -m elbin.model.card --extracted build/veriloga/extracted/synapse.spice --out build/veriloga/synapse_models.spice
+build/veriloga/synapse.osdi: veriloga/synapse.va
+	@command -v openvaf >/dev/null || { echo "veriloga: openvaf is not on PATH" >&2; exit 1; }
+	mkdir -p build/veriloga
+	rm -f $@
+	openvaf -E warnings veriloga/synapse.va -o $@
+
+# The view beside the extracted cell at tt and 27 C. The bench's post fails past its bounds.
+veriloga-check: veriloga netlist
+	signoff sim signoff/synapse.toml veriloga --corner tt --at temp=27 --out build/signoff/veriloga
+
 # SIGNOFF
 signoff: signoff-primitives signoff-synapse
 signoff-primitives: gds
@@ -97,7 +115,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest layout-check sizing-check chosen-check chosen-tables-check signoff pending
+test: pytest layout-check sizing-check chosen-check chosen-tables-check signoff veriloga-check pending
 
 clean:
 	rm -rf build
