@@ -47,7 +47,7 @@ The first round found nine serious faults, and the plan was corrected before wor
      - serious
      - Integrate Eq. 8 with a single input. It gave 3.84% THD with the mean 1.3% low at eta = 1.4, against the paper's 3.8% and 2%.
      - A model test that reproduces 3.8% THD from Eq. 8 within 0.2 percentage points.
-     - Open. The behavioural model is not built yet.
+     - Closed. ``python -m elbin.model`` on 2026-12-23 gave 3.84% THD from Eq. 8 at eta = 1.4 and modulation 0.5, with the mean 1.33% low, and ``tests/test_model.py`` holds it within 0.2 percentage points of 3.8% (``doc/model.md``).
    * - R6. THD margin with the SKY130 slope factor
      - The pfet slope factor at ss and 0 C is 2.28 to 2.30 (W 2 um, L 2 um). Eq. 15 gives 5.2% THD at that corner with hM = 2.3, and one schematic-level cell gave 4.96% at ss and 0 C. Another sizing gave 3.2%, so the margin depends on the quad.
      - serious
@@ -121,7 +121,7 @@ The sizing study and a schematic-level probe moved the plan toward a larger M_R 
      - serious
      - The search holds a at 0.05 or less and takes THD from the schematic transient. A W 20 um follower gave 2.9% to 3.1%, and the point with a W 40 um quad, M_R of W 2 um and L 1 um and a W 40 um follower gave 1.7% to 2.0%. The behavioural model and the Verilog-A view carry the loading term where a is not negligible.
      - THD from the transient at all nine points in the search report, the ``thd`` row, and a model test that reproduces the THD of the probe with a = 0.25 within one percentage point.
-     - Open for the ``thd`` row and the model. With ``python -m elbin.sizing.search --evaluate`` on 2026-12-23 the chosen point with its follower cut to one finger of W 5 um, which raises a to 0.25, gave 2.80% THD at worst (ff, 0 C) against 1.29% for the chosen point (a = 0.010), and its step bound failed (IN fell to 0.126 V). The search holds a at 0.05 or less and takes THD from the transient.
+     - Open for the ``thd`` row. The model test is met, since the behavioural model with the quad's hM of 1.596 from ``make sizing`` and a = 0.25 gives 5.26% against the probe's 5.36% at tt and 27 C, which ``tests/test_model.py`` holds within one percentage point (``doc/model.md``). With ``python -m elbin.sizing.search --evaluate`` on 2026-12-23 the chosen point with its follower cut to one finger of W 5 um, which raises a to 0.25, gave 2.80% THD at worst (ff, 0 C) against 1.29% for the chosen point (a = 0.010), and its step bound failed (IN fell to 0.126 V). The search holds a at 0.05 or less and takes THD from the transient.
    * - R11. The peaking bound of the current gain cannot fail
      - The plan bounded the peaking of the output current gain to catch ringing in the input loop. The lowpass puts the resonance of the loop 380 to 7500 times above the corner, so the output cannot show it, and the probe measured no peaking at 5 nA to 75 nA. The quality factor of the loop is largest (4 to 6) when I_B is 1% to 2% of the input current, near the 100 Hz setting at 75 nA, which a step at the lowest bias misses.
      - moderate

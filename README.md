@@ -18,6 +18,7 @@ make test   # the same build, pytest, our layout check, one signoff run of each 
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
 | Magic, Netgen, KLayout, ngspice | called by `signoff` |
 | xschem | netlists the synapse's schematic and testbench with the kit's xschemrc |
+| OpenVAF | compiles the synapse's Verilog-A view for ngspice |
 | Python 3.11 with `venv` | the generators, the tests and the sizing code |
 
 The SKY130 kit must be under `$PDK_ROOT/sky130A`. The Python packages in `requirements.txt` (numpy, scipy, pytest, spicelib and klayout) are installed from PyPI into `build/venv`.
@@ -28,8 +29,8 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 | Command | Result |
 |---|---|
-| `make` | Python environment, GDS of every test cell, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml` |
-| `make test` | the same build, pytest, our layout check, `make sizing`, `make chosen-check` and `make chosen-tables` with checks that the committed tables and the chosen point's figures come out unchanged, both signoff runs and the pending list |
+| `make` | Python environment, GDS of every test cell, the Verilog-A view, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml` |
+| `make test` | the same build, pytest, our layout check, `make sizing`, `make chosen-check` and `make chosen-tables` with checks that the committed tables and the chosen point's figures come out unchanged, both signoff runs, `make veriloga-check` and the pending list |
 | `make gds` | GDS of every test cell in `build/gds` |
 | `make netlist` | xschem netlists of the synapse and its AC testbench in `build/xschem`, the cell as `.subckt synapse` (see `doc/synapse.md`) |
 | `signoff run signoff/primitives.toml` | DRC, LVS, extraction, the match and table_point benches and the planted faults of the 85 primitive test cells (25 with hand-written schematics, 60 swept from `cells/sweep.tsv`), 30 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 signoff run signoff/primitives.toml` |
@@ -39,6 +40,9 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make sizing-search` | the search over the synapse's sizes and rated bias range, writing the chosen point `elbin/sizing/chosen.toml`, its figures `elbin/sizing/chosen_figures.csv` and the report `doc/sizing_search.md` (see `doc/sizing.md`). It runs by hand, not in `make test`, and took 14 min 34 s on four cores in a clean clone on 2026-12-23 as measured by `time taskset -c 2-5 make sizing-search` |
 | `make chosen-check` | the chosen point alone re-evaluated at every corner, temperature and supply, failing if its committed figures change (43 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 make chosen-check`) |
 | `make chosen-tables` | device tables of the chosen sizing point in `elbin/sizing/tables/chosen`, which the tune bench's prediction reads |
+| `make model` | the paper's THD figures for Eq. 8 and Eq. 15 recomputed by the behavioural model, and its THD for the chosen point at tt, ss and ff and 27 C (see `doc/model.md`) |
+| `make veriloga` | the Verilog-A view compiled by OpenVAF into `build/veriloga/synapse.osdi`, and its model cards at tt, ss and ff and 0, 27 and 70 C in `build/veriloga/synapse_models.spice` |
+| `make veriloga-check` | the view beside the extracted cell at tt and 27 C, failing when a corner lies more than 10% or the THD more than one point from the cell's. `make test` runs it, and it took 13 s on 2026-12-23 as measured by `time taskset -c 4,5 make veriloga-check` |
 | `make bench-params` | `benches/synapse_bias.spice`, the rated I_BIAS range, the 100 Hz setting at tt, 27 C and 1.5 V, and the size of the input sink, from the chosen sizing files. A test fails when the committed file differs |
 | `make random-draw SEED=N COUNT=40` | COUNT cells with random legal parameters, the seven swept kinds in turn, built in `build/random-draw/N` and judged by signoff's DRC, LVS and extraction. It prints how many are clean and the first reasons of each failing cell. This is a score, run by hand and not by `make test` or CI. A run of 40 cells took 21 s on two cores on 2026-12-23 as measured by `time taskset -c 4,5 make random-draw SEED=20261222 COUNT=40` |
 
