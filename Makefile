@@ -108,7 +108,8 @@ random-draw: $(VENV)/.done
 	$(PY) -m elbin.random_draw --seed $(SEED) --count $(COUNT)
 
 # TESTS
-pytest: gds netlist
+# The Verilog-A bench includes the view's cards, which the deck checks follow.
+pytest: gds netlist veriloga
 	$(PY) -m pytest -q tests
 
 pending:

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from elbin.model import __main__ as cli
-from elbin.model import card, filter, readings
+from elbin.model import card, integrate, readings
 from elbin.sizing import predict, search, tables
 from elbin.sizing.candidate import mim_capacitance
 from elbin.sizing.devices import Device, thermal_voltage
@@ -15,22 +15,22 @@ PROBE_QUAD = Device("pfet_01v8", 20, 1)
 PROBE_THD = 5.36
 
 
-@pytest.mark.parametrize("equation", [filter.Eq15(1.0), filter.Eq8(1.0)])
+@pytest.mark.parametrize("equation", [integrate.Eq15(1.0), integrate.Eq8(1.0)])
 def test_linear_system_has_no_distortion(equation):
-    result = filter.distortion(equation, drive=filter.sine(0.05))
+    result = integrate.distortion(equation, drive=integrate.sine(0.05))
     assert result.thd_pct < 0.05
     assert abs(result.gain - 1 / math.sqrt(2)) < 1e-6
     assert abs(result.mean_shift_pct) < 1e-6
 
 
 def test_eq8_gives_the_papers_figure():
-    result = filter.distortion(filter.Eq8(readings.ETA), drive=filter.sine(readings.MODULATION))
+    result = integrate.distortion(integrate.Eq8(readings.ETA), drive=integrate.sine(readings.MODULATION))
     assert abs(result.thd_pct - readings.PAPER_EQ8[0]) <= 0.2
     assert -2.0 < result.mean_shift_pct < -1.0
 
 
 def test_eq8_corner_is_that_of_its_linearisation():
-    assert filter.distortion(filter.Eq8(readings.ETA), drive=filter.sine(0.01)).gain == pytest.approx(
+    assert integrate.distortion(integrate.Eq8(readings.ETA), drive=integrate.sine(0.01)).gain == pytest.approx(
         1 / math.sqrt(2), rel=1e-4)
 
 
@@ -43,9 +43,9 @@ def test_eq15_recomputed_figure():
 
 def test_loading_term_gives_the_probe_thd():
     h_m = predict.device_row("tt", 27, PROBE_QUAD, "vdd", "vdd", window="input", folder=tables.TABLES)["eta"]
-    result = filter.distortion(filter.Eq15(h_m, 0.25))
+    result = integrate.distortion(integrate.Eq15(h_m, 0.25))
     assert abs(result.thd_pct - PROBE_THD) <= 1.0
-    assert result.thd_pct > filter.distortion(filter.Eq15(h_m)).thd_pct + 2
+    assert result.thd_pct > integrate.distortion(integrate.Eq15(h_m)).thd_pct + 2
 
 
 @pytest.mark.parametrize("periods, analysed, message", [
@@ -56,27 +56,27 @@ def test_loading_term_gives_the_probe_thd():
     (12, True, "not a whole number"),
 ])
 def test_broken_period_count_fails(periods, analysed, message):
-    with pytest.raises(filter.ModelError, match=message):
-        filter.distortion(filter.Eq15(1.4), periods=periods, analysed=analysed)
+    with pytest.raises(integrate.ModelError, match=message):
+        integrate.distortion(integrate.Eq15(1.4), periods=periods, analysed=analysed)
 
 
 def test_unsettled_run_fails():
-    with pytest.raises(filter.ModelError, match="not settled after 3 periods"):
-        filter.distortion(filter.Eq15(1.4), omega_tau=20, periods=3, analysed=1)
+    with pytest.raises(integrate.ModelError, match="not settled after 3 periods"):
+        integrate.distortion(integrate.Eq15(1.4), omega_tau=20, periods=3, analysed=1)
 
 
 @pytest.mark.parametrize("make, name", [
-    (lambda: filter.Eq15("1,4"), "h_m"),
-    (lambda: filter.Eq15(math.nan), "h_m"),
-    (lambda: filter.Eq15(-1.4), "h_m"),
-    (lambda: filter.Eq15(1.4, share=1.5), "share"),
-    (lambda: filter.Eq8("1.4x"), "eta"),
-    (lambda: filter.sine(1.2), "modulation"),
-    (lambda: filter.distortion(filter.Eq15(1.4), omega_tau=-1), "omega_tau"),
-    (lambda: filter.distortion(filter.Eq15(1.4), omega_tau="1"), "omega_tau"),
+    (lambda: integrate.Eq15("1,4"), "h_m"),
+    (lambda: integrate.Eq15(math.nan), "h_m"),
+    (lambda: integrate.Eq15(-1.4), "h_m"),
+    (lambda: integrate.Eq15(1.4, share=1.5), "share"),
+    (lambda: integrate.Eq8("1.4x"), "eta"),
+    (lambda: integrate.sine(1.2), "modulation"),
+    (lambda: integrate.distortion(integrate.Eq15(1.4), omega_tau=-1), "omega_tau"),
+    (lambda: integrate.distortion(integrate.Eq15(1.4), omega_tau="1"), "omega_tau"),
 ])
 def test_garbled_parameter_fails(make, name):
-    with pytest.raises(filter.ModelError, match=name):
+    with pytest.raises(integrate.ModelError, match=name):
         make()
 
 

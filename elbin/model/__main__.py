@@ -2,8 +2,8 @@ import argparse
 import math
 import sys
 
-from elbin.model import card, filter, readings
-from elbin.sizing import predict
+from elbin.model import card, integrate, readings
+from elbin.sizing import predict, search, tables
 
 CORNERS = ("tt", "ss", "ff")
 TEMP = 27
@@ -26,8 +26,8 @@ def report(corners=CORNERS, temp=TEMP):
     lines += ["", f"Chosen point at {temp} C, at the corner", "| Corner | hM | a | THD (%) | THD, a = 0 (%) |"]
     for corner in corners:
         h_m, share = card.slope_and_share(corner, temp)
-        loaded = filter.distortion(filter.Eq15(h_m, share))
-        plain = filter.distortion(filter.Eq15(h_m))
+        loaded = integrate.distortion(integrate.Eq15(h_m, share))
+        plain = integrate.distortion(integrate.Eq15(h_m))
         lines.append(f"| {corner} | {h_m:.4f} | {share:.4f} | {loaded.thd_pct:.2f} | {plain.thd_pct:.2f} |")
     return "\n".join(lines)
 
@@ -40,7 +40,7 @@ def main(argv=None):
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         print(report(args.corners.split(","), args.temp))
-    except (filter.ModelError, predict.PredictionError) as error:
+    except (integrate.ModelError, predict.PredictionError, search.SearchError, tables.TableError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from elbin.sizing import bench_params, predict, search
+from elbin.sizing import bench_params, predict, search, tables
 from elbin.sizing.candidate import mim_capacitance
 from elbin.sizing.chosen_tables import FOLDER
 from elbin.sizing.devices import VDD
@@ -132,7 +132,8 @@ def main(argv=None):
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         card = text(wiring_at_v0(args.extracted))
-    except (CardError, predict.PredictionError, bench_params.ParameterError) as error:
+    except (CardError, predict.PredictionError, bench_params.ParameterError, search.SearchError,
+            tables.TableError) as error:
         print(f"card: {error}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)

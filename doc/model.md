@@ -18,7 +18,7 @@ Linearised at the mean input, Eq. 8 has the time constant tau = (C UT / I01) (I_
 
 ## Method
 
-`elbin.model.filter` integrates either equation in the phase of the input with scipy's `solve_ivp` (DOP853, rtol 1e-10, atol 1e-12, no step longer than a fiftieth of a period), starting from the state of the mean input. It samples 256 points a period over 16 periods and takes the FFT over the last 8, with harmonics up to the ninth (`elbin.sizing.analysis.harmonic_distortion`). The run counts as settled when the output in its last period differs from the period before the window by less than 1e-6 of its swing. A run that has not settled, a period count that leaves no period to settle in or is not a whole number, and a parameter that is not a finite number within its range each stop the model with a message that names the cause.
+`elbin.model.integrate` integrates either equation in the phase of the input with scipy's `solve_ivp` (DOP853, rtol 1e-10, atol 1e-12, no step longer than a fiftieth of a period), starting from the state of the mean input. It samples 256 points a period over 16 periods and takes the FFT over the last 8, with harmonics up to the ninth (`elbin.sizing.analysis.harmonic_distortion`). The run counts as settled when the output in its last period differs from the period before the window by less than 1e-6 of its swing. A run that has not settled, a period count that leaves no period to settle in or is not a whole number, and a parameter that is not a finite number within its range each stop the model with a message that names the cause.
 
 The corner is omega tau = 1 and the modulation is that of the input current, I = I_mean (1 + 0.5 sin omega t), unless a reading below says otherwise. The mean shift is the mean output over the mean input, less one.
 
