@@ -42,7 +42,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make chosen-tables` | device tables of the chosen sizing point in `elbin/sizing/tables/chosen`, which the tune bench's prediction reads |
 | `make model` | the paper's THD figures for Eq. 8 and Eq. 15 recomputed by the behavioural model, and its THD for the chosen point at tt, ss and ff and 27 C (see `doc/model.md`) |
 | `make veriloga` | the Verilog-A view compiled by OpenVAF into `build/veriloga/synapse.osdi`, and its model cards at tt, ss and ff and 0, 27 and 70 C in `build/veriloga/synapse_models.spice` |
-| `make veriloga-check` | the view beside the extracted cell at tt and 27 C, failing when a corner lies more than 10% or the THD more than one point from the cell's. `make test` runs it, and it took 13 s on 2026-12-23 as measured by `time taskset -c 4,5 make veriloga-check` |
+| `make veriloga-check` | the view beside the extracted cell at tt and 27 C, failing when a corner lies more than 10% or the THD more than one point from the cell's. `make test` runs it, and it took 9.6 s on two cores in a clean clone after `make test` on 2026-12-23 as measured by `time taskset -c 4,5 make veriloga-check` |
 | `make bench-params` | `benches/synapse_bias.spice`, the rated I_BIAS range, the 100 Hz setting at tt, 27 C and 1.5 V, and the size of the input sink, from the chosen sizing files. A test fails when the committed file differs |
 | `make random-draw SEED=N COUNT=40` | COUNT cells with random legal parameters, the seven swept kinds in turn, built in `build/random-draw/N` and judged by signoff's DRC, LVS and extraction. It prints how many are clean and the first reasons of each failing cell. This is a score, run by hand and not by `make test` or CI. A run of 40 cells took 21 s on two cores on 2026-12-23 as measured by `time taskset -c 4,5 make random-draw SEED=20261222 COUNT=40` |
 

@@ -117,7 +117,7 @@ The corner is set from I_BIAS by the relation of the sizing tables. For each cor
 |---|---|---|---|---|
 | THD at the 100 Hz setting | 1.08% | 1.66% | +0.57 points | 1 point |
 
-The view's THD is the model's, 0.6 points above the cell's as in the table of the previous section. Without the wiring at V0 the view's C would be 1.594 pF instead of 1.716 pF, and its corners would read 7.6% high, inside the bound but with little margin. `time taskset -c 4,5 make veriloga-check` took 13 s on 2026-12-23, with the GDS rebuilt and the cell extracted, against about 10 minutes for the rest of `make test`.
+The view's THD is the model's, 0.6 points above the cell's as in the table of the previous section. Without the wiring at V0 the view's C would be 1.594 pF instead of 1.716 pF, and its corners would read 7.6% high, inside the bound but with little margin. In a clean clone on 2026-12-23, `time taskset -c 4,5 .ci/run` took 7 min 57 s for the whole of `make test`, and `time taskset -c 4,5 make veriloga-check` then took 9.6 s, which includes extracting the cell and writing the cards.
 
 ## Tests
 
