@@ -3,9 +3,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds netlist lef datasheet layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse monte-carlo test pytest pending clean
+.PHONY: all env gds netlist lef datasheet layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse monte-carlo model veriloga veriloga-check test pytest pending clean
 
-all: signoff datasheet
+all: veriloga signoff datasheet
 
 # PYTHON ENVIRONMENT
 env: $(VENV)/.done
@@ -79,6 +79,24 @@ chosen-tables-check: chosen-tables
 bench-params: $(VENV)/.done
 	$(PY) -m elbin.sizing.bench_params
 
+# MODEL AND VERILOG-A VIEW
+model: $(VENV)/.done
+	$(PY) -m elbin.model
+
+# The cards take the wiring at V0 from the extracted cell.
+veriloga: build/veriloga/synapse.osdi gds $(VENV)/.done
+	signoff extract signoff/synapse.toml --to build/veriloga/extracted
+	$(PY) -m elbin.model.card --extracted build/veriloga/extracted/synapse.spice --out build/veriloga/synapse_models.spice
+build/veriloga/synapse.osdi: veriloga/synapse.va
+	@command -v openvaf >/dev/null || { echo "veriloga: openvaf is not on PATH" >&2; exit 1; }
+	mkdir -p build/veriloga
+	rm -f $@
+	openvaf -E warnings veriloga/synapse.va -o $@
+
+# The view beside the extracted cell at tt and 27 C. The bench's post fails past its bounds.
+veriloga-check: veriloga netlist
+	signoff sim signoff/synapse.toml veriloga --corner tt --at temp=27 --out build/signoff/veriloga
+
 # SIGNOFF
 signoff: signoff-primitives signoff-synapse
 signoff-primitives: gds
@@ -109,14 +127,15 @@ random-draw: $(VENV)/.done
 	$(PY) -m elbin.random_draw --seed $(SEED) --count $(COUNT)
 
 # TESTS
-pytest: gds netlist
+# The Verilog-A bench includes the view's cards, which the deck checks follow.
+pytest: gds netlist veriloga
 	$(PY) -m pytest -q tests
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest layout-check sizing-check chosen-check chosen-tables-check signoff monte-carlo pending
+test: pytest layout-check sizing-check chosen-check chosen-tables-check signoff veriloga-check monte-carlo pending
 
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ make test   # the same build, pytest, our layout check, one signoff run of each 
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
 | Magic, Netgen, KLayout, ngspice | called by `signoff` |
 | xschem | netlists the synapse's schematic and testbench with the kit's xschemrc |
+| OpenVAF | compiles the synapse's Verilog-A view for ngspice |
 | Python 3.11 with `venv` | the generators, the tests and the sizing code |
 
 The SKY130 kit must be under `$PDK_ROOT/sky130A`. The Python packages in `requirements.txt` (numpy, scipy, pytest, spicelib, klayout, matplotlib and pillow) are installed from PyPI into `build/venv`.
@@ -28,8 +29,8 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 | Command | Result |
 |---|---|
-| `make` | Python environment, GDS of every test cell, the synapse's LEF, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml`, then `make datasheet` |
-| `make test` | the same build, pytest, our layout check, `make sizing`, `make chosen-check` and `make chosen-tables` with checks that the committed tables and the chosen point's figures come out unchanged, both signoff runs, `make monte-carlo N=40` and the pending list. In a clean clone `.ci/run` took 8 min 5 s on two cores on 2026-12-23, before the Monte Carlo joined it, as measured by `time taskset -c 0,1 bash .ci/run` |
+| `make` | Python environment, GDS of every test cell, the synapse's LEF, the Verilog-A view, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml`, then `make datasheet` |
+| `make test` | the same build, pytest, our layout check, `make sizing`, `make chosen-check` and `make chosen-tables` with checks that the committed tables and the chosen point's figures come out unchanged, both signoff runs, `make veriloga-check`, `make monte-carlo N=40` and the pending list |
 | `make gds` | GDS of every test cell in `build/gds` |
 | `make lef` | `build/lef/synapse.lef` from the built GDS, which must equal the committed `lef/synapse.lef` (signoff's rebuilt check, see `doc/synapse.md`) |
 | `make datasheet` | the whole sign-off run of the synapse, then `doc/datasheet.md` and its figures in `doc/datasheet/` from its table and from `signoff sim` runs of `signoff/datasheet.toml` on the extracted cell. It runs by hand, not in `make test`, and took 5 min 24 s on two cores on 2026-12-23, the sign-off run included, as measured by `time taskset -c 2,3 make datasheet` |
@@ -41,6 +42,9 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make sizing-search` | the search over the synapse's sizes and rated bias range, writing the chosen point `elbin/sizing/chosen.toml`, its figures `elbin/sizing/chosen_figures.csv` and the report `doc/sizing_search.md` (see `doc/sizing.md`). It runs by hand, not in `make test`, and took 14 min 34 s on four cores in a clean clone on 2026-12-23 as measured by `time taskset -c 2-5 make sizing-search` |
 | `make chosen-check` | the chosen point alone re-evaluated at every corner, temperature and supply, failing if its committed figures change (43 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 make chosen-check`) |
 | `make chosen-tables` | device tables of the chosen sizing point in `elbin/sizing/tables/chosen`, which the tune bench's prediction reads |
+| `make model` | the paper's THD figures for Eq. 8 and Eq. 15 recomputed by the behavioural model, and its THD for the chosen point at tt, ss and ff and 27 C (see `doc/model.md`) |
+| `make veriloga` | the Verilog-A view compiled by OpenVAF into `build/veriloga/synapse.osdi`, and its model cards at tt, ss and ff and 0, 27 and 70 C in `build/veriloga/synapse_models.spice` |
+| `make veriloga-check` | the view beside the extracted cell at tt and 27 C, failing when a corner lies more than 10% or the THD more than one point from the cell's. `make test` runs it, and it took 9.6 s on two cores in a clean clone after `make test` on 2026-12-23 as measured by `time taskset -c 4,5 make veriloga-check` |
 | `make bench-params` | `benches/synapse_bias.spice`, the rated I_BIAS range, the 100 Hz setting at tt, 27 C and 1.5 V, and the size of the input sink, from the chosen sizing files. A test fails when the committed file differs |
 | `make monte-carlo N=40` | global and mismatch Monte Carlo of the extracted synapse, seeds 1 to N at 1.5 V and 27 C on two workers, with the gain yield in the window 0.7 to 1.4, the spread of the corner and the worst seeds (see `doc/monte_carlo.md`). It fails below a yield of 95% or where a sample disagrees with its second route. `make test` runs 40 seeds, 3 min 15 s on two cores on 2026-12-23 as measured by `time taskset -c 6,7 make monte-carlo N=40` |
 | `make monte-carlo N=400` | the same by hand, which also writes `doc/monte_carlo.md`: 4 min 11 s on two cores on 2026-12-23 as measured by `time taskset -c 6,7 make monte-carlo N=400` |
