@@ -29,7 +29,7 @@ The first round found nine serious faults, and the plan was corrected before wor
      - serious
      - Every bench sinks IN through an nfet_01v8 mirror and measures the current with a 0 V source. IN of 0.15 V or more at 75 nA and the top of the rated bias is a constraint of the sizing search, and the benches print the lowest IN voltage.
      - A bench run on the extracted cell at ss, 0 C, 75 nA and the highest rated bias, and a test that no bench deck drives IN with an ideal source.
-     - Closed. On the extracted cell ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``) gave ``headroom.in_min_v`` of 0.300 V at worst (ss, 0 C) and 0.200 V at 1.4 V. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the chosen point held IN at 0.301 V or more with 75 nA sunk through the nfet_01v8 mirror at the highest rated I_BIAS (59 nA), worst at ss and 0 C, and 0.200 V at 1.4 V. On the schematic, ``signoff run signoff/synapse.toml`` on 2026-12-23 gave ``headroom.in_min_v`` of 0.300 V at worst (ss, 0 C) and 0.200 V at 1.4 V, and ``tests/test_bench_sources.py`` fails on a bench deck that drives IN with an ideal current source.
+     - Closed. On the extracted cell ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``) gave ``headroom.in_min_v`` of 0.300 V at worst (ss, 0 C) and 0.200 V at 1.4 V, and 0.298 V and 0.196 V in the run of ``make test`` after the bench was trimmed to a true 75 nA (F4). At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the chosen point held IN at 0.301 V or more with 75 nA sunk through the nfet_01v8 mirror at the highest rated I_BIAS (59 nA), worst at ss and 0 C, and 0.200 V at 1.4 V. On the schematic, ``signoff run signoff/synapse.toml`` on 2026-12-23 gave ``headroom.in_min_v`` of 0.300 V at worst (ss, 0 C) and 0.200 V at 1.4 V, and ``tests/test_bench_sources.py`` fails on a bench deck that drives IN with an ideal current source.
    * - R3. Schematic-level rows not covered by the pending list
      - With a schematic but no layout, signoff judges the separate item ROW/schematic. On a small trial project the pending row NAME:spec:ROW covered ROW but not ROW/schematic, and the verdict was SIGNOFF FAIL.
      - serious
@@ -163,7 +163,7 @@ A second reading of the plan and the specification was filed later as an issue. 
      - not graded
      - The locked specification row ``in_headroom`` requires ``headroom.in_min_v`` of 0.15 V or more at all nine corner and temperature points, and its stretch twin ``in_headroom_1v4`` asks the same at 1.4 V. The ``headroom`` bench sinks 75 nA through the nfet_01v8 mirror at the highest rated I_BIAS on the extracted cell and prints the voltage at IN. The 0.15 V bound is the compliance of the nfet sink that drives IN, as the port table gives it.
      - The ``in_headroom`` row of ``signoff/synapse.toml`` at all nine points.
-     - Closed. The ``in_headroom`` row held on the extracted cell in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``), 0.300 V at worst (ss, 0 C), and its stretch twin 0.200 V. The row ``synapse:spec:in_headroom`` has left the pending list, as did the earlier miss ``misses:in_headroom_75na``.
+     - Closed. The ``in_headroom`` row held on the extracted cell in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``), 0.300 V at worst (ss, 0 C), and its stretch twin 0.200 V, and 0.298 V and 0.196 V after the bench was trimmed to a true 75 nA (F4). The row ``synapse:spec:in_headroom`` has left the pending list, as did the earlier miss ``misses:in_headroom_75na``.
 
 Review of the built synapse
 ---------------------------

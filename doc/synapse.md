@@ -93,12 +93,12 @@ The cell passes DRC in the kit's KLayout deck and in Magic's full rules, LVS wit
 | lowest_corner | 2.34 Hz | 2.54 Hz | at most 5 Hz | ff, 0 C |
 | lowest_corner_gain | 0.953 | 1.002 | at least 0.8 | ss, 70 C |
 | supply_current | 34.2 nA | 33.3 nA | at most 100 nA | ss, 70 C |
-| in_headroom | 0.300 V | 0.300 V | at least 0.15 V | ss, 0 C |
-| in_headroom_1v4 (stretch) | 0.200 V | 0.200 V | at least 0.15 V | ss, 0 C, 1.4 V |
+| in_headroom | 0.298 V | 0.300 V | at least 0.15 V | ss, 0 C |
+| in_headroom_1v4 (stretch) | 0.196 V | 0.200 V | at least 0.15 V | ss, 0 C, 1.4 V |
 | area (stretch) | 1817 um2 | | at most 2500 um2 | |
 | noise_knee (stretch) | 11.8 Hz | 10.8 Hz | none | tt, 27 C |
 
-Every stretch row at 1.4 V is met on the extracted cell too. At the 100 Hz setting the corner, the passband gain and THD of the extracted cell lie within 10% of the schematic's, so no difference needs a separate account. The corners at the ends of the rated range fall by about 8%, because the extracted cell carries wiring and plate capacitance at V0 that the schematic lacks (Magic finds 475 fF of wiring capacitance over the cell), and the predictor, which knows only C and the gate of M_OUT, reads correspondingly higher. The gain at the lowest bias at ss and 70 C falls from 1.002 to 0.953, still well above its 0.8 limit. Leakage into V0 sets it, since V0 - V1 = UT ln(1 + I_L / G_R). Magic writes the whole junction of a net onto one shorted dummy, and the drain-side dummy of M_R carries the V0 junction a second time. With that dummy's source area and perimeter set to zero in a copy of the extracted netlist, the gain at ss and 70 C came back to 1.008 in a schematic-level ngspice run of the review below.
+The extracted headroom figures come from the run of `make test` on 2026-12-23 after the headroom bench was trimmed to sink a true 75 nA (design review F4). The schematic's 0.300 V and 0.200 V were measured before the trim, when the bench sank 71.6 nA. Every stretch row at 1.4 V is met on the extracted cell too. At the 100 Hz setting the corner, the passband gain and THD of the extracted cell lie within 10% of the schematic's, so no difference needs a separate account. The corners at the ends of the rated range fall by about 8%, because the extracted cell carries wiring and plate capacitance at V0 that the schematic lacks (Magic finds 475 fF of wiring capacitance over the cell), and the predictor, which knows only C and the gate of M_OUT, reads correspondingly higher. The gain at the lowest bias at ss and 70 C falls from 1.002 to 0.953, still well above its 0.8 limit. Leakage into V0 sets it, since V0 - V1 = UT ln(1 + I_L / G_R). Magic writes the whole junction of a net onto one shorted dummy, and the drain-side dummy of M_R carries the V0 junction a second time. With that dummy's source area and perimeter set to zero in a copy of the extracted netlist, the gain at ss and 70 C came back to 1.008 in a schematic-level ngspice run of the review below.
 
 The step and startup benches, which no row reads, were run on the extracted cell by `signoff sim signoff/synapse.toml BENCH --corner C --at temp=0,27,70 --at vdd=1.4,1.5,1.95` for tt, ss and ff. In the step the lowest IN voltage was 0.281 V at 1.5 V and 0.182 V at 1.4 V (ss, 0 C), with no overshoot above 0.006% of the step. Start-up ended at one operating point from both initial states at every point (spread at most 0.038%) and settled within 352 ms (ss, 27 C, 1.95 V).
 
