@@ -87,7 +87,8 @@ signoff-synapse: gds lef netlist
 	signoff run signoff/synapse.toml
 
 # DATASHEET
-# Written from the whole sign-off run of the synapse and from signoff sim runs of its own.
+# Written from the whole sign-off run of the synapse, from signoff sim runs of its own and from the
+# samples of make monte-carlo N=400, which runs by hand before it.
 DATASHEET_JOBS ?= 2
 datasheet: signoff-synapse
 	$(PY) -m elbin.datasheet --jobs $(DATASHEET_JOBS)

@@ -3,10 +3,14 @@ import json
 import pytest
 from matplotlib.figure import Figure
 
+from elbin.datasheet import __main__ as datasheet
 from elbin.datasheet import figures, runs
-from elbin.datasheet.__main__ import agree, condition, loop_bump
+from elbin.datasheet.__main__ import agree, condition, loop_bump, monte_carlo
 from elbin.datasheet.spec import (DatasheetError, place, read_report, read_table, read_values,
                                   spec_rows)
+from elbin.monte_carlo import report as monte_carlo_report
+from elbin.monte_carlo import runs as monte_carlo_runs
+from elbin.monte_carlo import samples as sample_file
 
 SPECS = [
     {"name": "gain", "figure": "gain.gain", "about": "passband current gain"},
@@ -176,3 +180,113 @@ def test_frequencies_read_to_three_figures():
     assert [figures.hertz(value) for value in (2.0028, 93.0, 966.68, 1030.47, 167880)] == [
         "2.00 Hz", "93.0 Hz", "967 Hz", "1.03 kHz", "168 kHz"]
     assert figures.amperes(1e-10) == "100 pA" and figures.amperes(4.886e-9) == "4.89 nA"
+
+
+# MONTE CARLO SAMPLES
+def monte_carlo_samples(count=400):
+    return [monte_carlo_runs.Sample(seed, 1.0 + 0.0001 * ((37 * seed) % 200), 0.72 + 1e-5 * seed,
+                                    90.0 + 0.1 * seed, 1.1 if seed <= monte_carlo_runs.SAMPLES_WITH_THD else None)
+            for seed in range(1, count + 1)]
+
+
+def monte_carlo_run(tmp_path, count=400, date="2026-12-23"):
+    """A samples file and the report of the same run, as make monte-carlo writes them."""
+    samples = monte_carlo_samples(count)
+    path = written(tmp_path, "samples.csv", sample_file.text(samples, count, date))
+    nominal = monte_carlo_runs.Sample(1, 1.012, 0.727, 93.0, 1.13)
+    result = monte_carlo_report.Result(samples, 2, monte_carlo_runs.operating_point(), nominal, [],
+                                       f"build/monte-carlo/{count}", 250.0)
+    report = written(tmp_path, "monte_carlo.md",
+                     monte_carlo_report.text(result, sample_file.command(count), date))
+    return path, report
+
+
+def test_monte_carlo_samples_are_read_with_their_run(tmp_path):
+    found = monte_carlo(*monte_carlo_run(tmp_path))
+    assert (found["run"].command, found["run"].date) == ("make monte-carlo N=400", "2026-12-23")
+    assert len(found["gains"]) == 400 and found["inside"] == 400
+    assert found["spread"].low == 1.0 and found["spread"].high == pytest.approx(1.0199)
+
+
+def damage_line(number, replace):
+    def damage(text):
+        lines = text.splitlines()
+        lines[number] = replace(lines[number])
+        return "\n".join(lines) + "\n"
+    return damage
+
+
+def damage_field(seed, column, value):
+    """The samples file with one field of one seed's line replaced."""
+    def replace(line):
+        fields = line.split(",")
+        fields[sample_file.HEADER.index(column)] = value
+        return ",".join(fields)
+    return damage_line(seed + 1, replace)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: "", "no line naming the run"),
+    (lambda text: text.split("\n", 1)[1], "no line naming the run"),
+    (damage_line(1, lambda line: line.replace("gain", "ratio")), "header"),
+    (damage_field(4, "gain", "1.0x"), "gain '1.0x' is not a number"),
+    (damage_field(4, "corner_hz", "nan"), "corner_hz 'nan' is not a finite number"),
+    (damage_field(4, "gain", "-1.0"), "not positive"),
+    (damage_line(5, lambda line: line.rsplit(",", 1)[0]), "cannot read"),
+    (damage_field(5, "seed", "4"), "seed 4 a second time"),
+    (damage_field(59, "thd_pct", "1.2"), "THD of seed 59"),
+    (damage_field(4, "thd_pct", ""), "thd_pct '' is not a number"),
+    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "no sample of seed 400"),
+    (lambda text: "\n".join(text.splitlines()[:200]) + "\n", "no sample of seed 199, 200"),
+])
+def test_garbled_monte_carlo_samples_fail(tmp_path, damage, message):
+    path, report = monte_carlo_run(tmp_path)
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(DatasheetError, match=message) as failure:
+        monte_carlo(path, report)
+    assert "run make monte-carlo N=400" in str(failure.value)
+
+
+def test_samples_of_another_run_fail(tmp_path):
+    path, report = monte_carlo_run(tmp_path, count=40)
+    with pytest.raises(DatasheetError, match="samples of make monte-carlo N=40: run make monte-carlo N=400"):
+        monte_carlo(path, report)
+
+
+def test_samples_and_report_of_different_runs_fail(tmp_path):
+    path, report = monte_carlo_run(tmp_path)
+    report.write_text(report.read_text().replace("on 2026-12-23.", "on 2026-12-22."))
+    with pytest.raises(DatasheetError, match="not the report of the samples"):
+        monte_carlo(path, report)
+    path, report = monte_carlo_run(tmp_path)
+    path.write_text(damage_field(4, "gain", "1.3")(path.read_text()))
+    with pytest.raises(DatasheetError, match="not the report of the samples.*gain \\| 400"):
+        monte_carlo(path, report)
+    report.unlink()
+    with pytest.raises(DatasheetError, match="missing: run make monte-carlo N=400"):
+        monte_carlo(path, report)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (None, "samples.csv is missing: run make monte-carlo N=400"),
+    (lambda text: text.replace(",1.0", ",one", 1), "is not a number: run make monte-carlo N=400"),
+])
+def test_datasheet_fails_before_its_runs_without_the_monte_carlo(tmp_path, monkeypatch, capsys, damage, message):
+    path, report = monte_carlo_run(tmp_path)
+    if damage is None:
+        path.unlink()
+    else:
+        path.write_text(damage(path.read_text()))
+    monkeypatch.setattr(datasheet, "MONTE_CARLO", path)
+    monkeypatch.setattr(datasheet, "MONTE_CARLO_REPORT", report)
+    monkeypatch.setattr(datasheet, "write", lambda found: pytest.fail("the datasheet was written"))
+    monkeypatch.setattr(runs, "run", lambda one, jobs: pytest.fail("a run started"))
+    assert datasheet.main([]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("datasheet: ") and message in error
+
+
+def test_monte_carlo_histogram_within_the_size_limit(tmp_path):
+    path = figures.gain_histogram(tmp_path / "gain_histogram.png", [0.98, 1.0, 1.01, 1.02, 1.05], 0.7, 1.4,
+                                  "make monte-carlo N=400 on 2026-12-23")
+    assert 0 < path.stat().st_size <= figures.LARGEST_BYTES

@@ -13,6 +13,10 @@ from elbin.datasheet.runs import (CORNERS, DISTORTION, NOISE, NOMINAL_TEXT, RESP
 from elbin.datasheet.spec import (DatasheetError, place, read_report, read_table, read_values,
                                   spec_rows)
 from elbin.layout.synapse import NAME
+from elbin.monte_carlo import report as monte_carlo_report
+from elbin.monte_carlo import runs as monte_carlo_runs
+from elbin.monte_carlo import samples as sample_file
+from elbin.monte_carlo import statistics
 from elbin.post import knee, waveform
 
 AGREEMENT = 0.01                       # relative, between a datasheet run and the sign-off run
@@ -25,6 +29,10 @@ GDS = Path(f"build/gds/{NAME}.gds")
 DOCUMENT = Path("doc/datasheet.md")
 FIGURES = Path("doc/datasheet")
 GENERATOR = "`make datasheet` (`python -m elbin.datasheet`)"
+MONTE_CARLO_COUNT = 400
+MONTE_CARLO_RUN = sample_file.command(MONTE_CARLO_COUNT)
+MONTE_CARLO = Path(f"build/monte-carlo/{MONTE_CARLO_COUNT}") / sample_file.FILE_NAME
+MONTE_CARLO_REPORT = Path("doc/monte_carlo.md")
 
 INPUT_RANGE = "2.5 nA to 75 nA"
 PORT_FUNCTIONS = {
@@ -284,13 +292,32 @@ def distortion_section(curves, limit):
     ])
 
 
-def monte_carlo_section():
+def monte_carlo_section(found):
+    run, point, gains, inside, spread = (found[key] for key in ("run", "point", "gains", "inside", "spread"))
+    count = len(gains)
+    window = f"{point.gain_min:g} to {point.gain_max:g}"
+    share = f"{100 * inside / count:.1f}%"
+    name = figures.gain_histogram(FIGURES / "gain_histogram.png", list(gains.values()), point.gain_min,
+                                  point.gain_max, f"{run.command} on {run.date} (python -m elbin.monte_carlo), "
+                                  f"samples in {MONTE_CARLO.as_posix()}").name
+    body = [(count, inside, share, f"{spread.mean:.4g}", f"{spread.sigma:.3g}",
+             f"{spread.low:.4g} ({spread.low_seed})", f"{spread.high:.4g} ({spread.high_seed})")]
     return "\n".join([
         "## Gain over global and mismatch variation",
         "",
-        "**The histogram of the passband gain over global and mismatch samples is not yet in this "
-        "datasheet.** It waits for `make monte-carlo`. Until then the `gain_yield` row above gives "
-        "signoff's 40 fixed-seed mismatch samples at each process corner.",
+        f"`{run.command}` simulates the extracted cell at seeds 1 to {count} with the kit's `mc` section, "
+        f"which draws the process, and the mismatch switch on, at {point.temp:g} C and {point.vdd:g} V with "
+        "I_BIAS at the 100 Hz setting and a 10 nA mean input. `doc/monte_carlo.md` is its report, with the "
+        f"spread of the corner and the worst seeds. {inside} of the {count} samples have their passband "
+        f"gain in the window {window} of the `gain` row. The `gain_yield` row above is signoff's own, "
+        "40 fixed-seed mismatch samples at each process corner.",
+        "",
+        picture(name, f"Passband gain of {count} samples, global and mismatch, with the window {window} "
+                f"dashed on the left: {inside} of {count} inside, a yield of {share}.",
+                f"`{run.command}` on {run.date}, from its samples in `{MONTE_CARLO.as_posix()}`"),
+        "",
+        table(["Samples", f"Inside {window}", "Yield", "Mean", "Sigma", "Least (seed)", "Greatest (seed)"],
+              body),
     ])
 
 
@@ -368,6 +395,31 @@ def runs_section():
 
 
 # MAIN
+
+def monte_carlo(path, report):
+    """The samples of the 400-run with their yield and spread, which must be those of its report."""
+    point = monte_carlo_runs.operating_point()
+    try:
+        found = sample_file.read(path)
+    except sample_file.SamplesError as error:
+        raise DatasheetError(f"{error}: run {MONTE_CARLO_RUN}") from None
+    if found.command != MONTE_CARLO_RUN:
+        raise DatasheetError(f"{path} holds the samples of {found.command}: run {MONTE_CARLO_RUN}")
+    gains = {sample.seed: sample.gain for sample in found.samples}
+    count = len(gains)
+    inside, _ = statistics.gain_yield(gains, count, point.gain_min, point.gain_max)
+    spread = statistics.spread(gains, count)
+    if not report.is_file():
+        raise DatasheetError(f"{report} is missing: run {MONTE_CARLO_RUN}")
+    text = report.read_text()
+    for line in (f"Written by `{found.command}` on {found.date}.",
+                 monte_carlo_report.yield_row(point, count, inside),
+                 monte_carlo_report.spread_row("gain", spread, 4)):
+        if line not in text:
+            raise DatasheetError(f"{report} is not the report of the samples in {path}, which give "
+                                 f"{line!r}: run {MONTE_CARLO_RUN} and commit {report}")
+    return {"run": found, "point": point, "gains": gains, "inside": inside, "spread": spread}
+
 
 def gather():
     """Every input of the datasheet, read and checked before anything is written."""
@@ -456,7 +508,7 @@ def write(found):
         tuning_section(found["tune"], limits),
         response_section(found["response"], found["bias"]),
         distortion_section(found["distortion"], limits["thd"]["max"]),
-        monte_carlo_section(),
+        monte_carlo_section(found["monte_carlo"]),
         step_section(measured, trace, delays),
         noise_section(spectrum, knee_hz, found["values"]),
         area_section(found["macro"], found["values"]),
@@ -473,13 +525,14 @@ def main(argv=None):
                         help="write from the runs already in build/datasheet")
     args = parser.parse_args(argv)
     try:
+        samples = monte_carlo(MONTE_CARLO, MONTE_CARLO_REPORT)
         if not args.no_runs:
             for one in RUNS:
                 seconds = runs.run(one, args.jobs)
                 print(f"{one.name}: {seconds:.0f} s")
         start = time.monotonic()
-        write(gather())
-    except (DatasheetError, waveform.BenchError, lef.LefError) as error:
+        write({**gather(), "monte_carlo": samples})
+    except (DatasheetError, waveform.BenchError, lef.LefError, monte_carlo_runs.MonteCarloError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"{DOCUMENT} and {FIGURES}/ written in {time.monotonic() - start:.0f} s")

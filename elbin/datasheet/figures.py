@@ -109,6 +109,35 @@ def distortion(path, curves, limit, run):
     return save(fig, path, run)
 
 
+# GAIN OVER THE MONTE CARLO
+
+def gain_histogram(path, gains, low, high, run):
+    """Passband gain of the Monte Carlo samples against the gain window, and the same zoomed."""
+    fig = Figure(figsize=(6.4, 4.0), dpi=100)
+    whole, near = fig.subplots(1, 2, gridspec_kw={"width_ratios": (1, 1.3)})
+    gains = np.asarray(gains)
+    for axes in (whole, near):
+        axes.grid(True, color="0.88", linewidth=0.6)
+        axes.set_axisbelow(True)
+        axes.set_xlabel("passband gain i(OUT) / i(IN)")
+    margin = 0.1 * (high - low)
+    whole.axvspan(low, high, color="tab:green", alpha=0.12, linewidth=0)
+    whole.hist(gains, bins=np.arange(low - margin, high + margin + 1e-9, 0.01), color="tab:blue")
+    whole.set_xticks([low, (low + high) / 2, high])
+    for edge in (low, high):
+        whole.axvline(edge, color="black", linestyle="--", linewidth=0.8)
+    whole.set_xlim(low - margin, high + margin)
+    whole.set_ylabel("samples")
+    whole.set_title(f"window {low:g} to {high:g}", fontsize=9)
+    spread = gains.max() - gains.min()
+    near.hist(gains, bins=np.linspace(gains.min() - 0.02 * spread, gains.max() + 0.02 * spread, 25),
+              color="tab:blue", edgecolor="white", linewidth=0.4)
+    near.axvline(gains.mean(), color="black", linewidth=0.8, label=f"mean {gains.mean():.4g}")
+    near.set_title(f"{len(gains)} samples, zoomed", fontsize=9)
+    near.legend(fontsize=8)
+    return save(fig, path, run)
+
+
 # STEP
 
 def step(path, time, source, output, delays, run):

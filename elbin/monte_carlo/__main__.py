@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from elbin import tech
-from elbin.monte_carlo import report, runs, statistics
+from elbin.monte_carlo import report, runs, samples as sample_file, statistics
 from elbin.sizing import spice
 
 DOCUMENT = spice.ROOT / "doc" / "monte_carlo.md"
@@ -52,6 +52,7 @@ def main(argv=None):
         point = runs.operating_point()
         cell = runs.check_cell()
         build = (args.build / str(args.samples)).resolve()
+        (build / sample_file.FILE_NAME).unlink(missing_ok=True)
         found = runs.jobs(build, args.samples, args.jobs, point, cell)
         results = runs.run(found, args.jobs)
         samples = sorted((sample for job, result in zip(found, results) if job.folder.name.startswith("worker_")
@@ -60,15 +61,17 @@ def main(argv=None):
         found_routes, nominal = routes(found, results, runs.signoff_gain(build, point))
         result = report.Result(samples, args.jobs, point, nominal, found_routes,
                                build.relative_to(spice.ROOT).as_posix(), time.monotonic() - start)
-        command = f"make monte-carlo N={args.samples}"
-        text = report.text(result, command, datetime.date.today().isoformat())
+        command = sample_file.command(args.samples)
+        date = datetime.date.today().isoformat()
+        text = report.text(result, command, date)
         figures = report.summary(result)
     except (runs.MonteCarloError, statistics.StatisticsError, report.ReportError, spice.SpiceError,
             tech.TechError) as error:
         print(f"monte_carlo: {error}", file=sys.stderr)
         return 1
     (build / "report.md").write_text(text)
-    written = [build / "report.md"]
+    (build / sample_file.FILE_NAME).write_text(sample_file.text(samples, args.samples, date))
+    written = [build / "report.md", build / sample_file.FILE_NAME]
     if args.samples == DOCUMENT_SAMPLES:
         DOCUMENT.write_text(text)
         written.append(DOCUMENT)

@@ -63,9 +63,14 @@ def summary(result):
     }
 
 
-def _spread_row(name, spread, digits):
+def spread_row(name, spread, digits):
     return (f"| {name} | {spread.count} | {spread.mean:.{digits}g} | {spread.sigma:.3g} | "
             f"{spread.low:.{digits}g} ({spread.low_seed}) | {spread.high:.{digits}g} ({spread.high_seed}) |")
+
+
+def yield_row(point, count, inside):
+    return (f"| {point.gain_min:g} to {point.gain_max:g} | {count} | {inside} | "
+            f"{100 * inside / count:.1f}% | {statistics.YIELD_BAR_PCT}% |")
 
 
 def _thd(value):
@@ -84,7 +89,8 @@ def text(result, command, date):
         "# Monte Carlo of the extracted synapse",
         "",
         f"Written by `{command}` on {date}. The run took {duration(result.seconds)} with {result.workers} "
-        f"workers, as the script measured it, and left its decks and outputs in {result.folder}.",
+        f"workers, as the script measured it, and left its decks and outputs in {result.folder} and its "
+        f"samples, one line a seed, in {result.folder}/samples.csv.",
         "",
         "## Method",
         "",
@@ -107,17 +113,16 @@ def text(result, command, date):
         "",
         "| window | samples | inside | yield | bar |",
         "|---|---|---|---|---|",
-        f"| {point.gain_min:g} to {point.gain_max:g} | {count} | {figures['inside']} | "
-        f"{100 * figures['inside'] / count:.1f}% | {statistics.YIELD_BAR_PCT}% |",
+        yield_row(point, count, figures["inside"]),
         "",
         "## Spread",
         "",
         "| figure | samples | mean | sigma | min (seed) | max (seed) |",
         "|---|---|---|---|---|---|",
-        _spread_row("gain", figures["gain"], 4),
-        _spread_row("corner (Hz)", figures["corner"], 4),
-        _spread_row("THD (%)", figures["thd"], 3),
-        _spread_row("IN voltage (V)", figures["in_v"], 3),
+        spread_row("gain", figures["gain"], 4),
+        spread_row("corner (Hz)", figures["corner"], 4),
+        spread_row("THD (%)", figures["thd"], 3),
+        spread_row("IN voltage (V)", figures["in_v"], 3),
         "",
         f"With both switches off the same bench gives a gain of {nominal.gain:.4g}, a corner of "
         f"{nominal.corner_hz:.4g} Hz and a THD of {_thd(nominal.thd_pct)}%.",

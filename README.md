@@ -32,7 +32,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make test` | the same build, pytest, our layout check, `make sizing`, `make chosen-check` and `make chosen-tables` with checks that the committed tables and the chosen point's figures come out unchanged, both signoff runs, `make monte-carlo N=40` and the pending list. In a clean clone `.ci/run` took 8 min 5 s on two cores on 2026-12-23, before the Monte Carlo joined it, as measured by `time taskset -c 0,1 bash .ci/run` |
 | `make gds` | GDS of every test cell in `build/gds` |
 | `make lef` | `build/lef/synapse.lef` from the built GDS, which must equal the committed `lef/synapse.lef` (signoff's rebuilt check, see `doc/synapse.md`) |
-| `make datasheet` | the whole sign-off run of the synapse, then `doc/datasheet.md` and its figures in `doc/datasheet/` from its table and from `signoff sim` runs of `signoff/datasheet.toml` on the extracted cell. It runs by hand, not in `make test`, and took 5 min 24 s on two cores on 2026-12-23, the sign-off run included, as measured by `time taskset -c 2,3 make datasheet` |
+| `make datasheet` | the whole sign-off run of the synapse, then `doc/datasheet.md` and its figures in `doc/datasheet/` from its table, from `signoff sim` runs of `signoff/datasheet.toml` on the extracted cell and from the samples of `make monte-carlo N=400`, which must have run first and whose report `doc/monte_carlo.md` must be committed with them; without them it fails before its runs and names that command. It runs by hand, not in `make test`, and took 5 min 38 s on two cores on 2026-12-23, the sign-off run included, as measured by `time taskset -c 6,7 make datasheet` |
 | `make netlist` | xschem netlists of the synapse and its AC testbench in `build/xschem`, the cell as `.subckt synapse` (see `doc/synapse.md`) |
 | `signoff run signoff/primitives.toml` | DRC, LVS, extraction, the match and table_point benches and the planted faults of the 85 primitive test cells (25 with hand-written schematics, 60 swept from `cells/sweep.tsv`), 30 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 signoff run signoff/primitives.toml` |
 | `signoff run signoff/synapse.toml` | the synapse's DRC, LVS, extraction, LEF and rebuilt LEF, the specification's rows on the extracted cell with the benches of `benches/` (see `doc/synapse.md`) and its planted faults, 3 min 11 s on two cores on 2026-12-23 as measured by `time taskset -c 2,3 signoff run signoff/synapse.toml` |
@@ -42,8 +42,8 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make chosen-check` | the chosen point alone re-evaluated at every corner, temperature and supply, failing if its committed figures change (43 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 make chosen-check`) |
 | `make chosen-tables` | device tables of the chosen sizing point in `elbin/sizing/tables/chosen`, which the tune bench's prediction reads |
 | `make bench-params` | `benches/synapse_bias.spice`, the rated I_BIAS range, the 100 Hz setting at tt, 27 C and 1.5 V, and the size of the input sink, from the chosen sizing files. A test fails when the committed file differs |
-| `make monte-carlo N=40` | global and mismatch Monte Carlo of the extracted synapse, seeds 1 to N at 1.5 V and 27 C on two workers, with the gain yield in the window 0.7 to 1.4, the spread of the corner and the worst seeds (see `doc/monte_carlo.md`). It fails below a yield of 95% or where a sample disagrees with its second route. `make test` runs 40 seeds, 3 min 15 s on two cores on 2026-12-23 as measured by `time taskset -c 6,7 make monte-carlo N=40` |
-| `make monte-carlo N=400` | the same by hand, which also writes `doc/monte_carlo.md`: 4 min 11 s on two cores on 2026-12-23 as measured by `time taskset -c 6,7 make monte-carlo N=400` |
+| `make monte-carlo N=40` | global and mismatch Monte Carlo of the extracted synapse, seeds 1 to N at 1.5 V and 27 C on two workers, with the gain yield in the window 0.7 to 1.4, the spread of the corner and the worst seeds (see `doc/monte_carlo.md`). It fails below a yield of 95% or where a sample disagrees with its second route. Each run leaves its samples, one line a seed, in `build/monte-carlo/N/samples.csv`. `make test` runs 40 seeds, 3 min 15 s on two cores on 2026-12-23 as measured by `time taskset -c 6,7 make monte-carlo N=40` |
+| `make monte-carlo N=400` | the same by hand, which also writes `doc/monte_carlo.md` and the samples that `make datasheet` reads: 3 min 32 s on two cores on 2026-12-23 as measured by `time taskset -c 6,7 make monte-carlo N=400` |
 | `make random-draw SEED=N COUNT=40` | COUNT cells with random legal parameters, the seven swept kinds in turn, built in `build/random-draw/N` and judged by signoff's DRC, LVS and extraction. It prints how many are clean and the first reasons of each failing cell. This is a score, run by hand and not by `make test` or CI. A run of 40 cells took 21 s on two cores on 2026-12-23 as measured by `time taskset -c 4,5 make random-draw SEED=20261222 COUNT=40` |
 
 Built files go to `build/`, which is not committed.

@@ -46,7 +46,7 @@ The table is signoff's own, from `signoff run signoff/synapse.toml` (signoff 1.6
 | `lowest_corner` | corner frequency at the lowest rated follower bias setting for long time constants | at most 5 | 2.343 Hz | ff, 0 C | met |
 | `lowest_corner_gain` | passband current gain at that lowest corner | at least 0.8 | 0.9528 | ss, 70 C | met |
 | `supply_current` | current from VDD and VPP, bias reference included, at the 100 Hz setting with a 10 nA mean input | at most 100 | 34.17 nA | ss, 70 C | met |
-| `in_headroom` | lowest IN voltage with 75 nA sunk through the nfet mirror at the highest rated follower bias | at least 0.15 | 0.3002 V | ss, 0 C | met |
+| `in_headroom` | lowest IN voltage with 75 nA sunk through the nfet mirror at the highest rated follower bias | at least 0.15 | 0.2979 V | ss, 0 C | met |
 | `area` | figure `synapse.area_um2` | at most 2500 | 1817 um2 | the bounding box of synapse | met (stretch) |
 | `noise_knee` | 1/f knee of the output current noise from .noise at the 100 Hz setting | no limit | 11.81 Hz | tt, 27 C | measured (stretch) |
 | `tuning_low_1v4` | as `tuning_low`, at 1.4 V | at most 20 | 2.45 Hz | ff, 0 C, 1.4 V | met (stretch) |
@@ -58,7 +58,7 @@ The table is signoff's own, from `signoff run signoff/synapse.toml` (signoff 1.6
 | `lowest_corner_1v4` | as `lowest_corner`, at 1.4 V | at most 5 | 2.45 Hz | ff, 0 C, 1.4 V | met (stretch) |
 | `lowest_corner_gain_1v4` | as `lowest_corner_gain`, at 1.4 V | at least 0.8 | 0.9519 | ss, 70 C, 1.4 V | met (stretch) |
 | `supply_current_1v4` | as `supply_current`, at 1.4 V | at most 100 | 33.37 nA | ss, 70 C, 1.4 V | met (stretch) |
-| `in_headroom_1v4` | as `in_headroom`, at 1.4 V | at least 0.15 | 0.1998 V | ss, 0 C, 1.4 V | met (stretch) |
+| `in_headroom_1v4` | as `in_headroom`, at 1.4 V | at least 0.15 | 0.1961 V | ss, 0 C, 1.4 V | met (stretch) |
 
 ## Tuning
 
@@ -108,7 +108,15 @@ THD of the output current against the corner frequency, the input at the corner.
 
 ## Gain over global and mismatch variation
 
-**The histogram of the passband gain over global and mismatch samples is not yet in this datasheet.** It waits for `make monte-carlo`. Until then the `gain_yield` row above gives signoff's 40 fixed-seed mismatch samples at each process corner.
+`make monte-carlo N=400` simulates the extracted cell at seeds 1 to 400 with the kit's `mc` section, which draws the process, and the mismatch switch on, at 27 C and 1.5 V with I_BIAS at the 100 Hz setting and a 10 nA mean input. `doc/monte_carlo.md` is its report, with the spread of the corner and the worst seeds. 400 of the 400 samples have their passband gain in the window 0.7 to 1.4 of the `gain` row. The `gain_yield` row above is signoff's own, 40 fixed-seed mismatch samples at each process corner.
+
+![Passband gain of 400 samples, global and mismatch, with the window 0.7 to 1.4 dashed on the left: 400 of 400 inside, a yield of 100.0%.](datasheet/gain_histogram.png)
+
+Passband gain of 400 samples, global and mismatch, with the window 0.7 to 1.4 dashed on the left: 400 of 400 inside, a yield of 100.0%. Made by `make monte-carlo N=400` on 2026-12-23, from its samples in `build/monte-carlo/400/samples.csv`.
+
+| Samples | Inside 0.7 to 1.4 | Yield | Mean | Sigma | Least (seed) | Greatest (seed) |
+|---|---|---|---|---|---|---|
+| 400 | 400 | 100.0% | 1.012 | 0.019 | 0.9575 (143) | 1.067 (197) |
 
 ## Step response
 

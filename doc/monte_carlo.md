@@ -2,7 +2,7 @@
 
 # Monte Carlo of the extracted synapse
 
-Written by `make monte-carlo N=400` on 2026-12-23. The run took 4 min 7 s with 2 workers, as the script measured it, and left its decks and outputs in build/monte-carlo/400.
+Written by `make monte-carlo N=400` on 2026-12-23. The run took 3 min 27 s with 2 workers, as the script measured it, and left its decks and outputs in build/monte-carlo/400 and its samples, one line a seed, in build/monte-carlo/400/samples.csv.
 
 ## Method
 
