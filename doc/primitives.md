@@ -66,3 +66,7 @@ All runs were made on 2026-12-23. A run of 40 cells takes about 22 s on two core
 | `vpp_tap` | Every n-tap joined to the net labelled VPP lies in an n-well. In each such well the largest of these taps is a closed ring with p-diffusion of the well inside it, and no other diffusion or tap of the well lies outside the ring, which would mean that the island has merged with another well. |
 
 A row runs along x or y, whichever way most of its gates cross the diffusion. Each end of a quad row reports only the first of these faults, in the order the table gives them.
+
+## Crossings
+
+The primitives' shortest bench, match, was run once outside CI at the crossings of the ranges by `signoff sim signoff/primitives_crossings.toml match --corner C --at vdd=1.4,1.5` on 2026-12-23. The configuration adds ss at 0 C with high passives, ff at 70 C with low passives, and the kit's sf and fs at 27 C. At each of them and at both supplies the drain current of the extracted four-finger cell, two-finger lvt cell and island cell equalled that of the kit device of its size (ratio 1.000 in each case). The table_point bench reads tables made at tt, ss and ff only, so it was not run at these crossings.
