@@ -56,11 +56,12 @@ Built files go to `build/`, which is not committed.
 
 | Folder | Contents |
 |---|---|
-| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (deck, schematic and layout checks, sources at the synapse's IN, extracted resistor and pnp against hand calculations), `sizing/`, `post/` (the post scripts of the synapse's benches), `lef.py` (the LEF writer), `datasheet/` (the datasheet's generator) |
+| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (deck, schematic and layout checks, sources at the synapse's IN, extracted resistor and pnp against hand calculations), `sizing/`, `post/` (the post scripts of the synapse's benches), `layout/` (the synapse's layout), `random_draw.py` (the random-draw score), `model/` (the behavioural model of Eq. 15 and the Verilog-A view's cards), `monte_carlo/` (global and mismatch Monte Carlo), `lef.py` (the LEF writer), `datasheet/` (the datasheet's generator) |
 | `lef/` | the synapse's LEF, written by `make lef` |
 | `cells/` | hand-written SPICE schematics of the primitive test cells, the sweep table `sweep.tsv` and the schematics that `python -m elbin.sweep` writes from it |
 | `xschem/` | schematic, symbol and AC testbench of the synapse |
+| `veriloga/` | the synapse's Verilog-A view, compiled by OpenVAF in the build |
 | `benches/` | ngspice decks, the common options file and the includes of the synapse's benches: `corner.spice` (corner from one AC sweep), `corner_search.spice` (I_BIAS for a target corner) and the generated `synapse_bias.spice` |
-| `signoff/` | configurations, locked limits, pending list |
+| `signoff/` | configurations, locked limits, pending list, and the crossing configurations run by hand (`crossings.toml`, `primitives_crossings.toml`) |
 | `doc/` | the datasheet and its figures, the design review table `design_review.rst`, the sizing study and its report, short reports |
 | `tests/` | pytest, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` |
