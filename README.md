@@ -30,7 +30,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | Command | Result |
 |---|---|
 | `make` | Python environment, GDS of every test cell, the synapse's LEF, the Verilog-A view, `signoff run` of `signoff/primitives.toml` and `signoff/synapse.toml`, then `make datasheet` |
-| `make test` | the same build, pytest, our layout check, `make sizing`, `make chosen-check` and `make chosen-tables` with checks that the committed tables and the chosen point's figures come out unchanged, both signoff runs, `make veriloga-check`, `make monte-carlo N=40` and the pending list |
+| `make test` | the same build, pytest, our layout check, `make sizing`, `make chosen-check` and `make chosen-tables` with checks that the committed tables and the chosen point's figures come out unchanged, both signoff runs, `make veriloga-check`, `make monte-carlo N=40` and the pending list. In a clean clone with an empty HOME `.ci/run` took 10 min 39 s on two cores on 2026-12-23 as measured by `time taskset -c 0,1 bash .ci/run` |
 | `make gds` | GDS of every test cell in `build/gds` |
 | `make lef` | `build/lef/synapse.lef` from the built GDS, which must equal the committed `lef/synapse.lef` (signoff's rebuilt check, see `doc/synapse.md`) |
 | `make datasheet` | the whole sign-off run of the synapse, then `doc/datasheet.md` and its figures in `doc/datasheet/` from its table, from `signoff sim` runs of `signoff/datasheet.toml` on the extracted cell and from the samples of `make monte-carlo N=400`, which must have run first and whose report `doc/monte_carlo.md` must be committed with them; without them it fails before its runs and names that command. It runs by hand, not in `make test`, and took 5 min 38 s on two cores on 2026-12-23, the sign-off run included, as measured by `time taskset -c 6,7 make datasheet` |
