@@ -65,7 +65,7 @@ The first round found nine serious faults, and the plan was corrected before wor
      - serious
      - CI runs ``make test`` only, with one signoff run per configuration. The gain bench uses the bias from the sizing table with no search, searches take two or three secant steps, and our Monte Carlo loops over seeds inside one ngspice process per worker.
      - ``make test`` timed under ``taskset -c 0,1`` at the first layout of the synapse and at every review after it.
-     - Closed at the first layout. ``.ci/run``, which is ``make test`` with the tool checks, ran in a clean clone with an empty HOME in 8 min 5 s on 2026-12-23 as measured by ``time taskset -c 0,1 bash .ci/run`` (SIGNOFF PASS for the primitives and the synapse). Every later review repeats the measurement.
+     - Closed at the first layout. ``.ci/run``, which is ``make test`` with the tool checks, ran in a clean clone with an empty HOME in 8 min 5 s on 2026-12-23 as measured by ``time taskset -c 0,1 bash .ci/run`` (SIGNOFF PASS for the primitives and the synapse). After the Verilog-A check and the 40-sample Monte Carlo joined ``make test``, the same measurement gave 10 min 39 s. Every later review repeats it.
    * - R9. Lowest bias below the leakage, and ringing at IN
      - With an lvt M_R at ff and 70 C the 5 Hz corner needed about 110 fA of follower bias, below the tens of fA of junction leakage into V1, so leakage set the lowest corner. At 0.15 pA the impedance at IN peaked by 30 dB at 9 kHz, which the output does not show because the filter removes it.
      - serious
