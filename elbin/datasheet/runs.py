@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from elbin.datasheet.spec import DatasheetError
+from elbin.sizing import spice
 
 CONFIG = "signoff/datasheet.toml"
 OUT = Path("build/datasheet")
@@ -110,22 +111,12 @@ def figures(path, names):
 
 def columns(path, names):
     """The named columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != list(names):
-        raise DatasheetError(f"{path}: columns {lines[0].split() if lines else []} are not {list(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        parts = line.split()
-        try:
-            values = [float(part) for part in parts]
-        except ValueError:
-            values = []
-        if len(values) != len(names):
-            raise DatasheetError(f"{path}:{number}: cannot read {line!r}")
-        rows.append(values)
-    if len(rows) < 2:
+    try:
+        table = spice.read_table(path)
+    except spice.SpiceError as error:
+        raise DatasheetError(f"cannot read {error}") from error
+    if list(table) != list(names):
+        raise DatasheetError(f"{path}: columns {list(table)} are not {list(names)}")
+    if len(table[names[0]]) < 2:
         raise DatasheetError(f"{path} holds fewer than two points")
-    return {name: [row[k] for row in rows] for k, name in enumerate(names)}
+    return table
