@@ -3,9 +3,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds netlist lef datasheet layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse monte-carlo model veriloga veriloga-check test pytest pending clean
+.PHONY: all env gds netlist lef datasheet input-check layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse monte-carlo model veriloga veriloga-check test pytest pending clean
 
-all: veriloga signoff datasheet
+all: veriloga signoff input-check datasheet
 
 # PYTHON ENVIRONMENT
 env: $(VENV)/.done
@@ -83,8 +83,9 @@ bench-params: $(VENV)/.done
 model: $(VENV)/.done
 	$(PY) -m elbin.model
 
-# The cards take the wiring at V0 from the extracted cell.
-veriloga: build/veriloga/synapse.osdi gds $(VENV)/.done
+# The cards take the wiring at V0 from the extracted cell, which signoff extracts against
+# the xschem netlist.
+veriloga: build/veriloga/synapse.osdi gds netlist $(VENV)/.done
 	signoff extract signoff/synapse.toml --to build/veriloga/extracted
 	$(PY) -m elbin.model.card --extracted build/veriloga/extracted/synapse.spice --out build/veriloga/synapse_models.spice
 build/veriloga/synapse.osdi: veriloga/synapse.va
@@ -104,12 +105,27 @@ signoff-primitives: gds
 signoff-synapse: gds lef netlist
 	signoff run signoff/synapse.toml
 
+# INPUT CURRENTS OF THE BENCHES
+# Every bench that states an input current trims its sink and prints the current into IN.
+SIGNOFF_INPUT_BENCHES := tune state gain thd floor supply headroom noise
+input-check: signoff-synapse
+	$(PY) -m elbin.check.inputs build/signoff/synapse/spec $(SIGNOFF_INPUT_BENCHES)
+
 # DATASHEET
 # Written from the whole sign-off run of the synapse, from signoff sim runs of its own and from the
-# samples of make monte-carlo N=400, which runs by hand before it.
+# samples of the 400-seed Monte Carlo, which doc/monte_carlo.md reports.
 DATASHEET_JOBS ?= 2
-datasheet: signoff-synapse
+DATASHEET_SAMPLES := build/monte-carlo/400/samples.csv
+DATASHEET_DISTORTION_HZ := 5 10 20 50 100 200 500   # runs.DISTORTION_HZ of the generator
+$(DATASHEET_SAMPLES): build/gds/.done build/xschem/synapse.spice $(VENV)/.done
+	$(MAKE) monte-carlo N=400
+datasheet: signoff-synapse $(DATASHEET_SAMPLES)
 	$(PY) -m elbin.datasheet --jobs $(DATASHEET_JOBS)
+	$(PY) -m elbin.check.inputs build/datasheet/tune/spec tune
+	$(PY) -m elbin.check.inputs build/datasheet/response/spec response
+	$(PY) -m elbin.check.inputs build/datasheet/step/spec step
+	$(PY) -m elbin.check.inputs build/datasheet/noise/spec noise
+	for hz in $(DATASHEET_DISTORTION_HZ); do $(PY) -m elbin.check.inputs build/datasheet/distortion_$$hz/spec distortion || exit 1; done
 # MONTE CARLO
 # Seeds 1 to N of the extracted cell, global and mismatch. make test runs 40;
 # the 400 of doc/monte_carlo.md run by hand.
@@ -136,7 +152,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest layout-check sizing-check chosen-check chosen-tables-check signoff veriloga-check monte-carlo pending
+test: pytest layout-check sizing-check chosen-check chosen-tables-check signoff input-check veriloga-check monte-carlo pending
 
 clean:
 	rm -rf build

@@ -1,12 +1,11 @@
 * CORNER OF THE CURRENT GAIN
-* Included in a .control block once the deck has declared in_min_v. Sets fc (Hz),
-* passband_gain and in_peaking_db (the impedance at IN) from one AC sweep and lowers
-* in_min_v; a corner that the sweep cannot place stops the run with a message.
+* in_min_v and input_target must be declared before the include, because it lowers the
+* first and trims the sink to the second.
 setplot const
 let fc = 0
 let passband_gain = 0
 let in_peaking_db = 0
-op
+.include benches/input_trim.spice
 let corner_in = v(in)
 let in_min_v = (corner_in lt in_min_v) ? corner_in : in_min_v
 ac dec 40 10m 10meg

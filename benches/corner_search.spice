@@ -1,9 +1,6 @@
 * SEARCH FOR THE I_BIAS OF A TARGET CORNER
-* Included in a .control block once the deck has declared in_min_v and search_target (Hz).
-* Secant steps on ln fc against ln I_BIAS start from setting_a and stay inside lowest_a to
-* highest_a; the first step takes fc in proportion to I_BIAS. Leaves Ib at the bias found,
-* also in search_bias. A target outside the rated range, or a corner not within 0.5% of it
-* after three steps, stops the run with a message.
+* in_min_v, input_target and search_target (Hz) must be declared before the include, because
+* corner.spice reads them. A target outside the rated range stops the run rather than clipping.
 setplot const
 let search_lowest = ln(lowest_a)
 let search_highest = ln(highest_a)

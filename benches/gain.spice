@@ -3,6 +3,7 @@
 .include benches/synapse_bias.spice
 
 .param input_mean = 10n
+.csparam input_target = {input_mean}
 .csparam gain_min = {gain_min}
 .csparam gain_max = {gain_max}
 
@@ -26,7 +27,7 @@ Vout out load 0
 XMload load load 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 
 .control
-op
+.include benches/input_trim.spice
 let gain = i(vout) / i(vin)
 let in_window = (gain ge gain_min) * (gain le gain_max)
 let in_min_v = v(in)

@@ -4,6 +4,7 @@
 
 .param target_hz = 100
 .param input_mean = 10n
+.csparam input_target = {input_mean}
 .csparam search_target = {target_hz}
 .csparam supply = {vdd}
 

@@ -3,6 +3,7 @@
 .include benches/synapse_bias.spice
 
 .param input_mean = 10n
+.csparam input_target = {input_mean}
 .csparam supply = {vdd}
 
 * SUPPLIES

@@ -5,6 +5,7 @@
 .param target_hz = 100
 .param input_lowest = 5n
 .param input_mean = 10n
+.csparam input_target = {input_mean}
 .param input_doubled = 20n
 .param input_highest = 50n
 .csparam search_target = {target_hz}
@@ -47,7 +48,7 @@ let inputs[3] = input_highest
 let corners = inputs * 0
 let point = 0
 while point lt length(inputs)
-  alter Isrc dc = inputs[point]
+  let input_target = inputs[point]
   .include benches/corner.spice
   let corners[point] = fc
   let point = point + 1

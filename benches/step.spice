@@ -9,6 +9,13 @@
 .csparam supply={vdd}
 .csparam step_s={step_s}
 .csparam stop_s={stop_s}
+.csparam low_a={low_a}
+.csparam high_a={high_a}
+.csparam up_s={up_s}
+.csparam down_s={down_s}
+.csparam edge_s={edge_s}
+.csparam low_from_s={up_s / 2}
+.csparam high_from_s={(up_s + down_s) / 2}
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -32,15 +39,15 @@ XMload load load 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 
 .control
 let in_min_v = supply
+let input_target = low_a
 * 100 HZ SETTING
 .include benches/corner_search.spice
-setplot const
-tran $&step_s $&stop_s 0 $&step_s
-write step_setting.raw i(vsource) i(vout) v(in)
+set step_run = setting
+.include benches/step_run.spice
 * HIGHEST RATED BIAS
 setplot const
 alter Ib dc = highest_a
-tran $&step_s $&stop_s 0 $&step_s
-write step_highest.raw i(vsource) i(vout) v(in)
+set step_run = highest
+.include benches/step_run.spice
 .endc
 .end

@@ -6,6 +6,10 @@
 .param input_a=10e-9 modulation=0.5 signal_hz=100
 .param periods=12 step_s=10e-6
 .csparam search_target={target_hz}
+.csparam input_target={input_a}
+.csparam modulation={modulation}
+.csparam signal_hz={signal_hz}
+.csparam mean_from_s={(periods - 8) / signal_hz}
 .csparam supply={vdd}
 .csparam step_s={step_s}
 .csparam stop_s={periods / signal_hz}
@@ -34,8 +38,18 @@ let in_min_v = supply
 * 100 HZ SETTING
 .include benches/corner_search.spice
 * SINE AT THE CORNER
+* The trimmed reference of the search's last point scales the whole sine. The mean input is
+* taken over the last eight periods, which the post analyses.
 setplot const
+let sine_offset = trim_reference
+let sine_amplitude = modulation * trim_reference
+alter @isrc[sin] = [ $&sine_offset $&sine_amplitude $&signal_hz ]
 tran $&step_s $&stop_s 0 $&step_s
+meas tran sine_mean avg i(vin) from=$&mean_from_s to=$&stop_s
+let input_na = 1e9 * sine_mean
+let input_stated_na = 1e9 * input_target
+echo "input_na = $&input_na"
+echo "input_stated_na = $&input_stated_na"
 linearize i(vout) v(in)
 write thd.raw i(vout) v(in)
 .endc

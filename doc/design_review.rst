@@ -23,7 +23,7 @@ The first round found nine serious faults, and the plan was corrected before wor
      - serious
      - One I0 convention, referred to the body of each device, and the derived formula with unequal body factors. The corner is predicted from extracted device curves (the source-gate voltage of the follower against I_B at its real body and source, and the conductance of M_R at that voltage). The closed form is kept for the weak-inversion study.
      - The tau_follower study with VPP = VDD against VPP = VDD - 0.5 V, and the ``prediction`` row at every corner.
-     - Closed. The ``prediction`` row held on the extracted cell at all nine points in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``), 1.129 at worst (ff, 0 C). In the tau_follower study of ``make sizing``, lowering VPP by 0.5 V lengthened tau 19 to 29 times with M_R in the VDD well (``doc/sizing.md``). The predictor of ``make sizing`` came within 1.10 of the schematic-level AC runs at all nine points for the lead arrangement. The ``prediction`` row waits for the tune bench and the extracted cell.
+     - Closed. The ``prediction`` row held on the extracted cell at all nine points in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``), 1.129 at worst (ff, 0 C). In the tau_follower study of ``make sizing``, lowering VPP by 0.5 V lengthened tau 19 to 29 times with M_R in the VDD well (``doc/sizing.md``). The predictor of ``make sizing`` came within 1.10 of the schematic-level AC runs at all nine points for the lead arrangement.
    * - R2. IN below ground behind an ideal sink
      - At ss, 0 C and 1.5 V, IN sat at -0.16 V with 100 nA of bias and at -0.24 V at the 500 Hz setting, yet every row passed because the ideal current source kept sinking below ground. The floor of 0.15 V in the plan came from one low-bias point.
      - serious
@@ -71,7 +71,7 @@ The first round found nine serious faults, and the plan was corrected before wor
      - serious
      - The lowest rated bias must be at least ten times the leakage into V1 at ff and 70 C. The tune and floor benches print the peaking of the impedance at IN. The earlier rule that the follower pole lie above the unity-gain frequency of the input loop at 75 nA cannot be met at pico-ampere bias, and the step bench of R11 replaces it.
      - The floor bench at ff and 70 C, and the IN peaking figure at the lowest rated bias.
-     - Closed. In ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``) the floor bench met ``lowest_corner`` (2.34 Hz at worst, ff and 0 C, and within it at ff and 70 C) and ``lowest_corner_gain`` (0.953 at worst) on the extracted cell, and the tune and floor benches print the impedance peaking at IN, about 24 dB at the lowest rated bias. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the follower's channel current with no bias at ff and 70 C, which is the leakage into V1 with the primitives' junction areas, was 0.09 pA, and the lowest rated I_BIAS (0.1 nA) is 1090 times that at 1.5 V and 1096 times at 1.95 V. The IN peaking figure comes with the tune and floor benches.
+     - Closed. In ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``) the floor bench met ``lowest_corner`` (2.34 Hz at worst, ff and 0 C, and within it at ff and 70 C) and ``lowest_corner_gain`` (0.953 at worst) on the extracted cell, and the tune and floor benches print the impedance peaking at IN, about 24 dB at the lowest rated bias. At schematic level, in ``make sizing-search`` on 2026-12-23 (``doc/sizing_search.md``), the follower's channel current with no bias at ff and 70 C, which is the leakage into V1 with the primitives' junction areas, was 0.09 pA, and the lowest rated I_BIAS (0.1 nA) is 1090 times that at 1.5 V and 1096 times at 1.95 V.
 
 Smaller corrections
 -------------------
@@ -139,7 +139,7 @@ The sizing study and a schematic-level probe moved the plan toward a larger M_R 
      - minor
      - The figure is corrected, and the top of the rated bias is set from the bias for 500 Hz at ss and 0 C with margin, below the bias where ``in_headroom`` fails.
      - The tune and headroom benches at ss and 0 C.
-     - Closed. The tune and headroom benches on the extracted cell in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``) met ``tuning_high`` (778 Hz at worst) and ``in_headroom`` (0.300 V) with the rated range set from the bias for 830 Hz at ss and 0 C. The plan now quotes 1.6 to 1.9 kHz at 2 nA. The tune and headroom benches are not built yet.
+     - Closed. The tune and headroom benches on the extracted cell in ``signoff run signoff/synapse.toml`` on 2026-12-23 (SIGNOFF PASS, ``doc/synapse.md``) met ``tuning_high`` (778 Hz at worst) and ``in_headroom`` (0.300 V) with the rated range set from the bias for 830 Hz at ss and 0 C. The plan now quotes 1.6 to 1.9 kHz at 2 nA.
 
 The same reading found these sound: leakage into V1 and V0 at ff and 70 C (0.12 pA to 0.23 pA, against 15 pA to 50 pA of bias for 5 Hz at the new point), slewing at the 100 Hz setting, the figures at VDD 1.95 V, and start-up at the lowest bias (about 0.1 s, with no latched state).
 
@@ -168,7 +168,7 @@ A second reading of the plan and the specification was filed later as an issue. 
 Review of the built synapse
 ---------------------------
 
-Once the synapse was sized, drawn and signed off, one reader who had only the locked specification, the plan and the documents of the chosen point and the layout looked for faults, and ran schematic-level ngspice decks where a run could decide one. No row of the specification failed at 1.5 V or 1.95 V. The reader also found sound the predictor's reading at the whole I_B, the leakage into V1 (0.36 pA at zero bias at ff and 70 C, a margin of 280 against 10), VPP drawing leakage only, the state independence from 2.5 nA to 75 nA, and the impedance peaking at IN, which showed no sustained ringing. The reader noted that the bias range now runs from 0.1 nA to 59 nA rather than in pico-amperes, and that the IBIAS pin falls to 0.35 V at 59 nA at sf, 0 C and 1.4 V, which the bias generator of the next release must allow for.
+Once the synapse was sized, drawn and signed off, it was read for faults with only the locked specification, the plan and the documents of the chosen point and the layout to hand, and ngspice decks were run where a run could decide a fault. These runs are schematic-level unless a row names the extracted cell or netlist. No row of the specification failed at 1.5 V or 1.95 V. The review also found sound the predictor's reading at the whole I_B, the leakage into V1 (0.36 pA at zero bias at ff and 70 C, a margin of 280 against 10), VPP drawing leakage only, the state independence from 2.5 nA to 75 nA, and the impedance peaking at IN, which showed no sustained ringing. It noted that the bias range now runs from 0.1 nA to 59 nA rather than in pico-amperes, and that the IBIAS pin falls to 0.35 V at 59 nA at sf, 0 C and 1.4 V, which the bias generator of the next release must allow for.
 
 .. list-table::
    :header-rows: 1
@@ -181,19 +181,19 @@ Once the synapse was sized, drawn and signed off, one reader who had only the lo
      - Test or run
      - State
    * - F1. The kit's sf corner is the slowest for the cell
-     - The kit's sf parameter file makes the pfets slower than at ss (pfet_01v8_lvt threshold shift -0.149 against -0.090) and the nfets fast, though the library header names it slow N and fast P. At sf and 0 C the reader's runs gave IN of 0.205 V at 1.5 V and 0.105 V at 1.4 V with 75 nA at the highest bias, and 0.189 V and 0.091 V in the step, against 0.300 V and 0.200 V at ss. The locked rows run tt, ss and ff only, so CI does not watch this margin.
+     - The kit's sf parameter file makes the pfets slower than at ss (pfet_01v8_lvt threshold shift -0.149 against -0.090) and the nfets fast, though the library header names it slow N and fast P. At sf and 0 C the review's schematic-level runs gave IN of 0.205 V at 1.5 V and 0.105 V at 1.4 V with 75 nA at the highest bias, and 0.189 V and 0.091 V in the step, against 0.300 V and 0.200 V at ss. The locked rows run tt, ss and ff only, so CI does not watch this margin.
      - moderate
      - The crossings are relabelled in ``doc/synapse.md`` and ``signoff/crossings.toml``. The sizing search should hold its headroom, step, corner and gain bounds at sf and fs as well.
      - ``signoff sim signoff/crossings.toml headroom --corner sf_typical`` and the step bench at sf, 0 C, both at 0.15 V or more at 1.5 V, and a search report with sf and fs points.
      - Open. With the headroom bench trimmed to a true 75 nA, sf at 0 C gave 0.202 V at 1.5 V and 0.100 V at 1.4 V (``signoff sim`` on 2026-12-23), listed as ``misses:crossing_sf_cold_in_headroom_1v4``. The search has no sf or fs points yet.
    * - F2. A quoted mismatch spread of the gain could not be reproduced
-     - A schematic-level run was quoted as spreading the 40 gain samples from 0.78 to 1.30. The reader's runs with the kit's mismatch (mult of 32 on the quad) gave 0.949 to 1.062 at tt, ss and ff, and 0.950 to 1.030 on the extracted cell. The quoted spread fits a sigma taken per finger.
+     - A schematic-level run was quoted as spreading the 40 gain samples from 0.78 to 1.30. Runs of the review with the kit's mismatch (mult of 32 on the quad) gave 0.949 to 1.062 on the schematic at tt, ss and ff, and 0.950 to 1.030 on the extracted cell. The quoted spread fits a sigma taken per finger.
      - moderate
      - The sentence is removed from ``doc/synapse.md``. Which sampler and netlist gave the wider spread is to be found, since a spread four times too wide could fail a correct cell at ``gain_yield_1v4``.
      - The gain bench's 40 schematic samples at ss and 0 C with a sigma within 1.5 times that of the extracted cell.
      - Open. The ``gain_yield`` rows read 1 in every sample on the schematic and the extracted cell.
    * - F3. Magic counts the V0 junction twice
-     - Magic writes a whole net's junction onto one shorted dummy, and the drain-side dummy of M_R carries V0's junction a second time. The reader's DC runs at 0.1 nA gave a floor gain of 0.972 on the extracted netlist and 1.008 with that dummy's source area and perimeter set to zero, against 1.006 on the schematic (ss, 70 C).
+     - Magic writes a whole net's junction onto one shorted dummy, and the drain-side dummy of M_R carries V0's junction a second time. DC runs of the review in ngspice at 0.1 nA gave a floor gain of 0.972 on the extracted netlist and 1.008 with that dummy's source area and perimeter set to zero, against 1.006 on the schematic (ss, 70 C).
      - minor
      - The cause is written into ``doc/synapse.md``. The drain-side dummy of M_R could be dropped or its V0 diffusion shrunk, and the search could model V0's junction with a bound on V0 - V1 at the lowest bias and 70 C.
      - The floor bench on the extracted cell at ss and 70 C within 1% of the schematic.
@@ -211,7 +211,7 @@ Once the synapse was sized, drawn and signed off, one reader who had only the lo
      - A layout check that every n-tap reaches its supply net through metal.
      - Open.
    * - F6. The step delay at the lowest bias is not reported
-     - The plan's step bench prints the output delay at the lowest bias for the datasheet. The reader measured 31 ms up and 70 ms down at ss, 0 C and 0.1 nA (a 2.10 Hz corner).
+     - The plan's step bench prints the output delay at the lowest bias for the datasheet. A schematic-level ngspice run at ss, 0 C and 0.1 nA (a 2.10 Hz corner) gave a delay of 31 ms up and 70 ms down.
      - minor
      - The step bench prints ``delay_ms`` at the lowest rated bias as well.
      - The step bench at ss and 0 C with the lowest-bias delay in the datasheet.
@@ -278,3 +278,67 @@ The first review left open whether the MiM array may sit over the transistors. T
      - DRC clean in both decks that signoff runs (the kit's ``sky130A_mr.drc`` in KLayout and Magic's full rules), LVS matched, SIGNOFF PASS.
 
 The decks that signoff runs accept capm over devices, so the synapse floorplan may put the array over the transistors. The rule that forbids it, capm.10 ("capm must not straddle nwell, diff, tap, poly, li, m1"), stands only in the kit's older ``sky130A.lydrc``, which signoff does not run. A pass here does not show that capm.10 is met, and a tape-out that must meet it would need the array beside the devices.
+
+Plan review of the second release
+---------------------------------
+
+The plan of the second release (the synapse revised for tiling, the neuron, the bias generator and the tile) was read for faults with only the requirements, the plan, the new locked rows and the synapse's documents to hand, and five short schematic-level ngspice decks were run where a number decided a fault. Five serious faults were found, and the plan and the new blocks' limits files were corrected before any block landed. No limit was changed. Figures in the failing case and the fix are those of the review, from its own calculations and those five runs. The lesser findings of the same reading are the minor rows at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - S1. The neuron's rate rows contradicted ``refractory_long``
+     - The rate rows were stated at the lowest refractory bias, where ``refractory_long`` requires 20 ms or more. The period is the refractory plus the integration, so the rate stays below 50 Hz at every corner (the probe's 27.5 ms at 0.1 nA caps it at 36 Hz), and linearity fails with it. With the refractory capacitor charged to VDD the refractory grows 38% from 1.5 V to 1.95 V. That moves the rate by about 25% there, and by 7% at 200 Hz even with a refractory of 1 ms.
+     - serious
+     - The rate, linearity and supply rows run at the highest refractory bias, which gives the shortest period. The refractory capacitor charges to a level clamped by a diode instead of VDD.
+     - The neuron's rate and sag benches at the shortest refractory at every corner, and a run of the sag bench with a refractory of 1 ms.
+     - Open until the neuron's rate and sag benches run at the shortest refractory.
+   * - S2. The generator could not bias the tile
+     - With sixteen M_BR diodes in parallel the tile needs sixteen times one cell's bias, 78 nA for 100 Hz at tt and 27 C (about 97 nA at ss and 70 C), against the generator's 60 nA row. 500 Hz needs about 460 nA, which a core drawing four times its master current cannot afford under the generator's 1000 nA supply row.
+     - serious
+     - The tile's cells are the synapse without M_BR, and one diode at the tile's edge drives the gates of all sixteen M_B, so the tile's IBIAS is one cell's bias.
+     - The tile's ``corner_match`` row at one cell's 100 Hz setting, and a system run of the generator driving the tile.
+     - Open until the tile's ``corner_match`` row runs at one cell's 100 Hz setting and the generator drives the tile in a system run.
+   * - S3. The generator's output window did not fit the synapse's bias diode
+     - The plan put OUT 0.3 V to 0.7 V below VDD, but the synapse's M_BR (pfet_01v8 of W 2 um and L 4 um in two fingers) drops 0.81 V at the 100 Hz setting at tt and 27 C, 0.89 V at ss and 0 C, 1.02 V at 59 nA at ss and 0 C, and 1.05 V at 100 nA. That leaves OUT at 0.48 V at 1.5 V and 0.38 V at 1.4 V, below the 0.56 V or so that a stacked-diode cascode needs before its switch is added. A bench loaded by an unsized pfet diode would pass with OUT at 0.8 V.
+     - serious
+     - The OUT window is 0.5 V to 1.1 V below VDD, the cascode is a low-voltage one checked down to 0.35 V, and every generator bench loads OUT with a copy of the synapse's bias diode at its current size.
+     - The range and line benches at ss, 0 C and 1.4 V with that load, printing the OUT voltage.
+     - Open until the bias generator's schematic is drawn and its range and line benches run at ss, 0 C and 1.4 V with the synapse's bias diode as the load.
+   * - S4. The lowest code missed ``range_low`` at the plan's point
+     - A 100 nA master with 10 bits gives 97.7 pA at the lowest code. The resistor corner (+15%) makes that 112 pA at 27 C, and the temperature law makes it 122 pA at 70 C, against the row's 100 pA.
+     - serious
+     - The splitter has 11 bits or more, which give 49 pA nominal and 61 pA at worst.
+     - The ``range_low`` row at every corner, the resistor corners included, at 70 C.
+     - Open until the bias generator's schematic with 11 bits and the generator's temperature law are in place and ``range_low`` runs at 70 C at every corner, the resistor corners included.
+   * - S5. The ``corner_spread`` attribution did not add up
+     - The quoted parts (M_R 0.151, the bias mirror 0.026, the follower 0.021) give 67% of the variance of the measured 0.189, not 84%, because they came from runs on different seeds. Scaling M_R and the mirror as planned leaves 0.122 if the unassigned part stays, against the row's 0.08, and 40 samples leave about 11% of error on a sigma.
+     - serious
+     - The attribution is redone on one set of seeds, device group by device group, with a check that the parts add up, and the search sizes for 0.07 or less.
+     - The attribution table of the synapse's study and the ``corner_spread`` row.
+     - Open until the revised synapse has its attribution on one set of seeds and its ``corner_spread`` row runs.
+   * - ``temperature_drift`` read with the resistor's coefficients dropped
+     - Because ngspice drops the resistor's temperature coefficients, signoff would read about -9.9% at 70 C for a correct design, against the row's 10%.
+     - minor
+     - The bench changes the temperature within one run, the design is sized on the restored coefficients with margin, and the row's two readings are compared.
+     - The ``temperature_drift`` row and the comparison of its two readings.
+     - Open until the generator's temperature law is designed and the ``temperature_drift`` row is read both ways.
+   * - ``monotonic`` on nominal devices
+     - The row is judged on nominal devices, where a binary ladder is monotonic by construction, so it guards the wiring of the bits only.
+     - minor
+     - The spread of the output under mismatch is the ``spread`` row, and the worst step at a carry under mismatch goes in the datasheet.
+     - The ``spread`` row and the datasheet's worst step at a carry under mismatch.
+     - Open until the bias generator's schematic runs the ``spread`` row and its worst step at a carry under mismatch is in the datasheet.
+   * - ``rest_current`` biases
+     - The row named default biases that no file defined.
+     - minor
+     - The row now states each bias at 1 nA.
+     - The neuron's ``rest_current`` row with ILEAK, IREFR and ITHR at 1 nA each.
+     - Open until the neuron's schematic and benches run the ``rest_current`` row with each bias at 1 nA.

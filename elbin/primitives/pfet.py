@@ -10,6 +10,11 @@ DEVICES = {
     "pfet_01v8_lvt": "lvtn",
 }
 MIN_LENGTH = 0.35
+CONTACT_ROW_MARGIN = 0.02   # um past the poly contact's spacing rules, off their limit
+LI_END_MARGIN = tech.GRID   # a strip with one contact then has li over the li.6 area, not at it
+SOURCE_RAIL_GAP = 0.2       # um of met1 added to m1.2 between the strips and the source rail
+DUMMY_RAIL_GAP = 0.1        # um added to li.3 between the dummy contacts and the source rail
+RAIL_LENGTH_MARGIN = 0.1    # um over the m2.6 length, so the shortest met2 rail is off the area limit
 
 
 @dataclass
@@ -57,7 +62,7 @@ def strip_width():
 
 
 def poly_contact_gap():
-    return max(rule("licon.14"), rule("licon.9 + psdm.5a")) + 0.02
+    return max(rule("licon.14"), rule("licon.9 + psdm.5a")) + CONTACT_ROW_MARGIN
 
 
 def finger_frame(l, gates):
@@ -92,8 +97,8 @@ def draw_strip_contacts(cell, strip_x, w):
     for x in strip_x:
         cx = round(x + (strip - contact) / 2, 4)
         placed = draw.licons(cell, cx, enclosure, cx + contact, w - enclosure)
-        li_low = round(placed[0].bottom - rule("li.5") - 0.005, 4)
-        li_high = round(placed[-1].top + rule("li.5") + 0.005, 4)
+        li_low = round(placed[0].bottom - rule("li.5") - LI_END_MARGIN, 4)
+        li_high = round(placed[-1].top + rule("li.5") + LI_END_MARGIN, 4)
         box(cell, "li1", cx, li_low, cx + contact, li_high)
         mc = draw.mcons(cell, cx, placed[0].bottom, cx + contact, placed[-1].top)
         middle = round(x + strip / 2, 4)
@@ -185,7 +190,8 @@ def draw_strip_via(cell, window, via_low):
 def source_rail_top(windows):
     """Top of the met1 source rail below the strips and dummy contacts."""
     low, _ = dummy_contact_row()
-    top = min(min(m[1] for m in windows) - rule("m1.2") - 0.2, low - rule("li.3") - 0.1)
+    top = min(min(m[1] for m in windows) - rule("m1.2") - SOURCE_RAIL_GAP,
+              low - rule("li.3") - DUMMY_RAIL_GAP)
     return round(tech.snap(-top) * -1, 4)
 
 
@@ -245,6 +251,6 @@ def draw_via_rail(cell, metal, vias, minimum_length=None):
     middle = (vias[0].bottom + vias[0].top) / 2
     left = round(vias[0].left - rule("m2.5"), 4)
     right = round(vias[-1].right + rule("m2.5"), 4)
-    shortest = minimum_length or round(tech.snap(rule("m2.6") / strap) + 0.1, 4)
+    shortest = minimum_length or round(tech.snap(rule("m2.6") / strap) + RAIL_LENGTH_MARGIN, 4)
     right = max(right, round(left + shortest, 4))
     return box(cell, metal, left, round(middle - strap / 2, 4), right, round(middle + strap / 2, 4))
