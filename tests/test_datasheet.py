@@ -185,7 +185,7 @@ def test_frequencies_read_to_three_figures():
 # MONTE CARLO SAMPLES
 def monte_carlo_samples(count=400):
     return [monte_carlo_runs.Sample(seed, 1.0 + 0.0001 * ((37 * seed) % 200), 0.72 + 1e-5 * seed,
-                                    90.0 + 0.1 * seed, 1.1 if seed <= monte_carlo_runs.SAMPLES_WITH_THD else None)
+                                    10.0, 90.0 + 0.1 * seed, 1.1 if seed <= monte_carlo_runs.SAMPLES_WITH_THD else None)
             for seed in range(1, count + 1)]
 
 
@@ -193,7 +193,7 @@ def monte_carlo_run(tmp_path, count=400, date="2026-12-23"):
     """A samples file and the report of the same run, as make monte-carlo writes them."""
     samples = monte_carlo_samples(count)
     path = written(tmp_path, "samples.csv", sample_file.text(samples, count, date))
-    nominal = monte_carlo_runs.Sample(1, 1.012, 0.727, 93.0, 1.13)
+    nominal = monte_carlo_runs.Sample(1, 1.012, 0.727, 10.0, 93.0, 1.13)
     result = monte_carlo_report.Result(samples, 2, monte_carlo_runs.operating_point(), nominal, [],
                                        f"build/monte-carlo/{count}", 250.0)
     report = written(tmp_path, "monte_carlo.md",

@@ -114,10 +114,10 @@ def write_thd(path, second=0.03, third=0.01):
     path.write_bytes("\n".join(header).encode() + data.tobytes())
 
 
-def write_sample(folder, seed, gain=1.01, corner=95.0, thd=True):
+def write_sample(folder, seed, gain=1.01, corner=95.0, thd=True, input_a=1.00000003e-08):
     folder.mkdir(exist_ok=True)
     (folder / f"op_{seed}.txt").write_text(
-        " vdd gain in_v\n" + f" 1.50000000e+00 {gain:.8e} 7.25000000e-01\n")
+        " vdd gain in_v input\n" + f" 1.50000000e+00 {gain:.8e} 7.25000000e-01 {input_a:.8e}\n")
     ac = 0.99 / np.sqrt(1 + (FREQUENCY / corner) ** 2)
     (folder / f"ac_{seed}.txt").write_text(
         " frequency gain\n" + "".join(f" {f:.8e} {g:.8e}\n" for f, g in zip(FREQUENCY, ac)))
@@ -129,6 +129,7 @@ def test_sample_read_from_its_files(tmp_path):
     write_sample(tmp_path, 3)
     sample = runs.read_sample(tmp_path, 3)
     assert (sample.seed, sample.gain, sample.in_v) == (3, 1.01, 0.725)
+    assert sample.input_na == pytest.approx(10.0000003, rel=1e-12)
     assert sample.corner_hz == pytest.approx(95.0, rel=0.005)
     assert sample.thd_pct == pytest.approx(100 * math.hypot(0.03, 0.01), rel=1e-3)
 
@@ -146,14 +147,41 @@ def test_missing_file_of_a_sample_fails(tmp_path, name):
         runs.read_sample(tmp_path, 3)
 
 
-@pytest.mark.parametrize("text", [" vdd gain in_v\n 1.5 1.0x 0.7\n", " vdd gain in_v\n 1.5 nan 0.7\n",
-                                  " vdd gain in_v\n 1.5 1.0\n", " vdd in_v\n 1.5 0.7\n",
-                                  " vdd gain in_v\n 1.5 1.0 0.7\n 1.5 1.0 0.7\n", " vdd gain in_v\n 1.5 -1.0 0.7\n"])
+@pytest.mark.parametrize("text", [" vdd gain in_v input\n 1.5 1.0x 0.7 1e-8\n",
+                                  " vdd gain in_v input\n 1.5 nan 0.7 1e-8\n",
+                                  " vdd gain in_v input\n 1.5 1.0 1e-8\n", " vdd in_v input\n 1.5 0.7 1e-8\n",
+                                  " vdd gain in_v input\n 1.5 1.0 0.7 1e-8\n 1.5 1.0 0.7 1e-8\n",
+                                  " vdd gain in_v input\n 1.5 -1.0 0.7 1e-8\n"])
 def test_garbled_operating_point_fails(tmp_path, text):
     write_sample(tmp_path, 3)
     (tmp_path / "op_3.txt").write_text(text)
     with pytest.raises(runs.MonteCarloError, match="seed 3"):
         runs.read_sample(tmp_path, 3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (" vdd gain in_v\n 1.5 1.0 0.7\n", "no column input"),
+    (" vdd gain in_v input\n 1.5 1.0 0.7 1.0e-8x\n", "not a number: 1.0e-8x"),
+    (" vdd gain in_v input\n 1.5 1.0 0.7 nan\n", "nan"),
+    (" vdd gain in_v input\n 1.5 1.0 0.7\n", "3 fields for 4 columns")])
+def test_missing_or_garbled_input_fails(tmp_path, text, message):
+    write_sample(tmp_path, 3)
+    (tmp_path / "op_3.txt").write_text(text)
+    with pytest.raises(runs.MonteCarloError, match=f"seed 3: .*{message}"):
+        runs.read_sample(tmp_path, 3)
+
+
+@pytest.mark.parametrize("ratio", [1.0101, 0.9899, 2.0, 0.0, -1.0])
+def test_input_past_its_tolerance_fails(tmp_path, ratio):
+    write_sample(tmp_path, 3, input_a=ratio * 10e-9)
+    with pytest.raises(runs.MonteCarloError, match=f"seed 3: {10 * ratio:.6g} nA into IN, not the stated 10 nA"):
+        runs.read_sample(tmp_path, 3)
+
+
+@pytest.mark.parametrize("ratio", [1.0099, 0.9901])
+def test_input_inside_its_tolerance_passes(tmp_path, ratio):
+    write_sample(tmp_path, 3, input_a=ratio * 10e-9)
+    assert runs.read_sample(tmp_path, 3).input_na == pytest.approx(10 * ratio, rel=1e-9)
 
 
 # DECKS
@@ -168,6 +196,19 @@ def test_worker_deck_sets_the_mismatch_switch_after_the_mc_section():
     assert "foreach seed 1 3 5" in lines
     assert lines.index("  setseed $seed") + 1 == lines.index("  reset")
     assert ".temp 27" in lines and ".param vdd = 1.5" in lines
+
+
+@pytest.mark.parametrize("draw", [True, False])
+def test_every_seed_trims_its_input_before_its_figures(draw):
+    lines = runs.deck("worker", runs.worker_models(), [1, 3], POINT, "cell.spice", draw=draw).splitlines()
+    assert ".param input_mean = 1e-08" in lines and ".csparam input_target = {input_mean}" in lines
+    trim = lines.index(f"  .include {spice.ROOT.as_posix()}/benches/input_trim.spice")
+    assert lines.index("foreach seed 1 3") < trim < lines.index("  wrdata op_{$seed}.txt gain in_v input")
+    assert not any(line.strip() == "op" for line in lines)
+    sine = lines.index("    alter @isrc[sin] = [ $&sine_offset $&sine_amplitude $&signal_hz ]")
+    assert lines[sine - 2:sine] == ["    let sine_offset = trim_reference",
+                                    "    let sine_amplitude = modulation * trim_reference"]
+    assert lines[sine + 1].startswith("    tran ")
 
 
 def test_nominal_deck_turns_both_switches_off():
@@ -227,19 +268,41 @@ def test_signoff_gain_read(tmp_path):
 
 # SAMPLES FILE
 
+def samples_of(count):
+    return [runs.Sample(seed, 1.0 + seed / 3, 0.72 + seed / 7, 10.0 + seed / 9973, 90.0 + seed / 11,
+                        1.1 + seed / 13 if seed <= runs.SAMPLES_WITH_THD else None) for seed in range(1, count + 1)]
+
+
 def test_samples_file_reads_back_as_written(tmp_path):
-    samples = [runs.Sample(seed, 1.0 + seed / 3, 0.72 + seed / 7, 90.0 + seed / 11,
-                           1.1 + seed / 13 if seed <= runs.SAMPLES_WITH_THD else None) for seed in range(1, 43)]
+    samples = samples_of(42)
     path = tmp_path / sample_file.FILE_NAME
     path.write_text(sample_file.text(samples, 42, "2026-12-23"))
     assert path.read_text().splitlines()[:2] == [
         "# generated by `make monte-carlo N=42` (python -m elbin.monte_carlo) on 2026-12-23, do not edit",
-        "seed,gain,corner_hz,in_v,thd_pct"]
+        "seed,gain,corner_hz,in_v,input_na,thd_pct"]
     assert sample_file.read(path) == sample_file.SampleRun("make monte-carlo N=42", "2026-12-23", samples)
+    assert [sample.input_na for sample in sample_file.read(path).samples] == [10.0 + seed / 9973
+                                                                               for seed in range(1, 43)]
+
+
+@pytest.mark.parametrize("value, message", [
+    ("10.0x", "input_na '10.0x' is not a number"), ("nan", "input_na 'nan' is not a finite number"),
+    ("", "input_na '' is not a number"), ("10.11", "seed 5: 10.11 nA into IN, not the stated 10 nA"),
+    ("9.89", "seed 5: 9.89 nA into IN, not the stated 10 nA")])
+def test_garbled_input_in_the_samples_file_fails(tmp_path, value, message):
+    path = tmp_path / sample_file.FILE_NAME
+    lines = sample_file.text(samples_of(40), 40, "2026-12-23").splitlines()
+    fields = lines[6].split(",")
+    assert fields[0] == "5"
+    fields[sample_file.HEADER.index("input_na")] = value
+    lines[6] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sample_file.SamplesError, match=f"samples.csv:7: .*{message}"):
+        sample_file.read(path)
 
 
 def test_samples_file_short_of_its_run_fails(tmp_path):
-    samples = [runs.Sample(seed, 1.0, 0.72, 90.0, 1.1) for seed in range(1, 40)]
+    samples = [runs.Sample(seed, 1.0, 0.72, 10.0, 90.0, 1.1) for seed in range(1, 40)]
     path = tmp_path / sample_file.FILE_NAME
     path.write_text(sample_file.text(samples, 40, "2026-12-23"))
     with pytest.raises(sample_file.SamplesError, match="no sample of seed 40"):
@@ -254,7 +317,7 @@ def fake_run(monkeypatch, tmp_path, inside):
     gains = gains_with(inside, 40)
 
     def sample(seed):
-        return runs.Sample(seed, gains[seed], 0.72 + 1e-4 * seed, 90.0 + seed, 1.0 + 0.01 * seed)
+        return runs.Sample(seed, gains[seed], 0.72 + 1e-4 * seed, 10.0 + 1e-5 * seed, 90.0 + seed, 1.0 + 0.01 * seed)
 
     def jobs(build, count, workers, point, cell):
         seeds = runs.worker_seeds(count, workers)
@@ -263,7 +326,7 @@ def fake_run(monkeypatch, tmp_path, inside):
 
     def run(found, workers):
         (tmp_path / "40").mkdir(exist_ok=True)
-        nominal = [runs.Sample(1, 1.01215325, 0.7267, 93.0, 1.13)]
+        nominal = [runs.Sample(1, 1.01215325, 0.7267, 10.0000003, 93.0, 1.13)]
         return [[sample(seed) for seed in job.seeds] for job in found[:-1]] + [nominal]
 
     monkeypatch.setattr(runs, "check_cell", lambda: tmp_path / "synapse.spice")
@@ -280,12 +343,16 @@ def test_run_fails_below_the_yield_bar(monkeypatch, tmp_path, capsys, inside, co
     text = (tmp_path / "40" / "report.md").read_text()
     assert text.startswith("<!-- generated by `make monte-carlo N=40` (python -m elbin.monte_carlo)")
     assert f"| 0.7 to 1.4 | 40 | {inside} | {100 * inside / 40:.1f}% | 95% |" in text
-    assert f"gain yield {inside}/40" in capsys.readouterr().out
+    assert "| IN current (nA) | 40 | 10.000205 | 0.000117 | 10.00001 (1) | 10.0004 (40) |" in text
+    out = capsys.readouterr().out
+    assert f"gain yield {inside}/40" in out
+    assert "input into IN mean 10.000205 nA, min 10.00001 nA (seed 1), max 10.0004 nA (seed 40), stated 10 nA" in out
     kept = sample_file.read(tmp_path / "40" / "samples.csv")
     assert kept.command == "make monte-carlo N=40" and kept.date in text
     assert [sample.seed for sample in kept.samples] == list(range(1, 41))
     assert [sample.gain for sample in kept.samples] == [gains_with(inside, 40)[seed] for seed in range(1, 41)]
     assert kept.samples[6].thd_pct == 1.07 and kept.samples[6].corner_hz == 97.0
+    assert kept.samples[6].input_na == 10.00007
 
 
 def test_committed_report_names_its_run():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from elbin import tech
 from elbin.monte_carlo import report, runs, samples as sample_file, statistics
-from elbin.sizing import spice
+from elbin.sizing import evaluate, spice
 
 DOCUMENT = spice.ROOT / "doc" / "monte_carlo.md"
 DOCUMENT_SAMPLES = 400
@@ -75,11 +75,14 @@ def main(argv=None):
     if args.samples == DOCUMENT_SAMPLES:
         DOCUMENT.write_text(text)
         written.append(DOCUMENT)
-    count, inside, corner = figures["count"], figures["inside"], figures["corner"]
+    count, inside, corner, current = figures["count"], figures["inside"], figures["corner"], figures["input"]
     print(f"monte_carlo: {count} samples, gain yield {inside}/{count} ({100 * inside / count:.1f}%) "
           f"in {point.gain_min:g} to {point.gain_max:g}")
     print(f"monte_carlo: corner mean {corner.mean:.4g} Hz, sigma {corner.sigma:.3g} Hz, "
           f"min {corner.low:.4g} Hz (seed {corner.low_seed}), max {corner.high:.4g} Hz (seed {corner.high_seed})")
+    print(f"monte_carlo: input into IN mean {current.mean:.9g} nA, min {current.low:.9g} nA "
+          f"(seed {current.low_seed}), max {current.high:.9g} nA (seed {current.high_seed}), "
+          f"stated {1e9 * evaluate.INPUT_MEAN:g} nA")
     print(f"monte_carlo: worst seeds by gain {', '.join(map(str, figures['worst']))}")
     for route in found_routes:
         print(f"monte_carlo: {route.check}, {route.figure}: {route.run:.9g} against {route.second:.9g}")

@@ -59,6 +59,7 @@ def summary(result):
         "corner": statistics.spread({s.seed: s.corner_hz for s in samples}, count),
         "thd": statistics.spread(thd, min(runs.SAMPLES_WITH_THD, count)),
         "in_v": statistics.spread({s.seed: s.in_v for s in samples}, count),
+        "input": statistics.spread({s.seed: s.input_na for s in samples}, count),
         "worst": statistics.worst(gains, count, point.gain_min, point.gain_max),
     }
 
@@ -103,11 +104,14 @@ def text(result, command, date):
         "",
         f"The bench is that of the gain bench: I_BIAS at the 100 Hz setting of `benches/synapse_bias.spice` "
         f"({setting_a() * 1e9:.4g} nA), {evaluate.INPUT_MEAN * 1e9:g} nA sunk from IN through the nfet_01v8 "
-        "W 4 L 2 mirror and OUT into the nfet diode, which vary with the cell. The gain is the operating "
+        "W 4 L 2 mirror and OUT into the nfet diode, which vary with the cell. The mirror's output sits at "
+        "the voltage of IN, so for each seed `benches/input_trim.spice` scales its reference until the "
+        "stated current flows into IN, and a seed whose measured input lies more than "
+        f"{100 * runs.INPUT_TOLERANCE:g}% from it fails the run. The gain is the operating "
         "point's ratio of the currents at OUT and IN, and the corner is the -3 dB point of one AC sweep "
         f"(`{runs.AC}`). For seeds 1 to {runs.SAMPLES_WITH_THD} the input carries a {thd['frequency']:g} Hz "
-        f"sine of modulation {thd['modulation']:g}, and the THD of the output current is taken over the last "
-        f"{thd['analysed']} of {thd['periods']} periods.",
+        f"sine about the seed's trimmed reference with modulation {thd['modulation']:g}, and the THD of the "
+        f"output current is taken over the last {thd['analysed']} of {thd['periods']} periods.",
         "",
         "## Gain yield",
         "",
@@ -123,6 +127,7 @@ def text(result, command, date):
         spread_row("corner (Hz)", figures["corner"], 4),
         spread_row("THD (%)", figures["thd"], 3),
         spread_row("IN voltage (V)", figures["in_v"], 3),
+        spread_row("IN current (nA)", figures["input"], 9),
         "",
         f"With both switches off the same bench gives a gain of {nominal.gain:.4g}, a corner of "
         f"{nominal.corner_hz:.4g} Hz and a THD of {_thd(nominal.thd_pct)}%.",

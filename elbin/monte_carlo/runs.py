@@ -22,6 +22,7 @@ SAMPLES_WITH_THD = 40
 CHECK_SEED = 7                                 # never first in its worker's loop
 ALONE_TOLERANCE = 1e-6                         # relative; wrdata prints nine digits
 NOMINAL_TOLERANCE = 1e-5                       # relative; signoff prints six digits
+INPUT_TOLERANCE = 0.01                         # relative; ten times the 0.1% that the trim holds
 SWITCHES = ("MC_MM_SWITCH", "MC_PR_SWITCH")
 SIGNOFF_TIMEOUT = 600
 
@@ -44,6 +45,7 @@ class Sample:
     seed: int
     gain: float
     in_v: float
+    input_na: float
     corner_hz: float
     thd_pct: float | None
 
@@ -156,6 +158,15 @@ def _only(table, name, path):
     return values[0]
 
 
+def check_input(seed, input_na):
+    """The measured input of a seed, which must lie within INPUT_TOLERANCE of the stated one."""
+    stated_na = 1e9 * evaluate.INPUT_MEAN
+    if not abs(input_na / stated_na - 1) <= INPUT_TOLERANCE:
+        raise MonteCarloError(f"seed {seed}: {input_na:.6g} nA into IN, not the stated {stated_na:g} nA "
+                              f"within {100 * INPUT_TOLERANCE:g}%")
+    return input_na
+
+
 def read_sample(folder, seed):
     """The figures of one seed from the files that its run wrote."""
     folder = Path(folder)
@@ -163,6 +174,7 @@ def read_sample(folder, seed):
         op_path, ac_path = folder / f"op_{seed}.txt", folder / f"ac_{seed}.txt"
         op = spice.read_table(op_path)
         gain, in_v = _only(op, "gain", op_path), _only(op, "in_v", op_path)
+        input_na = 1e9 * _only(op, "input", op_path)
         ac = spice.read_table(ac_path)
         corner_hz = analysis.corner_frequency(spice.column(ac, "frequency", ac_path),
                                               spice.column(ac, "gain", ac_path))
@@ -175,7 +187,7 @@ def read_sample(folder, seed):
         raise MonteCarloError(f"seed {seed}: {error}") from error
     if not gain > 0:
         raise MonteCarloError(f"seed {seed}: gain {gain}")
-    return Sample(seed, gain, in_v, corner_hz, thd_pct)
+    return Sample(seed, gain, in_v, check_input(seed, input_na), corner_hz, thd_pct)
 
 
 # RUNS

@@ -10,6 +10,9 @@
 .param input_mean = {{input_mean}}
 .param modulation = {{modulation}}
 .param signal_hz = {{frequency}}
+.csparam input_target = {input_mean}
+.csparam modulation = {modulation}
+.csparam signal_hz = {signal_hz}
 .csparam thd_last = {{thd_last}}
 
 * SUPPLIES
@@ -36,14 +39,18 @@ set wr_singlescale
 set wr_vecnames
 foreach seed {{seeds}}
 {{draw}}
-  op
+  .include {{root}}/benches/input_trim.spice
   let gain = i(vout) / i(vin)
   let in_v = v(in)
-  wrdata op_{$seed}.txt gain in_v
+  let input = i(vin)
+  wrdata op_{$seed}.txt gain in_v input
   {{ac}}
   let gain = mag(i(vout) / i(vin))
   wrdata ac_{$seed}.txt gain
   if $seed le thd_last
+    let sine_offset = trim_reference
+    let sine_amplitude = modulation * trim_reference
+    alter @isrc[sin] = [ $&sine_offset $&sine_amplitude $&signal_hz ]
     tran {{step}} {{stop}} 0 {{step}}
     linearize i(vout)
     write thd_{$seed}.raw i(vout)
