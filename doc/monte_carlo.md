@@ -2,13 +2,13 @@
 
 # Monte Carlo of the extracted synapse
 
-Written by `make monte-carlo N=400` on 2026-12-23. The run took 3 min 27 s with 2 workers, as the script measured it, and left its decks and outputs in build/monte-carlo/400 and its samples, one line a seed, in build/monte-carlo/400/samples.csv.
+Written by `make monte-carlo N=400` on 2026-12-23. The run took 2 min 40 s with 2 workers, as the script measured it, and left its decks and outputs in build/monte-carlo/400 and its samples, one line a seed, in build/monte-carlo/400/samples.csv.
 
 ## Method
 
 We simulate the netlist that `signoff extract signoff/synapse.toml synapse` writes, with the kit's `mc` section, which draws the process, and `.param MC_MM_SWITCH=1` after it, which adds mismatch. Seeds 1 to 400 run at 1.5 V and 27 C, the supply and temperature of the tt corner in `signoff/synapse.limits.toml`. The seeds are dealt in turn to 2 workers, and each loops over its seeds in one single-threaded ngspice process with `setseed` and `reset`, so the models load once per worker.
 
-The bench is that of the gain bench: I_BIAS at the 100 Hz setting of `benches/synapse_bias.spice` (4.886 nA), 10 nA sunk from IN through the nfet_01v8 W 4 L 2 mirror and OUT into the nfet diode, which vary with the cell. The gain is the operating point's ratio of the currents at OUT and IN, and the corner is the -3 dB point of one AC sweep (`ac dec 40 10m 10meg`). For seeds 1 to 40 the input carries a 100 Hz sine of modulation 0.5, and the THD of the output current is taken over the last 8 of 12 periods.
+The bench is that of the gain bench: I_BIAS at the 100 Hz setting of `benches/synapse_bias.spice` (4.886 nA), 10 nA sunk from IN through the nfet_01v8 W 4 L 2 mirror and OUT into the nfet diode, which vary with the cell. The mirror's output sits at the voltage of IN, so for each seed `benches/input_trim.spice` scales its reference until the stated current flows into IN, and a seed whose measured input lies more than 1% from it fails the run. The gain is the operating point's ratio of the currents at OUT and IN, and the corner is the -3 dB point of one AC sweep (`ac dec 40 10m 10meg`). For seeds 1 to 40 the input carries a 100 Hz sine about the seed's trimmed reference with modulation 0.5, and the THD of the output current is taken over the last 8 of 12 periods.
 
 ## Gain yield
 
@@ -20,12 +20,13 @@ The bench is that of the gain bench: I_BIAS at the 100 Hz setting of `benches/sy
 
 | figure | samples | mean | sigma | min (seed) | max (seed) |
 |---|---|---|---|---|---|
-| gain | 400 | 1.012 | 0.019 | 0.9575 (143) | 1.067 (197) |
-| corner (Hz) | 400 | 92.25 | 18.1 | 41.41 (102) | 151.3 (311) |
-| THD (%) | 40 | 1.12 | 0.102 | 0.862 (38) | 1.31 (1) |
-| IN voltage (V) | 400 | 0.727 | 0.00267 | 0.718 (345) | 0.735 (357) |
+| gain | 400 | 1.012 | 0.0191 | 0.9576 (143) | 1.068 (197) |
+| corner (Hz) | 400 | 92.26 | 18.1 | 41.4 (102) | 151.3 (311) |
+| THD (%) | 40 | 1.11 | 0.0965 | 0.86 (38) | 1.27 (1) |
+| IN voltage (V) | 400 | 0.73 | 0.00173 | 0.725 (152) | 0.735 (61) |
+| IN current (nA) | 400 | 10.0000001 | 6.77e-08 | 9.99999996 (8) | 10.0000003 (248) |
 
-With both switches off the same bench gives a gain of 1.012, a corner of 93 Hz and a THD of 1.13%.
+With both switches off the same bench gives a gain of 1.012, a corner of 93.01 Hz and a THD of 1.11%.
 
 ## Worst samples
 
@@ -33,11 +34,11 @@ The samples nearest the edges of the gain window, by the ratio of the gain to th
 
 | seed | gain | ratio to the edge | corner (Hz) | THD (%) |
 |---|---|---|---|---|
-| 197 | 1.067 | 1.312 | 107.5 | - |
-| 146 | 1.064 | 1.315 | 82.66 | - |
-| 338 | 1.064 | 1.316 | 86.07 | - |
-| 116 | 1.06 | 1.321 | 98.08 | - |
-| 271 | 1.057 | 1.325 | 92.38 | - |
+| 197 | 1.068 | 1.311 | 107.6 | - |
+| 146 | 1.065 | 1.315 | 82.67 | - |
+| 338 | 1.064 | 1.315 | 86.09 | - |
+| 116 | 1.06 | 1.320 | 98.1 | - |
+| 271 | 1.057 | 1.324 | 92.4 | - |
 
 ## Second routes
 
@@ -45,8 +46,8 @@ Each run checks one sample against a second route and fails beyond the tolerance
 
 | check | figure | this run | second route | relative difference | tolerance |
 |---|---|---|---|---|---|
-| seed 7 alone against worker 1's loop | gain | 1.02009741 | 1.02009741 | 0 | 1e-06 |
-| seed 7 alone against worker 1's loop | corner (Hz) | 108.492454 | 108.492454 | 0 | 1e-06 |
-| seed 7 alone against worker 1's loop | IN voltage (V) | 0.721170067 | 0.721170067 | 0 | 1e-06 |
-| seed 7 alone against worker 1's loop | THD (%) | 1.06139051 | 1.06139051 | 0 | 1e-06 |
-| both switches off against signoff sim of the gain bench at tt | gain | 1.01215325 | 1.01215 | 3.2e-06 | 1e-05 |
+| seed 7 alone against worker 1's loop | gain | 1.02055718 | 1.02055718 | 0 | 1e-06 |
+| seed 7 alone against worker 1's loop | corner (Hz) | 108.516404 | 108.516404 | 0 | 1e-06 |
+| seed 7 alone against worker 1's loop | IN voltage (V) | 0.726789791 | 0.726789791 | 0 | 1e-06 |
+| seed 7 alone against worker 1's loop | THD (%) | 1.03451035 | 1.03451035 | 0 | 1e-06 |
+| both switches off against signoff sim of the gain bench at tt | gain | 1.01236464 | 1.01236 | 4.6e-06 | 1e-05 |
