@@ -100,6 +100,22 @@ The cell passes DRC in the kit's KLayout deck and in Magic's full rules, LVS wit
 
 The extracted headroom figures come from the run of `make test` on 2026-12-23 after the headroom bench was trimmed to sink a true 75 nA (design review F4). The schematic's 0.300 V and 0.200 V were measured before the trim, when the bench sank 71.6 nA. Every stretch row at 1.4 V is met on the extracted cell too. At the 100 Hz setting the corner, the passband gain and THD of the extracted cell lie within 10% of the schematic's, so no difference needs a separate account. The corners at the ends of the rated range fall by about 8%, because the extracted cell carries wiring and plate capacitance at V0 that the schematic lacks (Magic finds 475 fF of wiring capacitance over the cell), and the predictor, which knows only C and the gate of M_OUT, reads correspondingly higher. The gain at the lowest bias at ss and 70 C falls from 1.002 to 0.953, still well above its 0.8 limit. Leakage into V0 sets it, since V0 - V1 = UT ln(1 + I_L / G_R). Magic writes the whole junction of a net onto one shorted dummy, and the drain-side dummy of M_R carries the V0 junction a second time. With that dummy's source area and perimeter set to zero in a copy of the extracted netlist, the gain at ss and 70 C came back to 1.008 in a schematic-level ngspice run of the review below.
 
+### Input currents of the benches
+
+The sink mirror's output sits at the IN voltage while its reference sits one gate-source voltage above VSS, so a "10 nA" reference put 10.6 nA to 11.3 nA into IN at the 100 Hz setting. Every bench that states an input current now trims the reference with `benches/input_trim.spice` before each operating point, four secant steps on the ratio, and stops if the sink is still more than 0.1% off. The thd and step benches scale their sine and their two levels by the trimmed reference, and measure the mean input over the analysed periods and over the second half of each level. Each bench prints every measured input as `input_na` beside the stated `input_stated_na`, and `make input-check` (`python -m elbin.check.inputs`) fails when a run of the sign-off strays by more than 1%. In `signoff run signoff/synapse.toml` of 2026-12-23 at commit 6397387 the worst of 1051 inputs in 476 runs lay 0.121% low (the thd bench at ff and 70 C, whose sine is trimmed at its mean). The trim lowered the supply current at ss and 70 C from 34.2 nA to 32.4 nA and moved every other row by less than 2%.
+
+### Rows for tiling on the first cell
+
+The spread bench (`benches/spread.spice`) takes the corner from one AC sweep at the fixed `setting_a` of tt, 27 C and 1.5 V, so a search per sample cannot calibrate the spread away, and signoff runs it over 40 fixed-seed mismatch samples. The sag bench (`benches/sag.spice`) finds the 100 Hz setting at the corner's VDD, then raises VDD in three steps to 1.95 V with VPP = VDD - 0.5 V at the same bias and prints the largest change of the corner. On the signed-off cell, in `signoff run signoff/synapse.toml` of 2026-12-23 at commit 6397387, they gave:
+
+| Row | Figure | Limit | Where |
+|---|---|---|---|
+| corner_spread | 0.201 | at most 0.08 | tt, 27 C, 40 samples |
+| supply_shift | 16.2% | at most 10% | ss, 0 C (13.5% to 16.2% over the nine points) |
+| supply_shift_1v4 (stretch) | 19.8% | at most 10% | ss, 0 C, 1.4 V |
+
+The sag has a second route in `python -m elbin.check.sag_route`, which runs the extracted cell beside a copy whose twelve follower fingers have their drain on a source held at VDD - 1.5 V. At tt and 27 C with the bias fixed at `setting_a` the free cell's corner fell 15.06% from 1.5 V to 1.95 V and the held cell's moved by less than 0.01%, against 15.03% from the sag bench at the same point. The follower's drain-induced barrier lowering alone causes the shift.
+
 The step and startup benches, which no row reads, were run on the extracted cell by `signoff sim signoff/synapse.toml BENCH --corner C --at temp=0,27,70 --at vdd=1.4,1.5,1.95` for tt, ss and ff. In the step the lowest IN voltage was 0.281 V at 1.5 V and 0.182 V at 1.4 V (ss, 0 C), with no overshoot above 0.006% of the step. Start-up ended at one operating point from both initial states at every point (spread at most 0.038%) and settled within 352 ms (ss, 27 C, 1.95 V).
 
 ## LEF
