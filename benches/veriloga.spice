@@ -10,6 +10,7 @@ pre_osdi $ROOT/build/veriloga/synapse.osdi
 .param input_a=10e-9 modulation=0.5 signal_hz=100
 .param periods=12 step_s=10e-6
 .csparam search_target={target_hz}
+.csparam input_target={input_a}
 .csparam supply={vdd}
 .csparam step_s={step_s}
 .csparam stop_s={periods / signal_hz}
@@ -29,11 +30,14 @@ Xsynapse vdd vpp vss in out ibias synapse
 Nmodel vdd vpp vss in_model out_model ibias_model synapse_tt_27
 
 * INPUT SINKS
-Isrc source sink_gate dc {input_a} ac 1 sin({input_a} {modulation * input_a} {signal_hz})
+* The view's reference copies the cell's through Fsrc_model, so the trim of Isrc in the
+* corner include sets both sinks and the two see the same stimulus.
+Isrc source sink_reference dc {input_a} ac 1 sin({input_a} {modulation * input_a} {signal_hz})
+Vreference sink_reference sink_gate 0
 XMsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 XMsink sink_drain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 Vin in sink_drain 0
-Isrc_model source sink_gate_model dc {input_a} ac 1 sin({input_a} {modulation * input_a} {signal_hz})
+Fsrc_model source sink_gate_model Vreference 1
 XMsink_diode_model sink_gate_model sink_gate_model 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 XMsink_model sink_drain_model sink_gate_model 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 Vin_model in_model sink_drain_model 0
