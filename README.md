@@ -65,12 +65,12 @@ The benches sink IN through an nfet_01v8 mirror, whose output sits at the IN vol
 
 ## Run times
 
-Each time was measured with `time taskset -c A,B COMMAND` on two cores of the 8-core development machine.
+Each time was measured with `time taskset -c A,B COMMAND` on two cores of the 8-core development machine. The first two rows come from one run of `.ci/run` at commit fa5e8c8, which `time` inside the script split into `make` and `make test`.
 
 | Command | Cores | Time | Date |
 |---|---|---|---|
-| `bash .ci/run` in a clean clone with an empty HOME (`make` and `make test`) | 2 | CI_TIME | CI_DATE |
-| `make` in a clean clone with an empty HOME | 2 | MAKE_TIME | MAKE_DATE |
+| `bash .ci/run` in a clean clone with an empty HOME (`make` and `make test`) | 2 | 18 min 49 s (9 min 29 s of `make test`) | 2026-12-23 |
+| `make` in a clean clone with an empty HOME | 2 | 9 min 17 s | 2026-12-23 |
 | `signoff run signoff/primitives.toml` | 2 | 30 s | 2026-12-23 |
 | `signoff run signoff/synapse.toml` | 2 | 2 min 50 s | 2026-12-23 |
 | `make sizing-search` in a clean clone | 4 | 14 min 34 s | 2026-12-23 |
