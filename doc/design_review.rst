@@ -197,7 +197,7 @@ Once the synapse was sized, drawn and signed off, it was read for faults with on
      - minor
      - The cause is written into ``doc/synapse.md``. The drain-side dummy of M_R could be dropped or its V0 diffusion shrunk, and the search could model V0's junction with a bound on V0 - V1 at the lowest bias and 70 C.
      - The floor bench on the extracted cell at ss and 70 C within 1% of the schematic.
-     - Open. ``lowest_corner_gain`` holds at 0.953 on the extracted cell against 0.8.
+     - Closed. M_R of the revised cell has no end dummies, so no shorted dummy carries V0's junction. The floor bench at ss, 70 C and 1.5 V gave a gain of 0.9869 on the extracted cell and 0.9868 on the schematic (``signoff sim signoff/synapse.toml floor --corner ss --at temp=70 --at vdd=1.5``, with and without ``--schematic``, 2026-12-23). ``misses:review_f3_v0_junction_twice`` has left the pending list.
    * - F4. The headroom bench sank less than 75 nA
      - At IN's low voltage the bench's nfet mirror sank 71.6 nA at ss, 0 C and 1.5 V, and 67.9 nA at sf, 0 C and 1.4 V, instead of 75 nA.
      - minor
@@ -305,7 +305,7 @@ The plan of the second release (the synapse revised for tiling, the neuron, the 
      - serious
      - The tile's cells are the synapse without M_BR, and one diode at the tile's edge drives the gates of all sixteen M_B, so the tile's IBIAS is one cell's bias.
      - The tile's ``corner_match`` row at one cell's 100 Hz setting, and a system run of the generator driving the tile.
-     - Open until the tile's ``corner_match`` row runs at one cell's 100 Hz setting and the generator drives the tile in a system run.
+     - Open until the tile's ``corner_match`` row runs at one cell's 100 Hz setting and the generator drives the tile in a system run. The layout module draws the cell without M_BR (``synapse_nodiode``), which our layout check judges, but it is not signed off.
    * - S3. The generator's output window did not fit the synapse's bias diode
      - The plan put OUT 0.3 V to 0.7 V below VDD, but the synapse's M_BR (pfet_01v8 of W 2 um and L 4 um in two fingers) drops 0.81 V at the 100 Hz setting at tt and 27 C, 0.89 V at ss and 0 C, 1.02 V at 59 nA at ss and 0 C, and 1.05 V at 100 nA. That leaves OUT at 0.48 V at 1.5 V and 0.38 V at 1.4 V, below the 0.56 V or so that a stacked-diode cascode needs before its switch is added. A bench loaded by an unsized pfet diode would pass with OUT at 0.8 V.
      - serious
@@ -323,7 +323,7 @@ The plan of the second release (the synapse revised for tiling, the neuron, the 
      - serious
      - The attribution is redone on one set of seeds, device group by device group, with a check that the parts add up, and the search sizes for 0.07 or less.
      - The attribution table of the synapse's study and the ``corner_spread`` row.
-     - Open until the revised synapse has its attribution on one set of seeds and its ``corner_spread`` row runs.
+     - Closed. On the first cell the groups' variances add up to 99.2% of the whole on seeds 1 to 40 (``python -m elbin.sizing.spread_study``, ``doc/spread_study_first_cell.md``), with M_R at 92.5%. The search holds each candidate's 40-seed spread at 0.07 or less, and ``corner_spread`` read 0.0466 on the revised extracted cell in ``signoff run signoff/synapse.toml`` of 2026-12-23 (chosen point ``q10x1f4_rl3x18vpp_fl20x4f4_c10x10_k1``).
    * - ``temperature_drift`` read with the resistor's coefficients dropped
      - Because ngspice drops the resistor's temperature coefficients, signoff would read about -9.9% at 70 C for a correct design, against the row's 10%.
      - minor

@@ -7,7 +7,7 @@ import pytest
 from elbin import sweep, tech
 from elbin.cells import PFET_CELLS as HAND_CELLS, PORTS, TEST_CELLS
 from elbin.check.schematic import SchematicError, read_subcircuit
-from elbin.layout.synapse import NAME as SYNAPSE
+from elbin.layout.synapse import NAME as SYNAPSE, TILE_NAME
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
@@ -45,7 +45,7 @@ def um(value):
 # FILES
 def test_built_cells_match_table():
     assert GDS.is_dir(), f"{GDS} is missing, run make gds"
-    assert sorted(path.stem for path in GDS.glob("*.gds")) == sorted([*TEST_CELLS, SYNAPSE])
+    assert sorted(path.stem for path in GDS.glob("*.gds")) == sorted([*TEST_CELLS, SYNAPSE, TILE_NAME])
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -92,7 +92,7 @@ def test_wiring_at_v0():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("five_units.spice", "5 MiM units at V0, not the chosen 6"),
+    ("nine_units.spice", "9 MiM units at V0, not the chosen 10"),
     ("no_wiring.spice", "no wiring capacitance at V0"),
     ("garbled.spice", "not a number: 100q"),
     ("other_cell.spice", "no .subckt synapse"),

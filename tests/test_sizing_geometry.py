@@ -145,7 +145,7 @@ def test_unknown_row_arrangement_fails():
 
 def test_mim_line_carries_the_count_on_the_kit_device():
     assert geometry.mim_lines("C1", "V0", "VDD", 10.0, 6.5, 12) == [
-        "XC1 V0 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=6.5 m=12"]
+        "XC1 V0 VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=6.5 m=12 mult=12"]
     for count in (0, 2.0, True):
         with pytest.raises(ValueError, match="count"):
             geometry.mim_lines("C1", "V0", "VDD", 10.0, 10.0, count)

@@ -104,3 +104,65 @@ def test_bound_senses():
     assert Bound("x", "f", "max", 1.0).holds(1.0)
     assert not Bound("x", "f", "max", 1.0).holds(1.01)
     assert not Bound("x", "f", "min", 1.0).holds(0.99)
+
+
+# SPREAD AND SUPPLY SHIFT
+def bound(name):
+    return [b for b in BOUNDS if b.name == name][0]
+
+
+def test_spread_is_judged_at_tt_27_c_and_1p5_v_only():
+    figures = passing_figures()
+    for point in figures:
+        if point != ("tt", 27, 1.5):
+            figures[point]["spread"] = 0.5
+    assert judge.passes(judge.judge(figures))
+    figures[("tt", 27, 1.5)]["spread"] = 0.0701
+    assert judge.failures(judge.judge(figures)) == ["spread 0.0701 at tt 27 C 1.5 V (max 0.07)"]
+
+
+@pytest.mark.parametrize("first, second", [(("ss", 0, 1.5), ("ff", 70, 1.5)),
+                                           (("ff", 70, 1.5), ("ss", 0, 1.5))])
+def test_worst_supply_shift_is_the_largest_in_either_order(first, second):
+    figures = passing_figures()
+    figures[first]["supply_shift_pct"] = 6.5
+    figures[second]["supply_shift_pct"] = 3.0
+    verdict = judge.judge(figures, (bound("supply_shift"),))[0]
+    assert (verdict.worst, verdict.where, verdict.holds) == (6.5, first, True)
+    figures[second]["supply_shift_pct"] = 7.2
+    verdict = judge.judge(figures, (bound("supply_shift"),))[0]
+    assert (verdict.worst, verdict.where, verdict.holds) == (7.2, second, False)
+
+
+def test_supply_shift_from_1p4_v_is_judged_as_a_stretch_figure():
+    figures = passing_figures()
+    figures[("tt", 0, 1.4)]["supply_shift_pct"] = 8.0
+    assert judge.passes(judge.judge(figures))
+    assert judge.failures(judge.judge(figures, (bound("supply_shift"),), supplies=(1.4,))) == [
+        "supply_shift 8 at tt 0 C 1.4 V (max 7)"]
+
+
+NEW_FIGURES = [("spread", "spread", ("tt", 27, 1.5)), ("supply_shift", "supply_shift_pct", ("ss", 70, 1.5))]
+
+
+@pytest.mark.parametrize("name, figure, point", NEW_FIGURES, ids=[n for n, _, _ in NEW_FIGURES])
+@pytest.mark.parametrize("value", [math.nan, math.inf, None, "0.05", True])
+def test_garbled_spread_or_supply_shift_fails(name, figure, point, value):
+    figures = passing_figures()
+    figures[point][figure] = value
+    with pytest.raises(JudgeError, match=f"{name}: figure at"):
+        judge.judge(figures)
+
+
+@pytest.mark.parametrize("name, figure, point", NEW_FIGURES, ids=[n for n, _, _ in NEW_FIGURES])
+def test_missing_spread_or_supply_shift_fails(name, figure, point):
+    figures = passing_figures()
+    del figures[point][figure]
+    with pytest.raises(JudgeError, match=f"{name}: no {figure} at {point[0]} {point[1]} C 1.5 V"):
+        judge.judge(figures)
+
+
+def test_spread_and_the_transients_wait_for_the_screen():
+    names = {b.name for b in judge.SCREEN}
+    assert "supply_shift" in names
+    assert not names & {"spread", "thd", "step"}

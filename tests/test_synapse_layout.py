@@ -7,10 +7,10 @@ import pytest
 
 from elbin import tech
 from elbin.check.schematic import read_subcircuit
-from elbin.layout.synapse import NAME, PORTS, synapse
+from elbin.layout.synapse import NAME, PORTS, TILE_NAME, synapse
 from elbin.primitives import draw
 from elbin.primitives.draw import LayoutError
-from elbin.sizing.candidate import BIAS_MIRROR
+from elbin.sizing.candidate import BIAS_MIRROR, FOLLOWER_DUMMIES, MIRROR_FINGERS, RESISTOR_DUMMIES
 from elbin.sizing.search import read_chosen
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -124,8 +124,8 @@ def test_port_label_sits_on_metal_that_reaches_the_edge(net):
 def test_side_pins_stay_apart_in_height():
     """Pins on the left and right edges share no height, so abutted cells join no nets."""
     _, cell = built()
-    left = [pin for _, pin in cell.ports.values() if pin.left == 0]
-    right = [pin for _, pin in cell.ports.values() if pin.right == cell.width]
+    left = [pin for _, pin in cell.ports.values() if round(pin.left, 4) == 0]
+    right = [pin for _, pin in cell.ports.values() if round(pin.right - cell.width, 4) == 0]
     assert left and right
     for a in left:
         for b in right:
@@ -187,12 +187,13 @@ def schematic_fingers():
 
 
 def dummy_gates():
-    """Two dummies a row: both quad rows, the follower, M_R and the mirror."""
+    """Two dummies a row: both quad rows and the mirror, and the follower and M_R where drawn with them."""
     c, _ = read_chosen()
     _, w, l = BIAS_MIRROR
-    rows = Counter({(c.quad_w, c.quad_l): 2, (c.follower_w, c.follower_l): 1,
-                    (c.resistor_w, c.resistor_l): 1, (w, l): 1})
-    return Counter({(um(w), um(l)): DUMMIES_A_ROW * count for (w, l), count in rows.items()})
+    rows = Counter({(c.quad_w, c.quad_l): 2, (w, l): 1})
+    rows[(c.follower_w, c.follower_l)] += FOLLOWER_DUMMIES
+    rows[(c.resistor_w, c.resistor_l)] += RESISTOR_DUMMIES
+    return Counter({(um(w), um(l)): DUMMIES_A_ROW * count for (w, l), count in rows.items() if count})
 
 
 def test_gates_over_diffusion_are_the_schematic_fingers_and_dummies():
@@ -206,7 +207,7 @@ def test_gates_over_diffusion_are_the_schematic_fingers_and_dummies():
 def test_lvt_gates_are_the_follower_and_m_r():
     c, _ = read_chosen()
     lvt = (flat("poly") & flat("diff") & flat("lvtn")).count()
-    assert lvt == c.follower_fingers + 1 + 2 * DUMMIES_A_ROW
+    assert lvt == c.follower_fingers + 1 + DUMMIES_A_ROW * (FOLLOWER_DUMMIES + RESISTOR_DUMMIES)
 
 
 def test_mim_units():
@@ -215,3 +216,72 @@ def test_mim_units():
     assert len(units) == c.mim_units
     for unit in units:
         assert (unit.bbox().width(), unit.bbox().height()) == (um(c.mim_unit), um(c.mim_unit))
+
+
+# TILE CELL WITHOUT M_BR
+@lru_cache(maxsize=None)
+def tile_cell():
+    layout = draw.new_layout()
+    return layout, synapse(layout, bias_diode=False)
+
+
+def tile_flat(name):
+    layout, cell = tile_cell()
+    index = layout.find_layer(*tech.layer(name))
+    return db.Region() if index is None else db.Region(cell.cell.begin_shapes_rec(index))
+
+
+def gate_sizes(region):
+    return Counter((gate.bbox().height(), gate.bbox().width()) for gate in region.each())
+
+
+def test_tile_cell_lacks_the_bias_diode_alone():
+    _, w, l = BIAS_MIRROR
+    full = gate_sizes(flat("poly") & flat("diff"))
+    tile = gate_sizes(tile_flat("poly") & tile_flat("diff"))
+    assert tile == full - Counter({(um(w), um(l)): MIRROR_FINGERS})
+
+
+def test_tile_cell_keeps_its_ports_on_its_edges():
+    _, cell = tile_cell()
+    assert cell.cell.name == TILE_NAME
+    assert sorted(cell.ports) == sorted(PORTS)
+    for net, (_, pin) in cell.ports.items():
+        edges = (round(pin.left, 4), round(cell.width - pin.right, 4), round(pin.bottom, 4))
+        assert 0 in edges, net
+
+
+def test_tile_cell_refuses_to_be_drawn_twice():
+    layout = draw.new_layout()
+    synapse(layout, bias_diode=False)
+    with pytest.raises(LayoutError, match="drawn twice"):
+        synapse(layout, bias_diode=False)
+
+
+# MET4 DROPS ONTO THE TOP RAIL
+def test_drop_edge_just_inside_the_halo_moves_past_the_slot():
+    from elbin.layout.synapse import clear_of_slots
+    from elbin.tech import rule
+    halo = rule("m4.5ab")
+    slots = [(10.0, 10.56)]
+    assert clear_of_slots(round(10.56 + halo - 0.005, 4), 12.0, slots) == (round(10.0 - halo, 4), 12.0)
+    assert clear_of_slots(8.0, round(10.0 - halo + 0.005, 4), slots) == (8.0, round(10.56 + halo, 4))
+
+
+def test_drop_edge_at_the_halo_stays():
+    from elbin.layout.synapse import clear_of_slots
+    from elbin.tech import rule
+    halo = rule("m4.5ab")
+    slots = [(10.0, 10.56)]
+    span = (round(10.56 + halo, 4), 12.0)
+    assert clear_of_slots(*span, slots) == span
+
+
+def test_drop_pushed_into_a_second_slot_moves_past_it_too():
+    from elbin.layout.synapse import clear_of_slots
+    from elbin.tech import rule
+    halo = rule("m4.5ab")
+    slots = [(20.0, 20.56), (10.0, 10.56), (10.56 + 2 * halo - 0.1, 10.56 + 2 * halo + 0.46)]
+    left, _ = clear_of_slots(round(10.56 + 2 * halo + 0.6, 4), 25.0, slots)
+    assert left == round(10.0 - halo, 4)
+

@@ -89,7 +89,7 @@ def test_netlist_matches_chosen_point():
 
 
 @pytest.mark.parametrize("case, difference", [
-    ("synapse_output_wide", "XM_OUT W 10"),
+    ("synapse_output_wide", "XM_OUT W 20"),
     ("synapse_ports_swapped", "ports VDD VPP VSS IN IBIAS OUT"),
 ])
 def test_wrong_netlist_differs(case, difference):

@@ -57,9 +57,9 @@ C {devices/lab_pin.sym} 300 -120 0 0 {name=l6 lab=IBIAS}
 C {devices/lab_pin.sym} 380 -120 2 0 {name=l7 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -120 0 0 {name=M_IN
 L=1
-W=5
+W=10
 nf=1
-mult=32
+mult=16
 model=pfet_01v8
 spiceprefix=X
 }
@@ -68,22 +68,22 @@ C {devices/lab_pin.sym} 460 -120 0 0 {name=l9 lab=V1}
 C {devices/lab_pin.sym} 540 -120 2 0 {name=l10 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 660 -120 0 0 {name=M_OUT
 L=1
-W=5
+W=10
 nf=1
-mult=32
+mult=16
 model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -70 2 0 {name=l11 lab=OUT}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l12 lab=V0}
 C {devices/lab_pin.sym} 700 -120 2 0 {name=l13 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -120 2 0 {name=C model=cap_mim_m3_1 W=10 L=10 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -120 2 0 {name=C model=cap_mim_m3_1 W=10 L=10 MF=10 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -70 2 0 {name=l14 lab=V0}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 80 0 0 {name=M_F
-L=1
-W=10
+L=4
+W=20
 nf=1
-mult=12
+mult=4
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -92,8 +92,8 @@ C {devices/lab_pin.sym} 520 130 2 0 {name=l16 lab=VSS}
 C {devices/lab_pin.sym} 460 80 0 0 {name=l17 lab=IN}
 C {devices/lab_pin.sym} 540 80 2 0 {name=l18 lab=VPP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 80 0 0 {name=M_R
-L=2
-W=1
+L=18
+W=3
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -109,3 +109,5 @@ C {devices/iopin.sym} -60 -140 0 0 {name=p3 lab=VSS}
 C {devices/ipin.sym} -60 -100 0 0 {name=p4 lab=IN}
 C {devices/opin.sym} 0 -60 0 0 {name=p5 lab=OUT}
 C {devices/ipin.sym} -60 -20 0 0 {name=p6 lab=IBIAS}
+T {M_F is 4 um long, so that its drain-induced barrier lowering moves the corner by 6% at most
+from 1.5 V to 1.95 V. M_R is W 3 um L 18 um for a corner spread of about 0.05.} 460 170 0 0 0.3 0.3 {}

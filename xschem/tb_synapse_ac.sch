@@ -96,7 +96,7 @@ format="tcleval( @value )"
 value="
 .include [file normalize [xschem get current_dirname]/../benches/options.spice]
 .lib $::SKYWATER_MODELS/sky130.lib.spice tt
-.param vdd=1.5 ibias=4.886n
+.param vdd=1.5 ibias=5.212n
 .temp 27
 "}
 C {devices/code_shown.sym} 820 -230 0 0 {name=AC

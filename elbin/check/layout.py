@@ -18,6 +18,7 @@ CELLS = {
     "tc_quad_w2_l2": ("quad_dummies",),
     "tc_quad_w20_l1": ("quad_dummies",),
     "synapse": ("guard_ring", "vpp_tap", "quad_dummies"),
+    "synapse_nodiode": ("guard_ring", "vpp_tap", "quad_dummies"),
 }
 SWEPT_CHECKS = {"guard": ("guard_ring",), "island": ("vpp_tap",), "quad": ("quad_dummies",)}
 CELLS.update({name: SWEPT_CHECKS[kind] for name, (kind, _) in sweep.read_table().items()

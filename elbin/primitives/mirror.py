@@ -22,18 +22,23 @@ def unit_order(ratio):
     return "O" * (ratio // 2) + "R" + "O" * (ratio - ratio // 2)
 
 
-def mirror(layout, w, l, ratio, device="pfet_01v8"):
-    """Reference diode and output on one row; ports IN (gate and reference drain), OUT, S.
+def mirror(layout, w, l, ratio, device="pfet_01v8", diode=True):
+    """Reference diode and k output units of two fingers on one row, or the outputs alone.
 
-    Each unit has two fingers, so the output is k times the reference."""
+    Without the diode, IN is the gate line alone, to be driven by a diode elsewhere."""
     draw.check_finite(("W", w), ("L", l))
     if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio < 1:
         raise LayoutError(f"mirror ratio must be a whole number of at least 1, got {ratio!r}")
-    name = draw.cell_name(f"mirror_{device}", w, l, f"r{ratio}")
-    order = unit_order(ratio)
+    name = draw.cell_name(f"mirror_{device}", w, l, f"r{ratio}" if diode else f"r{ratio}_nodiode")
+    order = unit_order(ratio) if diode else "O" * ratio
     row = unit_row(layout, name, device, w, l, FINGERS, order,
                    {"R": "IN", "O": "IN"}, {"R": "IN", "O": "OUT"}, ["IN"])
     result = Mirror(row.cell, row, ratio, row.nwell)
+    result.rails["OUT"] = ("met2", row.drain_rails["OUT"])
+    result.rails["S"] = ("met1", row.source_rail)
+    if not diode:
+        result.rails["IN"] = ("met2", row.gate_rails["IN"])
+        return result
 
     # DIODE CONNECTION
     # The reference drain rail is joined to the gate rail on met2 left of the row.
@@ -45,6 +50,4 @@ def mirror(layout, w, l, ratio, device="pfet_01v8"):
     box(row.cell, "met2", x, gate.bottom, gate.right, gate.top)
     box(row.cell, "met2", x, drain.bottom, x + strap, gate.top)
     result.rails["IN"] = ("met2", gate)
-    result.rails["OUT"] = ("met2", row.drain_rails["OUT"])
-    result.rails["S"] = ("met1", row.source_rail)
     return result

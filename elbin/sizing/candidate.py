@@ -6,6 +6,8 @@ from elbin.sizing.devices import KIT_PREFIX, Device
 
 BIAS_MIRROR = ("pfet_01v8", 2.0, 4.0)          # M_BR and each unit of M_B: kind, W, L
 MIRROR_FINGERS = 2
+FOLLOWER_DUMMIES = False                       # the long follower and M_R have no end dummies
+RESISTOR_DUMMIES = False
 
 
 @dataclass(frozen=True, order=True)
@@ -86,11 +88,23 @@ def _terms(values):
     return " ".join(f"{key}={values[key]:.6g}" for key in ("AD", "AS", "PD", "PS"))
 
 
-def subcircuit(candidate, name, prefix=KIT_PREFIX):
+def _device(name, nodes, model, w, l, count, junctions, apart):
+    """X lines of a kit device of count fingers, each finger with its own mismatch.
+
+    The kit scales its mismatch by 1/sqrt(l w mult) and ngspice does not pass m on as
+    mult, so a line with m alone would draw one finger's mismatch for all of them."""
+    if apart:
+        return [f"{name}_{finger} {nodes} {model} W={w:g} L={l:g} {_terms(junctions)}"
+                for finger in range(1, count + 1)]
+    return [f"{name} {nodes} {model} W={w:g} L={l:g} m={count} mult={count} {_terms(junctions)}"]
+
+
+def subcircuit(candidate, name, prefix=KIT_PREFIX, apart=False):
     """Schematic-level cell with the kit's MiM device as C, ports VDD VPP VSS IN OUT IBIAS.
 
-    Each device is one finger of W = w with the kit's m, and its junctions are those
-    that the primitives draw, shared strips split between the fingers as Magic does."""
+    Each device is one finger of W = w with the kit's m, or with apart one line a finger
+    as the extracted layout has, and its junctions are those that the primitives draw,
+    shared strips split between the fingers as Magic does."""
     from elbin.sizing import geometry
     c = candidate
     quad_m = 4 * c.quad_fingers
@@ -98,8 +112,9 @@ def subcircuit(candidate, name, prefix=KIT_PREFIX):
     quad_in = geometry.per_finger(quad_rows["A"], quad_m)
     quad_out = geometry.per_finger(quad_rows["B"], quad_m)
     follower = geometry.per_finger(
-        geometry.pfet_junctions(c.follower_w, c.follower_l, c.follower_fingers), c.follower_fingers)
-    resistor = geometry.pfet_junctions(c.resistor_w, c.resistor_l, 1)
+        geometry.pfet_junctions(c.follower_w, c.follower_l, c.follower_fingers, dummies=FOLLOWER_DUMMIES),
+        c.follower_fingers)
+    resistor = geometry.pfet_junctions(c.resistor_w, c.resistor_l, 1, dummies=RESISTOR_DUMMIES)
     kind, w, l = BIAS_MIRROR
     mirror = geometry.row_junctions("mirror", w, l, ratio=c.k_b, device=kind)
     reference = geometry.per_finger(mirror["R"], MIRROR_FINGERS)
@@ -107,15 +122,18 @@ def subcircuit(candidate, name, prefix=KIT_PREFIX):
     well = "VPP" if c.resistor_well == "vpp" else "VDD"
     return "\n".join([
         f".subckt {name} VDD VPP VSS IN OUT IBIAS",
-        f"XMIN IN V1 VDD VDD {prefix}pfet_01v8 W={c.quad_w:g} L={c.quad_l:g} m={quad_m} {_terms(quad_in)}",
-        f"XMOUT OUT V0 VDD VDD {prefix}pfet_01v8 W={c.quad_w:g} L={c.quad_l:g} m={quad_m} "
-        f"{_terms(quad_out)}",
-        f"XMF VSS IN V1 VPP {prefix}{c.follower_kind} W={c.follower_w:g} L={c.follower_l:g} "
-        f"m={c.follower_fingers} {_terms(follower)}",
-        f"XMR V0 IN V1 {well} {prefix}{c.resistor_kind} W={c.resistor_w:g} L={c.resistor_l:g} "
-        f"{_terms(resistor)}",
-        f"XMBR IBIAS IBIAS VDD VDD {prefix}{kind} W={w:g} L={l:g} m={MIRROR_FINGERS} {_terms(reference)}",
-        f"XMB V1 IBIAS VDD VDD {prefix}{kind} W={w:g} L={l:g} m={MIRROR_FINGERS * c.k_b} {_terms(output)}",
+        *_device("XMIN", "IN V1 VDD VDD", f"{prefix}pfet_01v8", c.quad_w, c.quad_l, quad_m,
+                 quad_in, apart),
+        *_device("XMOUT", "OUT V0 VDD VDD", f"{prefix}pfet_01v8", c.quad_w, c.quad_l, quad_m,
+                 quad_out, apart),
+        *_device("XMF", "VSS IN V1 VPP", f"{prefix}{c.follower_kind}", c.follower_w, c.follower_l,
+                 c.follower_fingers, follower, apart),
+        *_device("XMR", f"V0 IN V1 {well}", f"{prefix}{c.resistor_kind}", c.resistor_w, c.resistor_l,
+                 1, resistor, apart),
+        *_device("XMBR", "IBIAS IBIAS VDD VDD", f"{prefix}{kind}", w, l, MIRROR_FINGERS, reference,
+                 apart),
+        *_device("XMB", "V1 IBIAS VDD VDD", f"{prefix}{kind}", w, l, MIRROR_FINGERS * c.k_b, output,
+                 apart),
         *geometry.mim_lines("C", "V0", "VDD", c.mim_unit, c.mim_unit, c.mim_units),
         ".ends",
     ])

@@ -1,4 +1,5 @@
 import math
+import statistics
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,9 @@ SWEEP_BIASES = tuple(10.0 ** (k / 4) for k in range(-48, -27))     # I_BIAS, 1 p
 AC = "ac dec 8 1e-3 1e5"
 THD = dict(frequency=100.0, modulation=0.5, periods=12, analysed=8, step=1e-5)
 STEP = dict(low=5e-9, high=75e-9, up=2e-3, down=12e-3, stop=22e-3, edge=1e-6, step=5e-6)
+SPREAD_POINT = ("tt", 27, 1.5)
+SPREAD_SEEDS = tuple(range(1, 41))
+SPREAD_AC = "ac dec 20 0.1 1e4"        # finer than AC, so the interpolation adds no spread
 
 
 class EvaluationError(RuntimeError):
@@ -28,11 +32,11 @@ def tag(index, vdd):
     return f"c{index}v{round(vdd * 100)}"
 
 
-def _instances(batch, vdds, waveform=None):
+def _instances(batch, vdds, waveform=None, bias=1e-10, apart=False):
     """Each candidate at each supply with its own supplies, nfet sink into IN and nfet load on OUT."""
     lines, tags = [], []
     for index, candidate in enumerate(batch):
-        lines.append(subcircuit(candidate, f"cand{index}"))
+        lines.append(subcircuit(candidate, f"cand{index}", apart=apart))
     for index, _ in enumerate(batch):
         for vdd in vdds:
             t = tag(index, vdd)
@@ -44,7 +48,7 @@ def _instances(batch, vdds, waveform=None):
                 f"Vpp_{t} vpp_{t} 0 {vdd - VPP_OFFSET:g}",
                 f"Vss_{t} vss_{t} 0 0",
                 f"Vb_{t} vb_{t} 0 {vdd:g}",
-                f"Ib_{t} ibias_{t} 0 dc 1e-10",
+                f"Ib_{t} ibias_{t} 0 dc {bias:.6g}",
                 f"X{t} vdd_{t} vpp_{t} vss_{t} in_{t} out_{t} ibias_{t} cand{index}",
                 f"Isrc_{t} vb_{t} nin_{t} {source}",
                 f"XNa_{t} nin_{t} nin_{t} 0 0 {SINK}",
@@ -116,6 +120,25 @@ def bias_for(points, target):
         if not rising or fc > rising[-1][1]:
             rising.append((bias, fc))
     return analysis.bias_for_corner(rising, target)
+
+
+def corner_at(points, bias):
+    """Corner at the given I_BIAS by log-log interpolation in the sweep, or an error outside it."""
+    usable = sorted((b, fc) for b, fc, _, _ in points if math.isfinite(fc))
+    for (b0, f0), (b1, f1) in zip(usable, usable[1:]):
+        if b0 <= bias <= b1:
+            share = math.log(bias / b0) / math.log(b1 / b0)
+            return math.exp(math.log(f0) + share * math.log(f1 / f0))
+    raise analysis.AnalysisError(f"{bias:.3g} A lies outside the resolved sweep")
+
+
+def supply_shift(sweeps, bias):
+    """Largest change in % of the corner at fixed bias over the sweeps, the first as reference.
+
+    sweeps holds the sweep points of one candidate at one corner and temperature, from the
+    corner's VDD up to 1.95 V."""
+    reference = corner_at(sweeps[0], bias)
+    return max(abs(100 * (corner_at(points, bias) / reference - 1)) for points in sweeps[1:])
 
 
 # POINTS OF THE RATED RANGE
@@ -271,4 +294,84 @@ def read_step(folder, temps, tags):
                     raise EvaluationError(f"{path}: the run stops at {time[-1]:.4g} s")
                 lowest.append(min(spice.column(table, f"v(in_{t})", path)))
             found[(t, temp)] = {"step_in_min_v": min(lowest)}
+    return found
+
+
+# MISMATCH SPREAD
+
+def spread_models(corner="tt"):
+    return f"{spice.models(corner)}\n.param MC_MM_SWITCH=1"
+
+
+def spread_deck(models, candidate, bias, seeds=SPREAD_SEEDS, apart=False):
+    """Corner of one candidate at each seed's mismatch draw, I_BIAS held at bias.
+
+    The deck holds one candidate, so its draws do not depend on the others in a batch."""
+    _, temp, vdd = SPREAD_POINT
+    body, tags = _instances([candidate], (vdd,), bias=bias, apart=apart)
+    t = tags[0]
+    # The bias sits in the netlist and the temperature in .temp, because reset
+    # re-reads the circuit and drops every alter and option of the run before.
+    control = [f"foreach seed {' '.join(str(seed) for seed in seeds)}",
+               "  setseed $seed", "  reset", f"  {SPREAD_AC}",
+               f"  let g_{t} = mag(i(vout_{t})/i(vin_{t}))",
+               f"  wrdata spread_{{$seed}}.txt g_{t}", "  destroy all", "end"]
+    outputs = [f"spread_{seed}.txt" for seed in seeds]
+    return _deck("mismatch spread of a sizing candidate", models, [f".temp {temp}", *body],
+                 control), outputs, t
+
+
+def read_spread(folder, seeds, t):
+    """Sigma over mean of the corner over the seeds, the mean in Hz and every corner."""
+    folder = Path(folder)
+    corners = []
+    for seed in seeds:
+        path = folder / f"spread_{seed}.txt"
+        table = spice.read_table(path)
+        try:
+            corners.append(analysis.corner_frequency(spice.column(table, "frequency", path),
+                                                     spice.column(table, f"g_{t}", path)))
+        except analysis.AnalysisError as error:
+            raise EvaluationError(f"{path}: {error}") from error
+    if len(corners) < 2:
+        raise EvaluationError(f"{folder}: {len(corners)} samples give no spread")
+    mean = statistics.fmean(corners)
+    return {"spread": statistics.stdev(corners) / mean, "spread_mean_hz": mean, "spread_fc_hz": corners}
+
+
+# SUPPLY SHIFT BY DIRECT RUNS
+
+def shift_deck(models, candidate, temps, settings):
+    """Corner of one candidate at every supply with I_BIAS held at each reference supply's setting.
+
+    settings[(temp, vdd)] is the I_BIAS of the 100 Hz setting at that reference supply."""
+    body, tags = _instances([candidate], VDDS)
+    lets, gains = _gains(tags)
+    control, outputs = [], []
+    for temp in temps:
+        control.append(f"option temp={temp}")
+        for reference in sorted({vdd for _, vdd in settings}):
+            control += [f"alter Ib_{t} dc={settings[(temp, reference)]:.6g}" for t in tags]
+            name = f"shift_{temp}_{round(reference * 100)}.txt"
+            control += [AC, *lets, f"wrdata {name} {gains}"]
+            outputs.append(name)
+    return _deck("supply shift of a sizing candidate", models, body, control), outputs, tags
+
+
+def read_shift(folder, temps, references, tags):
+    """{(temp, reference): {vdd: corner}} from a shift deck."""
+    folder = Path(folder)
+    found = {}
+    for temp in temps:
+        for reference in references:
+            path = folder / f"shift_{temp}_{round(reference * 100)}.txt"
+            table = spice.read_table(path)
+            frequency = spice.column(table, "frequency", path)
+            corners = {}
+            for vdd, t in zip(VDDS, tags):
+                try:
+                    corners[vdd] = analysis.corner_frequency(frequency, spice.column(table, f"g_{t}", path))
+                except analysis.AnalysisError as error:
+                    raise EvaluationError(f"{path}: {t}: {error}") from error
+            found[(temp, reference)] = corners
     return found

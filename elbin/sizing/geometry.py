@@ -96,14 +96,15 @@ def per_finger(totals, fingers):
 
 # MIM CAPACITOR
 # ngspice scales the kit's cap_mim_m3_1 by m exactly, as it does four repeated
-# instances, so one line carries the whole array.
+# instances, so one line carries the whole array.  mult repeats the count so
+# that the kit's mismatch term sees the area of all the units.
 
 def mim_lines(name, top, bottom, unit_w, unit_l, count):
     """SPICE lines of C made of count kit MiM units, top plate first as LVS wants."""
     check_parameters(unit_w, unit_l, 1, 1)
     if not isinstance(count, int) or isinstance(count, bool) or count < 1:
         raise ValueError(f"MiM unit count must be a whole number of at least 1, got {count!r}")
-    return [f"X{name} {top} {bottom} {MIM_MODEL} W={unit_w:g} L={unit_l:g} m={count}"]
+    return [f"X{name} {top} {bottom} {MIM_MODEL} W={unit_w:g} L={unit_l:g} m={count} mult={count}"]
 
 
 # DRAWN EXTENT
@@ -158,9 +159,9 @@ def mirror_area(w, l, ratio, device="pfet_01v8"):
 
 
 def array_shape(units):
-    """Rows and columns of a near-square array of the given number of units."""
-    rows = max(1, int(units ** 0.5))
-    return rows, -(-units // rows)
+    """Rows and columns of exactly the given number of units, as near square as its factors allow."""
+    rows = max(r for r in range(1, int(units ** 0.5) + 1) if units % r == 0)
+    return rows, units // rows
 
 
 def cell_area(candidate):
@@ -169,8 +170,11 @@ def cell_area(candidate):
     The array is placed over the transistors, so the two do not add up."""
     c = candidate
     width, height = array_size(c.mim_unit, c.mim_unit, *array_shape(c.mim_units))
+    from elbin.sizing.candidate import BIAS_MIRROR, FOLLOWER_DUMMIES, RESISTOR_DUMMIES
+    _, mirror_w, mirror_l = BIAS_MIRROR
     devices = (quad_area(c.quad_w, c.quad_l, c.quad_fingers)
-               + pfet_area(c.follower_w, c.follower_l, c.follower_fingers, c.follower_kind)
-               + pfet_area(c.resistor_w, c.resistor_l, 1, c.resistor_kind)
-               + mirror_area(2.0, 4.0, c.k_b))
+               + pfet_area(c.follower_w, c.follower_l, c.follower_fingers, c.follower_kind,
+                           FOLLOWER_DUMMIES)
+               + pfet_area(c.resistor_w, c.resistor_l, 1, c.resistor_kind, RESISTOR_DUMMIES)
+               + mirror_area(mirror_w, mirror_l, c.k_b))
     return round(max(width * height, devices), 1)

@@ -30,8 +30,14 @@ BOUNDS = (
     Bound("leakage", "leakage_margin", "min", 10.0, (1.5, 1.95), (("ff", 70),)),
     Bound("share", "share", "max", 0.05),
     Bound("prediction", "prediction_ratio", "max", 1.25),
+    Bound("supply_shift", "supply_shift_pct", "max", 7.0),   # row supply_shift is 10%, with margin
+    Bound("spread", "spread", "max", 0.07, (1.5,), (("tt", 27),)),   # row 0.08 less the error of 40 seeds
+    Bound("rated_lowest", "rated_lowest_a", "min", 1e-10, (1.5,), (("tt", 27),)),    # generator's lowest
+    Bound("rated_highest", "rated_highest_a", "max", 6e-8, (1.5,), (("tt", 27),)),   # generator's highest
 )
-SCREEN = tuple(b for b in BOUNDS if b.name not in ("thd", "step"))
+RANGE = ("rated_lowest", "rated_highest")   # one figure a cell, listed at tt and 27 C
+LATE = ("thd", "step", "spread")       # run only for the points that pass the screen
+SCREEN = tuple(b for b in BOUNDS if b.name not in LATE)
 STRETCH_SUPPLY = 1.4
 
 

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from elbin.sizing import evaluate, judge, spice
-from elbin.sizing.candidate import Candidate, mim_capacitance
+from elbin.sizing.candidate import BIAS_MIRROR, MIRROR_FINGERS, Candidate, mim_capacitance
 from elbin.sizing.judge import CORNERS, TEMPS
 
 CHOSEN = Path(__file__).resolve().parent / "chosen.toml"
@@ -20,7 +20,9 @@ TARGET = 100.0                         # Hz, the setting of the state, supply an
 LOWEST_TARGET = 2.7                    # Hz, 10% inside the 3 Hz bound of the lowest rated bias
 HIGHEST_TARGET = 830.0                 # Hz, 10% inside the 750 Hz bound of the highest
 RANGE_SUPPLIES = (1.5, 1.95)
+SHIFT_SUPPLIES = (1.4, 1.5)            # the supply shift is taken from these up to 1.95 V
 LVT, REGULAR = "pfet_01v8_lvt", "pfet_01v8"
+MAX_LENGTH = 20.0                      # um, the longest bin of the kit's pfet models
 
 
 class SearchError(RuntimeError):
@@ -28,16 +30,21 @@ class SearchError(RuntimeError):
 
 
 # SPACE
+# M_R is at least eight times the gate area of W 1 um L 2 um, which alone gave a
+# corner spread of about 0.19, and the follower is 4 um long, because at 1 um its
+# drain-induced barrier lowering moved the corner by 15% with VDD and at 2 um and
+# 3 um by 9.5% and 7.3% at worst. The quad of W 10 um fingers is half as wide as the
+# W 5 um one, which leaves room for the island beside the VDD well.
 
 def coarse_space():
-    quads = [(5.0, 1.0, 2), (5.0, 1.0, 4)]
-    resistors = [(LVT, 1.0, 1.0, "vpp"), (LVT, 1.0, 2.0, "vpp"), (LVT, 1.0, 4.0, "vpp"),
-                 (LVT, 2.0, 4.0, "vpp"), (LVT, 1.0, 2.0, "vdd")]
-    followers = [(LVT, 10.0, 1.0, 4), (LVT, 10.0, 1.0, 8), (LVT, 10.0, 1.0, 12)]
-    capacitors = [(10.0, 8), (10.0, 12)]
+    quads = [(10.0, 1.0, 4), (5.0, 1.0, 8)]
+    resistors = [(LVT, 2.0, 12.0, "vpp"), (LVT, 3.0, 12.0, "vpp"), (LVT, 2.0, 8.0, "vpp"),
+                 (LVT, 3.0, 18.0, "vpp"), (LVT, 4.0, 16.0, "vpp")]
+    followers = [(LVT, 20.0, 4.0, 4), (LVT, 20.0, 4.0, 6)]
+    capacitors = [(10.0, 9), (10.0, 10), (10.0, 12)]
     grid = [Candidate(*q, *r, *f, *c)
             for q, r, f, c in itertools.product(quads, resistors, followers, capacitors)]
-    regular = [Candidate(*q, LVT, 1.0, 2.0, "vpp", REGULAR, 10.0, 1.0, 8, 10.0, 10) for q in quads]
+    regular = [Candidate(*q, LVT, 3.0, 12.0, "vpp", REGULAR, 20.0, 4.0, 6, 10.0, 12) for q in quads]
     return grid + regular
 
 
@@ -45,8 +52,9 @@ def neighbours(candidate):
     """Points one step away in each size of M_R, the follower, C and the quad."""
     c = candidate.as_dict()
     steps = [("resistor_w", 0.5), ("resistor_w", 2.0), ("resistor_l", 0.5), ("resistor_l", 2.0),
-             ("follower_fingers", 0.5), ("follower_fingers", 2.0), ("mim_units", 0.75),
-             ("mim_units", 1.25), ("quad_fingers", 2.0), ("follower_l", 2.0)]
+             ("follower_fingers", 0.5), ("follower_fingers", 2.0), ("follower_w", 0.5),
+             ("mim_units", 0.75), ("mim_units", 1.25), ("quad_fingers", 0.5), ("quad_fingers", 2.0),
+             ("follower_l", 2.0)]
     found = []
     for key, factor in steps:
         value = c[key] * factor
@@ -56,7 +64,9 @@ def neighbours(candidate):
                 continue
         if key == "resistor_l" and value < 0.35 or key == "follower_fingers" and value < 1:
             continue
-        if key == "mim_units" and value < 2:
+        if key in ("resistor_l", "follower_l") and value > MAX_LENGTH:
+            continue
+        if key == "mim_units" and value < 2 or key == "quad_fingers" and value < 2:
             continue
         found.append(Candidate.from_dict(dict(c, **{key: value})))
     return found
@@ -74,14 +84,16 @@ def _tags_of(index):
     return {vdd: evaluate.tag(index, vdd) for vdd in evaluate.VDDS}
 
 
+# The rounded value is read back from its decimal text, so that 1e-10 is the
+# nearest double and meets a bound of 1e-10.
 def _round_down(value):
     exponent = math.floor(math.log10(value)) - 1
-    return math.floor(value / 10 ** exponent) * 10 ** exponent
+    return float(f"{math.floor(value / 10 ** exponent)}e{exponent}")
 
 
 def _round_up(value):
     exponent = math.floor(math.log10(value)) - 1
-    return math.ceil(value / 10 ** exponent - 1e-9) * 10 ** exponent
+    return float(f"{math.ceil(value / 10 ** exponent - 1e-9)}e{exponent}")
 
 
 def settings_from_sweep(sweeps, index, rated=None):
@@ -161,9 +173,17 @@ def evaluate_batch(batch, build, workers, rated=None, transients=True, device_fi
                     figures = dict(points[(t, temp)])
                     figures["setting_a"] = settings[(corner, t, temp)]["setting"]
                     lowest = results[index]["rated"][0]
+                    figures["rated_lowest_a"], figures["rated_highest_a"] = results[index]["rated"]
                     figures["leakage_margin"] = (lowest / figures["leak_v1_a"]
                                                  if figures["leak_v1_a"] > 0 else math.inf)
                     results[index]["figures"][(corner, temp, vdd)] = figures
+
+    # SUPPLY SHIFT AT FIXED BIAS
+    for index in live:
+        try:
+            add_supply_shift(results[index]["figures"], sweeps, index)
+        except Exception as error:
+            results[index]["error"] = f"supply shift: {error}"
 
     # DEVICE FIGURES
     if device_figures is not None:
@@ -173,14 +193,20 @@ def evaluate_batch(batch, build, workers, rated=None, transients=True, device_fi
             except Exception as error:
                 results[index]["error"] = f"device figures: {error}"
 
-    # TRANSIENTS OF THE SURVIVORS
+    # TRANSIENTS AND SPREAD OF THE SURVIVORS
     if not transients:
         return results
-    survivors = [i for i in live if results[i]["error"] is None and (
-        not screen or judge.passes(judge.judge(results[i]["figures"], _screen_bounds(device_figures))))]
+    survivors = []
     for i in live:
-        if i not in survivors and results[i]["error"] is None:
-            results[i]["screened"] = True
+        if results[i]["error"] is not None:
+            continue
+        try:
+            if not screen or judge.passes(judge.judge(results[i]["figures"], _screen_bounds(device_figures))):
+                survivors.append(i)
+            else:
+                results[i]["screened"] = True
+        except judge.JudgeError as error:
+            results[i]["error"] = f"screen: {error}"
     if not survivors:
         return results
     chosen = [batch[i] for i in survivors]
@@ -195,7 +221,18 @@ def evaluate_batch(batch, build, workers, rated=None, transients=True, device_fi
         for kind in ("thd", "step"):
             text, outputs, _ = evaluate.transient_deck(spice.models(corner), chosen, TEMPS, table, kind)
             jobs.append((text, build / f"{kind}_{corner}", outputs))
+    spread_tags = {}
+    for i in survivors:
+        text, outputs, spread_tags[i] = evaluate.spread_deck(
+            evaluate.spread_models(), batch[i], spread_setting(settings, i))
+        jobs.append((text, build / f"spread_{i}", outputs))
     _run_all(jobs, workers)
+    for i in survivors:
+        try:
+            found = evaluate.read_spread(build / f"spread_{i}", evaluate.SPREAD_SEEDS, spread_tags[i])
+            results[i]["figures"][evaluate.SPREAD_POINT].update(found)
+        except Exception as error:
+            results[i]["error"] = f"spread: {error}"
     for corner in CORNERS:
         new_tags = [evaluate.tag(new, vdd) for new in remap for vdd in evaluate.TRANSIENT_VDDS]
         thd = evaluate.read_thd(build / f"thd_{corner}", TEMPS, new_tags)
@@ -207,6 +244,27 @@ def evaluate_batch(batch, build, workers, rated=None, transients=True, device_fi
                     results[old]["figures"][(corner, temp, vdd)].update(thd[(t, temp)])
                     results[old]["figures"][(corner, temp, vdd)].update(step[(t, temp)])
     return results
+
+
+def spread_setting(settings, index):
+    """I_BIAS of the candidate's 100 Hz setting at the point of the spread."""
+    corner, temp, vdd = evaluate.SPREAD_POINT
+    return settings[(corner, evaluate.tag(index, vdd), temp)]["setting"]
+
+
+def add_supply_shift(figures, sweeps, index):
+    """Adds the supply shift from 1.5 V and from 1.4 V at every corner and temperature.
+
+    The 1.5 V figure is taken at the bias of the 1.5 V setting and the 1.4 V figure at that
+    of the 1.4 V setting, each against the supplies above it, from the sweeps."""
+    tags = _tags_of(index)
+    for corner in CORNERS:
+        for temp in TEMPS:
+            for vdd in SHIFT_SUPPLIES:
+                above = [v for v in evaluate.VDDS if v >= vdd]
+                points = [sweeps[corner][(tags[v], temp)] for v in above]
+                bias = figures[(corner, temp, vdd)]["setting_a"]
+                figures[(corner, temp, vdd)]["supply_shift_pct"] = evaluate.supply_shift(points, bias)
 
 
 def _screen_bounds(device_figures):
@@ -249,8 +307,9 @@ def device_figures_from(tables_for):
 
 # RANKING
 # The share and the predictor come from device tables extracted at 1.5 V, so
-# they are judged at 1.5 V alone.
-STRETCH_BOUNDS = tuple(b for b in judge.BOUNDS if b.name not in ("share", "prediction"))
+# they are judged at 1.5 V alone, and the spread is run at 1.5 V alone.
+STRETCH_BOUNDS = tuple(b for b in judge.BOUNDS
+                       if b.name not in ("share", "prediction", "spread", *judge.RANGE))
 
 def verdicts_of(result):
     """Verdicts at 1.5 V (and 1.95 V where a bound asks) and at 1.4 V, or None when not judged."""
@@ -261,20 +320,32 @@ def verdicts_of(result):
 
 
 def rank_key(result):
-    """Feasible points first, then the most 1.4 V bounds met, then the smaller area."""
+    """Feasible points first, the smaller area first among them, then the most 1.4 V bounds met.
+
+    Feasible points of equal area and stretch go by the smaller spread, since the layout
+    draws some larger devices at no cost in area. Points that miss are ranked by the
+    number of bounds they miss, then by area, and the candidate itself breaks the last
+    ties, so the order of evaluation does not matter."""
     main, stretch = verdicts_of(result)
-    area = estimated_area(result["candidate"])
+    c = result["candidate"]
+    area = estimated_area(c)
     if main is None:
-        return (2, 0, 0.0, area)
+        return (2, 0, area, 0, 0.0, c)
     if not judge.passes(main):
-        return (1, len([v for v in main if not v.holds]), 0.0, area)
-    return (0, -sum(v.holds for v in stretch), 0.0, area)
+        return (1, len([v for v in main if not v.holds]), area, 0, 0.0, c)
+    spread = result["figures"][evaluate.SPREAD_POINT]["spread"]
+    return (0, 0, area, -sum(v.holds for v in stretch), spread, c)
 
 
 def estimated_area(candidate):
-    """The larger of the MiM array and the devices, since the array goes over them."""
-    from elbin.sizing import geometry
-    return geometry.cell_area(candidate)
+    """Area in um2 of the cell as the layout module draws it, or infinity where it cannot."""
+    from elbin.layout.synapse import synapse
+    from elbin.primitives import draw
+    from elbin.primitives.draw import LayoutError
+    try:
+        return synapse(draw.new_layout(), candidate).area
+    except LayoutError:
+        return math.inf
 
 
 # OUTPUT
@@ -317,19 +388,34 @@ def read_chosen(path=CHOSEN):
 
 FIGURE_COLUMNS = ("setting_a", "fc_lowest_hz", "gain_lowest", "fc_highest_hz", "shift_pct",
                   "idd_na", "bias_supply_na", "in_head_v", "step_in_min_v", "thd_pct",
-                  "leak_v1_a", "share", "prediction_ratio")
+                  "leak_v1_a", "share", "prediction_ratio", "supply_shift_pct", "spread")
 TRANSIENT_FIGURES = ("thd_pct", "step_in_min_v")
 
 
+def taken_at(name, point):
+    """Whether the figure is measured at the point (corner, temp, vdd) at all."""
+    if name in TRANSIENT_FIGURES:
+        return point[2] in evaluate.TRANSIENT_VDDS
+    if name == "supply_shift_pct":
+        return point[2] in SHIFT_SUPPLIES
+    if name == "spread":
+        return point == evaluate.SPREAD_POINT
+    return True
+
+
 def figures_text(result):
+    """The chosen point's figures, one row a point, with - where a figure is not measured."""
     lines = [HEADER, "corner,temp_c,vdd_v," + ",".join(FIGURE_COLUMNS)]
     for corner in CORNERS:
         for temp in TEMPS:
             for vdd in evaluate.VDDS:
-                figures = result["figures"][(corner, temp, vdd)]
+                point = (corner, temp, vdd)
+                figures = result["figures"][point]
+                missing = [name for name in FIGURE_COLUMNS if taken_at(name, point) and name not in figures]
+                if missing:
+                    raise SearchError(f"no {', '.join(missing)} at {corner} {temp} C {vdd:g} V")
                 lines.append(f"{corner},{temp},{vdd:g}," + ",".join(
-                    "-" if vdd not in evaluate.TRANSIENT_VDDS and name in TRANSIENT_FIGURES
-                    else f"{figures[name]:.4g}" for name in FIGURE_COLUMNS))
+                    f"{figures[name]:.4g}" if taken_at(name, point) else "-" for name in FIGURE_COLUMNS))
     return "\n".join(lines) + "\n"
 
 
@@ -363,6 +449,8 @@ def report_text(chosen, ranked, count, space_note):
     c = chosen["candidate"]
     main, stretch = verdicts_of(chosen)
     lowest, highest = chosen["rated"]
+    mirror_kind, mirror_w, mirror_l = BIAS_MIRROR
+    spread = chosen["figures"][evaluate.SPREAD_POINT]
     lines = [
         "# Sizing search results",
         "",
@@ -383,15 +471,22 @@ def report_text(chosen, ranked, count, space_note):
         f"L {c.follower_l:g} um |",
         f"| C | cap_mim_m3_1 | {c.mim_units} units of {c.mim_unit:g} um by {c.mim_unit:g} um, "
         f"{mim_capacitance(c.mim_unit, c.mim_units) * 1e12:.3f} pF nominal |",
-        f"| bias mirror M_BR, M_B | pfet_01v8 | k_B = {c.k_b} |",
+        f"| bias mirror M_BR, M_B | {mirror_kind} | {MIRROR_FINGERS} fingers of W {mirror_w:g} um, "
+        f"L {mirror_l:g} um for M_BR, k_B = {c.k_b} times that for M_B |",
         "",
         f"The rated I_BIAS runs from {lowest:.3g} A to {highest:.3g} A. "
-        f"The estimated area of C and the devices is {estimated_area(c):.0f} um2.",
+        f"The cell drawn by the layout module at this point is {estimated_area(c):.0f} um2.",
+        "",
+        f"At tt, 27 C and 1.5 V, with I_BIAS held at the {spread['setting_a']:.4g} A of the 100 Hz setting, "
+        f"the corner over the kit's mismatch draws of seeds 1 to {len(evaluate.SPREAD_SEEDS)} has a mean "
+        f"of {spread['spread_mean_hz']:.2f} Hz and a sigma of {spread['spread']:.4f} of the mean.",
         "",
         "## Bounds at 1.5 V and 1.95 V",
         "",
-        "Each figure is the worst over the nine corner and temperature points (ff at 70 C alone for "
-        "the leakage), with its margin to the bound.",
+        "Each figure is the worst over the nine corner and temperature points, with its margin to the "
+        "bound. The leakage is judged at ff and 70 C alone and the spread at tt and 27 C alone. The "
+        "rated range is one figure for the cell and is listed at tt and 27 C. The supply shift is the "
+        "change of the corner from 1.5 V to 1.95 V at the bias of the 1.5 V setting.",
         "",
         "| Bound | Figure | Limit | Worst | Margin | Where | State |",
         "|---|---|---|---|---|---|---|",
@@ -399,7 +494,9 @@ def report_text(chosen, ranked, count, space_note):
         "",
         "## The same bounds at 1.4 V",
         "",
-        "The share and the predictor come from device tables extracted at 1.5 V and are not judged here.",
+        "The share and the predictor come from device tables extracted at 1.5 V and the spread is run "
+        "at 1.5 V alone, so they are not judged here. The supply shift is taken from 1.4 V up to 1.5 V "
+        "and 1.95 V at the bias of the 1.4 V setting.",
         "",
         "| Bound | Figure | Limit | Worst | Margin | Where | State |",
         "|---|---|---|---|---|---|---|",
@@ -411,10 +508,13 @@ def report_text(chosen, ranked, count, space_note):
         "|---|---|---|---|",
     ]
     for rank, result in enumerate(ranked[1:9], 2):
-        lines.append(f"| {rank} | `{result['candidate'].name}` | {estimated_area(result['candidate']):.0f} | "
+        area = estimated_area(result["candidate"])
+        lines.append(f"| {rank} | `{result['candidate'].name}` | "
+                     f"{area:.0f}{'' if math.isfinite(area) else ' (not drawable)'} | "
                      f"{_summary(result)} |")
-    lines += ["", "Points are ranked by whether they meet every bound at 1.5 V and 1.95 V, then by the "
-              "number of bounds they meet at 1.4 V, then by area.", ""]
+    lines += ["", "Points are ranked by whether they meet every bound at 1.5 V and 1.95 V, then by the area "
+              "of the drawn cell, then by the number of bounds they meet at 1.4 V, then by the spread. A "
+              "point that the layout module cannot draw has an infinite area.", ""]
     return "\n".join(lines)
 
 
@@ -444,6 +544,8 @@ def parse(argv):
                         help="re-evaluate the committed chosen point and rewrite its figures")
     parser.add_argument("--evaluate", nargs="+", metavar="NAME",
                         help="evaluate named candidates through the transients and print their bounds")
+    parser.add_argument("--check", metavar="NAME",
+                        help="set the supply shift and the spread of a named candidate against second routes")
     return parser.parse_args(argv)
 
 
@@ -530,6 +632,60 @@ def print_candidates(candidates, build, workers):
     return 0
 
 
+CHECK_SEEDS = tuple(range(1, 201))
+
+
+def check_routes(candidate, build, workers):
+    """Prints the supply shift and the spread of a candidate beside their second routes.
+
+    The shift from the sweeps is set against direct runs at the fixed bias at all nine
+    points, and the 40-seed spread against 200 seeds, written with m and one line a finger."""
+    result = evaluate_batch([candidate], build / "check", workers, transients=False)[0]
+    if result["error"]:
+        raise SearchError(f"{candidate.name}: {result['error']}")
+    figures = result["figures"]
+
+    # DIRECT RUNS AND LONGER SPREADS
+    jobs, tags = [], None
+    for corner in CORNERS:
+        settings = {(temp, vdd): figures[(corner, temp, vdd)]["setting_a"]
+                    for temp in TEMPS for vdd in SHIFT_SUPPLIES}
+        text, outputs, tags = evaluate.shift_deck(spice.models(corner), candidate, TEMPS, settings)
+        jobs.append((text, build / "check" / f"shift_{corner}", outputs))
+    setting = figures[evaluate.SPREAD_POINT]["setting_a"]
+    spreads = {"40 seeds": (evaluate.SPREAD_SEEDS, False), "200 seeds": (CHECK_SEEDS, False),
+               "200 seeds, one line a finger": (CHECK_SEEDS, True)}
+    spread_tags = {}
+    for number, (label, (seeds, apart)) in enumerate(spreads.items()):
+        text, outputs, spread_tags[label] = evaluate.spread_deck(
+            evaluate.spread_models(), candidate, setting, seeds, apart)
+        jobs.append((text, build / "check" / f"spread_{number}", outputs))
+    _run_all(jobs, workers)
+
+    # SUPPLY SHIFT
+    print(f"{candidate.name}: supply shift in %, from the sweeps and run directly")
+    differences = []
+    for corner in CORNERS:
+        direct = evaluate.read_shift(build / "check" / f"shift_{corner}", TEMPS, SHIFT_SUPPLIES, tags)
+        for temp in TEMPS:
+            for vdd in SHIFT_SUPPLIES:
+                corners = direct[(temp, vdd)]
+                run = max(abs(100 * (corners[v] / corners[vdd] - 1)) for v in evaluate.VDDS if v > vdd)
+                swept = figures[(corner, temp, vdd)]["supply_shift_pct"]
+                differences.append(abs(run - swept))
+                print(f"  {corner} {temp} C from {vdd:g} V: {swept:.3f} swept, {run:.3f} direct")
+    print(f"  largest difference {max(differences):.3f} points")
+
+    # SPREAD
+    print(f"{candidate.name}: spread at {_point(evaluate.SPREAD_POINT)}, I_BIAS {setting:.4g} A")
+    for number, (label, (seeds, _)) in enumerate(spreads.items()):
+        found = evaluate.read_spread(build / "check" / f"spread_{number}", seeds, spread_tags[label])
+        error = 1.96 / math.sqrt(2 * (len(seeds) - 1))
+        print(f"  {label}: {found['spread']:.4f} (95% {found['spread'] * (1 - error):.4f} to "
+              f"{found['spread'] * (1 + error):.4f}), mean {found['spread_mean_hz']:.2f} Hz")
+    return 0
+
+
 def main(argv=None):
     args = parse(sys.argv[1:] if argv is None else argv)
     build = args.build.resolve()
@@ -539,6 +695,8 @@ def main(argv=None):
         FIGURES.write_text(figures_text(result))
         print(f"search: chosen point re-evaluated in {time.time() - start:.0f} s, figures in {FIGURES}")
         return 0
+    if args.check:
+        return check_routes(Candidate.from_name(args.check), build, args.jobs)
     if args.evaluate:
         return print_candidates([Candidate.from_name(name) for name in args.evaluate], build, args.jobs)
     ranked, count = search(build, args.jobs)
@@ -551,10 +709,11 @@ def main(argv=None):
     chosen = evaluate_chosen(build, args.jobs, best["candidate"], best["rated"])
     CHOSEN.write_text(chosen_text(best))
     FIGURES.write_text(figures_text(chosen))
-    note = ("The coarse grid covers two quads (W 40 um and 80 um a device), five M_R (four lvt sizes in "
-            "the VPP island and one in the VDD well), three lvt followers (W 40, 80 and 120 um) and two "
-            "sizes of C, with k_B = 1, and two points with a regular follower. Two rounds of refinement "
-            "step each size of the three best points up and down.")
+    note = ("The coarse grid covers two quads of W 160 um a device (fingers of W 10 um and 5 um), five lvt "
+            "M_R in the VPP island (W/L of 0.25 and 0.167 at 8 to 32 times the gate area of W 1 um L 2 um), "
+            "two lvt followers of L 4 um (W/L of 20 and 30) and three sizes of C, with k_B = 1, and two "
+            "points with a regular follower. Two rounds of refinement step each size of the three best "
+            "points up and down. Each point is ranked by the area of the cell that the layout module draws.")
     REPORT.write_text(report_text(chosen, [chosen] + [r for r in ranked[1:]], count, note))
     print(f"search: chose {best['candidate'].name} from {count} candidates in {time.time() - start:.0f} s")
     return 0

@@ -1,12 +1,16 @@
-* synapse reduced to what sits at V0, with six MiM units and no wiring
+* synapse reduced to what sits at V0, with ten MiM units and no wiring
 .subckt synapse VDD VPP VSS IN OUT IBIAS
-X4 OUT v0 VDD VDD sky130_fd_pr__pfet_01v8 ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=1
+X4 OUT v0 VDD VDD sky130_fd_pr__pfet_01v8 ad=1.4 pd=10.28 as=1.4 ps=10.28 w=10 l=1
 X8 v0 VDD sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X20 v0 VDD sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X21 v0 VDD sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X22 v0 VDD sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X23 v0 VDD sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X24 v0 VDD sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X25 v0 VDD sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X26 v0 VDD sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X27 v0 VDD sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X28 v0 VDD sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 Cw0 IN VDD 23f
 Cw1 VDD v9 100f
 Cw2 OUT v9 1.5e-14

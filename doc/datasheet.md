@@ -2,7 +2,7 @@
 
 Written by `make datasheet` (`python -m elbin.datasheet`) from signoff's sign-off run and the runs listed at the end, together with the figures in `doc/datasheet/`. Edit the generator, not this file.
 
-The synapse is a current-mode first-order log-domain lowpass on SKY130. The input current is sunk from IN, the output current is sourced from OUT, and one bias current into IBIAS sets the corner frequency, from 1.85 Hz to 1.10 kHz over the rated bias range at 27 C and 1.5 V. `doc/synapse.md` describes the circuit, its devices and its layout.
+The synapse is a current-mode first-order log-domain lowpass on SKY130. The input current is sunk from IN, the output current is sourced from OUT, and one bias current into IBIAS sets the corner frequency, from 2.14 Hz to 938 Hz over the rated bias range at 27 C and 1.5 V. `doc/synapse.md` describes the circuit, its devices and its layout.
 
 ## Ports
 
@@ -10,12 +10,12 @@ The ports are listed in the order of the schematic's `.subckt` line and of `lef/
 
 | Port | Direction | Use | Layer | Edge | Function | Range |
 |---|---|---|---|---|---|---|
-| VDD | inout | power | met2 | left | positive supply, n-well of the quad and the bias mirror, bottom plate of C | 1.5 V to 1.95 V |
+| VDD | inout | power | met2 | right | positive supply, n-well of the quad and the bias mirror, bottom plate of C | 1.5 V to 1.95 V |
 | VPP | inout | power | met2 | left | n-well of the island that holds M_F and M_R, draws leakage only | VDD - 0.5 V |
 | VSS | inout | ground | met1 | bottom | ground, guard ring and drain of the follower | 0 V |
 | IN | input | signal | met2 | left | input current, sunk by the driver's nfet | 2.5 nA to 75 nA, with IN at 0.15 V or more |
 | OUT | output | signal | met2 | right | output current, sourced into the next stage | follows the input current |
-| IBIAS | input | signal | met2 | right | follower bias reference, sunk by the bias generator | 100 pA to 59 nA |
+| IBIAS | input | signal | met2 | right | follower bias reference, sunk by the bias generator | 120 pA to 53 nA |
 
 ## Operating range
 
@@ -27,41 +27,41 @@ The rows of the specification are judged over the rated range on the extracted c
 | VPP | VDD - 0.5 V | n-well bias only |
 | Temperature | 0 C to 70 C | rows judged at 0, 27, 70 C |
 | Process | tt, ss, ff | corners of every row |
-| I_BIAS | 100 pA to 59 nA | 4.886 nA for the 100 Hz setting at tt, 27 C and 1.5 V |
+| I_BIAS | 120 pA to 53 nA | 5.212 nA for the 100 Hz setting at tt, 27 C and 1.5 V |
 | Input current | 2.5 nA to 75 nA | 10 nA mean on the rows unless they name another |
 
 ## Specification
 
-The table is signoff's own, from `signoff run signoff/synapse.toml` (signoff 1.6c), which ended in SIGNOFF OPEN. Each row gives its worst figure over the corners, temperatures and supplies it names, on the extracted netlist. Stretch rows gate nothing and are printed for information. Rows not met in that run: corner_spread, supply_shift.
+The table is signoff's own, from `signoff run signoff/synapse.toml` (signoff 1.6c), which ended in SIGNOFF PASS. Each row gives its worst figure over the corners, temperatures and supplies it names, on the extracted netlist. Stretch rows gate nothing and are printed for information. Every row that gates the cell is met.
 
 | Row | Condition | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| `tuning_low` | corner frequency at the lowest rated follower bias | at most 20 | 2.344 Hz | ff, 0 C, 1.5 V | met |
-| `tuning_high` | corner frequency at the highest rated follower bias | at least 500 | 779.1 Hz | ss, 70 C, 1.95 V | met |
-| `prediction` | worst ratio, either way, of the sizing model's corner frequency to the simulated one over the rated bias range | at most 1.5 | 1.129 | ff, 0 C | met |
-| `state_shift` | corner shift as the mean input goes from 5 nA to 50 nA, bias held at the 100 Hz setting | at most 10 | 1.218% | ss, 70 C | met |
-| `gain` | passband current gain, nominal devices | at least 0.7, at most 1.4 | 1.001 | ss, 0 C, 1.5 V | met |
+| `tuning_low` | corner frequency at the lowest rated follower bias | at most 20 | 2.405 Hz | ff, 0 C, 1.5 V | met |
+| `tuning_high` | corner frequency at the highest rated follower bias | at least 500 | 798.9 Hz | ss, 70 C, 1.95 V | met |
+| `prediction` | worst ratio, either way, of the sizing model's corner frequency to the simulated one over the rated bias range | at most 1.5 | 1.067 | ff, 0 C | met |
+| `state_shift` | corner shift as the mean input goes from 5 nA to 50 nA, bias held at the 100 Hz setting | at most 10 | 0.9565% | ss, 70 C | met |
+| `gain` | passband current gain, nominal devices | at least 0.7, at most 1.4 | 0.9974 | ss, 0 C, 1.5 V | met |
 | `gain_yield` | share of 40 fixed-seed mismatch samples whose passband gain lies in the window gain_min to gain_max | at least 0.95 | 1 | tt, 0 C (mean of 40 samples) | met |
-| `thd` | input and corner both at 100 Hz, mean input 10 nA, modulation 0.5 | at most 5 | 1.222% | ss, 0 C | met |
-| `lowest_corner` | corner frequency at the lowest rated follower bias setting for long time constants | at most 5 | 2.344 Hz | ff, 0 C | met |
-| `lowest_corner_gain` | passband current gain at that lowest corner | at least 0.8 | 0.953 | ss, 70 C | met |
-| `supply_current` | current from VDD and VPP, bias reference included, at the 100 Hz setting with a 10 nA mean input | at most 100 | 32.45 nA | ss, 70 C | met |
-| `in_headroom` | lowest IN voltage with 75 nA sunk through the nfet mirror at the highest rated follower bias | at least 0.15 | 0.2979 V | ss, 0 C | met |
-| `area` | figure `synapse.area_um2` | at most 2500 | 1817 um2 | the bounding box of synapse | met (stretch) |
-| `noise_knee` | 1/f knee of the output current noise from .noise at the 100 Hz setting | no limit | 11.72 Hz | tt, 27 C | measured (stretch) |
-| `tuning_low_1v4` | as `tuning_low`, at 1.4 V | at most 20 | 2.45 Hz | ff, 0 C, 1.4 V | met (stretch) |
-| `tuning_high_1v4` | as `tuning_high`, at 1.4 V | at least 500 | 929.2 Hz | ss, 70 C, 1.4 V | met (stretch) |
-| `state_shift_1v4` | as `state_shift`, at 1.4 V | at most 10 | 1.082% | ss, 70 C, 1.4 V | met (stretch) |
-| `gain_1v4` | as `gain`, at 1.4 V | at least 0.7, at most 1.4 | 0.9972 | ss, 0 C, 1.4 V | met (stretch) |
+| `thd` | input and corner both at 100 Hz, mean input 10 nA, modulation 0.5 | at most 5 | 1.102% | ss, 0 C | met |
+| `lowest_corner` | corner frequency at the lowest rated follower bias setting for long time constants | at most 5 | 2.405 Hz | ff, 0 C | met |
+| `lowest_corner_gain` | passband current gain at that lowest corner | at least 0.8 | 0.9869 | ss, 70 C | met |
+| `supply_current` | current from VDD and VPP, bias reference included, at the 100 Hz setting with a 10 nA mean input | at most 100 | 32.28 nA | ss, 70 C | met |
+| `in_headroom` | lowest IN voltage with 75 nA sunk through the nfet mirror at the highest rated follower bias | at least 0.15 | 0.2046 V | ss, 0 C | met |
+| `area` | figure `synapse.area_um2` | at most 2500 | 1745 um2 | the bounding box of synapse | met (stretch) |
+| `noise_knee` | 1/f knee of the output current noise from .noise at the 100 Hz setting | no limit | 17.79 Hz | tt, 27 C | measured (stretch) |
+| `tuning_low_1v4` | as `tuning_low`, at 1.4 V | at most 20 | 2.439 Hz | ff, 0 C, 1.4 V | met (stretch) |
+| `tuning_high_1v4` | as `tuning_high`, at 1.4 V | at least 500 | 844.5 Hz | ss, 70 C, 1.4 V | met (stretch) |
+| `state_shift_1v4` | as `state_shift`, at 1.4 V | at most 10 | 0.9388% | ss, 70 C, 1.4 V | met (stretch) |
+| `gain_1v4` | as `gain`, at 1.4 V | at least 0.7, at most 1.4 | 0.9933 | ss, 0 C, 1.4 V | met (stretch) |
 | `gain_yield_1v4` | as `gain_yield`, at 1.4 V | at least 0.95 | 1 | tt, 0 C, 1.4 V (mean of 40 samples) | met (stretch) |
-| `thd_1v4` | as `thd`, at 1.4 V | at most 5 | 1.23% | ss, 0 C, 1.4 V | met (stretch) |
-| `lowest_corner_1v4` | as `lowest_corner`, at 1.4 V | at most 5 | 2.45 Hz | ff, 0 C, 1.4 V | met (stretch) |
-| `lowest_corner_gain_1v4` | as `lowest_corner_gain`, at 1.4 V | at least 0.8 | 0.952 | ss, 70 C, 1.4 V | met (stretch) |
-| `supply_current_1v4` | as `supply_current`, at 1.4 V | at most 100 | 31.99 nA | ss, 70 C, 1.4 V | met (stretch) |
-| `in_headroom_1v4` | as `in_headroom`, at 1.4 V | at least 0.15 | 0.1961 V | ss, 0 C, 1.4 V | met (stretch) |
-| `corner_spread` | sigma over mean of the corner over 40 fixed-seed mismatch samples, bias held at the 100 Hz setting of tt, 27 C and 1.5 V | at most 0.08 | 0.2013 | tt, 27 C (sigma/mean of 40 samples) | missed |
-| `supply_shift` | largest change of the corner, bias held at its 100 Hz setting for the corner's VDD, as VDD rises from the corner's VDD to 1.95 V with VPP = VDD - 0.5 V | at most 10 | 16.16% | ss, 0 C | missed |
-| `supply_shift_1v4` | as `supply_shift`, at 1.4 V | at most 10 | 19.78% | ss, 0 C, 1.4 V | missed (stretch) |
+| `thd_1v4` | as `thd`, at 1.4 V | at most 5 | 1.104% | ss, 0 C, 1.4 V | met (stretch) |
+| `lowest_corner_1v4` | as `lowest_corner`, at 1.4 V | at most 5 | 2.439 Hz | ff, 0 C, 1.4 V | met (stretch) |
+| `lowest_corner_gain_1v4` | as `lowest_corner_gain`, at 1.4 V | at least 0.8 | 0.9836 | ss, 70 C, 1.4 V | met (stretch) |
+| `supply_current_1v4` | as `supply_current`, at 1.4 V | at most 100 | 32.11 nA | ss, 70 C, 1.4 V | met (stretch) |
+| `in_headroom_1v4` | as `in_headroom`, at 1.4 V | at least 0.15 | 0.104 V | ss, 0 C, 1.4 V | missed (stretch) |
+| `corner_spread` | sigma over mean of the corner over 40 fixed-seed mismatch samples, bias held at the 100 Hz setting of tt, 27 C and 1.5 V | at most 0.08 | 0.04662 | tt, 27 C (sigma/mean of 40 samples) | met |
+| `supply_shift` | largest change of the corner, bias held at its 100 Hz setting for the corner's VDD, as VDD rises from the corner's VDD to 1.95 V with VPP = VDD - 0.5 V | at most 10 | 5.827% | ss, 0 C | met |
+| `supply_shift_1v4` | as `supply_shift`, at 1.4 V | at most 10 | 7.157% | ss, 0 C, 1.4 V | met (stretch) |
 
 ## Tuning
 
@@ -73,13 +73,13 @@ Corner frequency against I_BIAS at tt, ss and ff. Made by `signoff sim signoff/d
 
 | Corner | At the lowest rated I_BIAS | At the highest rated I_BIAS | Ratio |
 |---|---|---|---|
-| tt | 2.00 Hz | 1.03 kHz | 514 |
-| ss | 1.85 Hz | 967 Hz | 523 |
-| ff | 2.17 Hz | 1.10 kHz | 506 |
+| tt | 2.22 Hz | 915 Hz | 413 |
+| ss | 2.14 Hz | 890 Hz | 417 |
+| ff | 2.29 Hz | 938 Hz | 409 |
 
 ## Current gain against frequency
 
-The cell is a first-order lowpass for the input current. The figure shows its current gain at the lowest rated I_BIAS, at the 100 Hz setting and at the highest rated I_BIAS, at tt, 27 C and 1.5 V with a 10 nA mean input. The 100 Hz setting is the I_BIAS that the sizing search found for 100 Hz at tt, 4.89 nA, which puts the corner of the extracted cell at 93.0 Hz. Far above the corner the input loop shows as a bump in the gain, whose highest peak the table gives.
+The cell is a first-order lowpass for the input current. The figure shows its current gain at the lowest rated I_BIAS, at the 100 Hz setting and at the highest rated I_BIAS, at tt, 27 C and 1.5 V with a 10 nA mean input. The 100 Hz setting is the I_BIAS that the sizing search found for 100 Hz at tt, 5.21 nA, which puts the corner of the extracted cell at 94.5 Hz. Far above the corner the input loop shows as a bump in the gain, whose highest peak the table gives.
 
 ![Current gain against frequency at three biases.](datasheet/response.png)
 
@@ -87,13 +87,13 @@ Current gain against frequency at three biases. Made by `signoff sim signoff/dat
 
 | I_BIAS | Gain at 0.01 Hz | Corner | Input loop's bump |
 |---|---|---|---|
-| 100 pA | 1.014 | 2.00 Hz | -28.4 dB at 10.6 kHz |
-| 4.89 nA | 1.009 | 93.0 Hz | -26.8 dB at 70.8 kHz |
-| 59 nA | 1.005 | 1.03 kHz | -30.0 dB at 158 kHz |
+| 120 pA | 1.012 | 2.22 Hz | -37.1 dB at 7.94 kHz |
+| 5.21 nA | 1.006 | 94.5 Hz | -41.9 dB at 44.7 kHz |
+| 53 nA | 1.002 | 915 Hz | none |
 
 ## Distortion against corner
 
-I_BIAS is searched for each corner frequency, and a sine at that frequency modulates a 10 nA mean input by 0.5, as in the thd row. THD is taken by FFT of the output current over the last 8 of 12 periods, at 27 C and 1.5 V. The worst figure over the sweep is 1.29%.
+I_BIAS is searched for each corner frequency, and a sine at that frequency modulates a 10 nA mean input by 0.5, as in the thd row. THD is taken by FFT of the output current over the last 8 of 12 periods, at 27 C and 1.5 V. The worst figure over the sweep is 1.32%.
 
 ![THD of the output current against the corner frequency, the input at the corner.](datasheet/distortion.png)
 
@@ -101,13 +101,13 @@ THD of the output current against the corner frequency, the input at the corner.
 
 | Corner frequency | tt | ss | ff |
 |---|---|---|---|
-| 5.00 Hz | 1.28% | 1.29% | 1.28% |
-| 10.0 Hz | 1.25% | 1.25% | 1.24% |
-| 20.0 Hz | 1.20% | 1.22% | 1.20% |
-| 50.0 Hz | 1.13% | 1.15% | 1.12% |
-| 100 Hz | 1.07% | 1.09% | 1.05% |
-| 200 Hz | 0.99% | 1.01% | 0.97% |
-| 500 Hz | 0.87% | 0.90% | 0.84% |
+| 5.00 Hz | 1.32% | 1.32% | 1.32% |
+| 10.0 Hz | 1.26% | 1.27% | 1.26% |
+| 20.0 Hz | 1.20% | 1.21% | 1.19% |
+| 50.0 Hz | 1.08% | 1.09% | 1.06% |
+| 100 Hz | 0.97% | 0.99% | 0.94% |
+| 200 Hz | 0.84% | 0.87% | 0.81% |
+| 500 Hz | 0.69% | 0.73% | 0.66% |
 
 ## Gain over global and mismatch variation
 
@@ -119,7 +119,7 @@ Passband gain of 400 samples, global and mismatch, with the window 0.7 to 1.4 da
 
 | Samples | Inside 0.7 to 1.4 | Yield | Mean | Sigma | Least (seed) | Greatest (seed) |
 |---|---|---|---|---|---|---|
-| 400 | 400 | 100.0% | 1.012 | 0.0191 | 0.9576 (143) | 1.068 (197) |
+| 400 | 400 | 100.0% | 1.009 | 0.0197 | 0.957 (199) | 1.081 (310) |
 
 ## Step response
 
@@ -131,9 +131,9 @@ Input and output current of the step at the 100 Hz setting at tt, 27 C and 1.5 V
 
 | Corner | Delay to half way | Overshoot | Lowest IN |
 |---|---|---|---|
-| tt | 1.38 ms | under 0.001% | 0.517 V |
-| ss | 1.4 ms | under 0.001% | 0.412 V |
-| ff | 1.36 ms | under 0.001% | 0.622 V |
+| tt | 1.54 ms | 0.00686% | 0.424 V |
+| ss | 1.54 ms | 0.00621% | 0.325 V |
+| ff | 1.55 ms | 0.00751% | 0.523 V |
 
 ## Noise
 
@@ -145,13 +145,13 @@ The 1/f and white parts of the output current noise at tt, 27 C and 1.5 V. Made 
 
 | Where | Knee |
 |---|---|
-| tt, 27 C | 11.72 Hz |
-| ss, 27 C | 11.58 Hz |
-| ff, 27 C | 11.91 Hz |
+| tt, 27 C | 17.79 Hz |
+| ss, 27 C | 18.02 Hz |
+| ff, 27 C | 17.57 Hz |
 
 ## Area and layout
 
-The cell is 50.5 um wide and 35.98 um high, 1817 um2 by signoff's bounding box, and its LEF macro is a CLASS BLOCK of that size.
+The cell is 55.58 um wide and 31.39 um high, 1745 um2 by signoff's bounding box, and its LEF macro is a CLASS BLOCK of that size.
 
 ![The layout in the kit's colours, with the wells, diffusion, poly, li1 to met4 and capm shown.](datasheet/layout.png)
 

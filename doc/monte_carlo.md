@@ -2,13 +2,13 @@
 
 # Monte Carlo of the extracted synapse
 
-Written by `make monte-carlo N=400` on 2026-12-23. The run took 2 min 40 s with 2 workers, as the script measured it, and left its decks and outputs in build/monte-carlo/400 and its samples, one line a seed, in build/monte-carlo/400/samples.csv.
+Written by `make monte-carlo N=400` on 2026-12-23. The run took 1 min 43 s with 2 workers, as the script measured it, and left its decks and outputs in build/monte-carlo/400 and its samples, one line a seed, in build/monte-carlo/400/samples.csv.
 
 ## Method
 
 We simulate the netlist that `signoff extract signoff/synapse.toml synapse` writes, with the kit's `mc` section, which draws the process, and `.param MC_MM_SWITCH=1` after it, which adds mismatch. Seeds 1 to 400 run at 1.5 V and 27 C, the supply and temperature of the tt corner in `signoff/synapse.limits.toml`. The seeds are dealt in turn to 2 workers, and each loops over its seeds in one single-threaded ngspice process with `setseed` and `reset`, so the models load once per worker.
 
-The bench is that of the gain bench: I_BIAS at the 100 Hz setting of `benches/synapse_bias.spice` (4.886 nA), 10 nA sunk from IN through the nfet_01v8 W 4 L 2 mirror and OUT into the nfet diode, which vary with the cell. The mirror's output sits at the voltage of IN, so for each seed `benches/input_trim.spice` scales its reference until the stated current flows into IN, and a seed whose measured input lies more than 1% from it fails the run. The gain is the operating point's ratio of the currents at OUT and IN, and the corner is the -3 dB point of one AC sweep (`ac dec 40 10m 10meg`). For seeds 1 to 40 the input carries a 100 Hz sine about the seed's trimmed reference with modulation 0.5, and the THD of the output current is taken over the last 8 of 12 periods.
+The bench is that of the gain bench: I_BIAS at the 100 Hz setting of `benches/synapse_bias.spice` (5.212 nA), 10 nA sunk from IN through the nfet_01v8 W 4 L 2 mirror and OUT into the nfet diode, which vary with the cell. The mirror's output sits at the voltage of IN, so for each seed `benches/input_trim.spice` scales its reference until the stated current flows into IN, and a seed whose measured input lies more than 1% from it fails the run. The gain is the operating point's ratio of the currents at OUT and IN, and the corner is the -3 dB point of one AC sweep (`ac dec 40 10m 10meg`). For seeds 1 to 40 the input carries a 100 Hz sine about the seed's trimmed reference with modulation 0.5, and the THD of the output current is taken over the last 8 of 12 periods.
 
 ## Gain yield
 
@@ -20,13 +20,13 @@ The bench is that of the gain bench: I_BIAS at the 100 Hz setting of `benches/sy
 
 | figure | samples | mean | sigma | min (seed) | max (seed) |
 |---|---|---|---|---|---|
-| gain | 400 | 1.012 | 0.0191 | 0.9576 (143) | 1.068 (197) |
-| corner (Hz) | 400 | 92.26 | 18.1 | 41.4 (102) | 151.3 (311) |
-| THD (%) | 40 | 1.11 | 0.0965 | 0.86 (38) | 1.27 (1) |
-| IN voltage (V) | 400 | 0.73 | 0.00173 | 0.725 (152) | 0.735 (61) |
-| IN current (nA) | 400 | 10.0000001 | 6.77e-08 | 9.99999996 (8) | 10.0000003 (248) |
+| gain | 400 | 1.009 | 0.0197 | 0.957 (199) | 1.081 (310) |
+| corner (Hz) | 400 | 94.62 | 5.11 | 80.88 (55) | 108.1 (199) |
+| THD (%) | 40 | 1 | 0.0353 | 0.928 (4) | 1.09 (26) |
+| IN voltage (V) | 400 | 0.629 | 0.00176 | 0.624 (218) | 0.635 (147) |
+| IN current (nA) | 400 | 10 | 7.03e-08 | 9.99999997 (17) | 10.0000007 (98) |
 
-With both switches off the same bench gives a gain of 1.012, a corner of 93.01 Hz and a THD of 1.11%.
+With both switches off the same bench gives a gain of 1.009, a corner of 94.48 Hz and a THD of 1.01%.
 
 ## Worst samples
 
@@ -34,11 +34,11 @@ The samples nearest the edges of the gain window, by the ratio of the gain to th
 
 | seed | gain | ratio to the edge | corner (Hz) | THD (%) |
 |---|---|---|---|---|
-| 197 | 1.068 | 1.311 | 107.6 | - |
-| 146 | 1.065 | 1.315 | 82.67 | - |
-| 338 | 1.064 | 1.315 | 86.09 | - |
-| 116 | 1.06 | 1.320 | 98.1 | - |
-| 271 | 1.057 | 1.324 | 92.4 | - |
+| 310 | 1.081 | 1.296 | 95.66 | - |
+| 344 | 1.066 | 1.314 | 88.26 | - |
+| 229 | 1.065 | 1.315 | 87.73 | - |
+| 386 | 1.061 | 1.320 | 91.45 | - |
+| 355 | 1.056 | 1.326 | 86.1 | - |
 
 ## Second routes
 
@@ -46,8 +46,8 @@ Each run checks one sample against a second route and fails beyond the tolerance
 
 | check | figure | this run | second route | relative difference | tolerance |
 |---|---|---|---|---|---|
-| seed 7 alone against worker 1's loop | gain | 1.02055718 | 1.02055718 | 0 | 1e-06 |
-| seed 7 alone against worker 1's loop | corner (Hz) | 108.516404 | 108.516404 | 0 | 1e-06 |
-| seed 7 alone against worker 1's loop | IN voltage (V) | 0.726789791 | 0.726789791 | 0 | 1e-06 |
-| seed 7 alone against worker 1's loop | THD (%) | 1.03451035 | 1.03451035 | 0 | 1e-06 |
-| both switches off against signoff sim of the gain bench at tt | gain | 1.01236464 | 1.01236 | 4.6e-06 | 1e-05 |
+| seed 7 alone against worker 1's loop | gain | 0.985020707 | 0.985020707 | 0 | 1e-06 |
+| seed 7 alone against worker 1's loop | corner (Hz) | 91.4000025 | 91.4000025 | 0 | 1e-06 |
+| seed 7 alone against worker 1's loop | IN voltage (V) | 0.628639097 | 0.628639097 | 0 | 1e-06 |
+| seed 7 alone against worker 1's loop | THD (%) | 1.02157202 | 1.02157202 | 0 | 1e-06 |
+| both switches off against signoff sim of the gain bench at tt | gain | 1.00937572 | 1.00938 | 4.2e-06 | 1e-05 |

@@ -21,18 +21,18 @@ The sizes come from `elbin/sizing/chosen.toml`, which `make sizing-search` write
 
 | Device | Type | Drain, gate, source, body | Finger W (um) | L (um) | Fingers |
 |---|---|---|---|---|---|
-| M_IN | pfet_01v8 | IN, V1, VDD, VDD | 5 | 1 | 32 |
-| M_OUT | pfet_01v8 | OUT, V0, VDD, VDD | 5 | 1 | 32 |
-| M_F | pfet_01v8_lvt | VSS, IN, V1, VPP | 10 | 1 | 12 |
-| M_R | pfet_01v8_lvt | V0, IN, V1, VPP | 1 | 2 | 1 |
+| M_IN | pfet_01v8 | IN, V1, VDD, VDD | 10 | 1 | 16 |
+| M_OUT | pfet_01v8 | OUT, V0, VDD, VDD | 10 | 1 | 16 |
+| M_F | pfet_01v8_lvt | VSS, IN, V1, VPP | 20 | 4 | 4 |
+| M_R | pfet_01v8_lvt | V0, IN, V1, VPP | 3 | 18 | 1 |
 | M_BR | pfet_01v8 | IBIAS, IBIAS, VDD, VDD | 2 | 4 | 2 |
 | M_B | pfet_01v8 | V1, IBIAS, VDD, VDD | 2 | 4 | 2 |
 
 | Device | Type | Top plate, bottom plate | Unit (um) | Units |
 |---|---|---|---|---|
-| C | cap_mim_m3_1 | V0, VDD | 10 x 10 | 6 |
+| C | cap_mim_m3_1 | V0, VDD | 10 x 10 | 10 |
 
-The six units of C come to 1.24 pF nominal from the kit's area and edge terms (`elbin.sizing.candidate.mim_capacitance`). The quad's 32 fingers a device are the four units of eight fingers that the layout interleaves, and k_B = 1 gives M_B as many fingers as M_BR.
+The ten units of C come to 2.06 pF nominal from the kit's area and edge terms (`elbin.sizing.candidate.mim_capacitance`). The quad's 16 fingers a device are the four units of four fingers that the layout interleaves, and k_B = 1 gives M_B as many fingers as M_BR. The follower is 4 um long and M_R 18 um long for the rows of the revision for tiling (see below).
 
 ## Schematic and netlist
 
@@ -46,59 +46,65 @@ With `top_is_subckt` set, `build/xschem/synapse.spice` holds the cell as `.subck
 
 ## Layout
 
-`elbin/layout/synapse.py` draws the cell from our primitives with the sizes of `elbin/sizing/chosen.toml`, and `make gds` writes it to `build/gds/synapse.gds` beside the test cells. The floorplan has two wells under one p-tap guard ring on VSS, which is the cell's only substrate tap.
+`elbin/layout/synapse.py` draws the cell from our primitives with the sizes of `elbin/sizing/chosen.toml`, and `make gds` writes it to `build/gds/synapse.gds` beside the test cells. The floorplan has two wells side by side under one p-tap guard ring on VSS, which is the cell's only substrate tap.
 
-- The quad sits at the bottom of the VDD n-well, with the bias mirror above it. The mirror is flipped, so its output faces the V1 line on the left and its diode faces the right. One n-tap ring on VDD encloses both.
-- The follower and M_R sit side by side in the VPP island above, with their source rails in line, so V1 joins them in one met1 line. The island has its own n-tap ring on VPP.
-- The MiM array of two rows of three units lies over both quad rows, the mirror and the lower edge of the island. Its bottom rail lies over the lower side of the VDD ring and is joined to it by a via stack. Its top rail is carried on met4 past the right end of the array, where a stack down to met2 joins V0 at M_R's drain, at capm.2b_a from the bottom plate.
+- The VDD n-well on the right holds the quad, with the bias mirror below it. The mirror is flipped, so its output faces the V1 line on the left and its diode faces the right. One n-tap ring on VDD encloses both.
+- The VPP island on the left holds the follower, with M_R standing on it. A met1 line on the left of the two joins their gate rails (IN) and one on the right their source rails (V1). The island has its own n-tap ring on VPP.
+- The follower and M_R have no end dummies. Neither is matched to another device, and the dummies of a 4 um and an 18 um gate would cost 8.6 um and 37 um of row. The quad's and the mirror's rows keep theirs.
+- The MiM array of two rows of five units lies over both wells. Its bottom rail lies over the lower side of the VDD ring and is joined to it by a via stack. M_R's drain and the top of the GB line each rise to met4 above the array, clear of the bottom plate by capm.2b_a, and drop onto the array's top rail, since all met4 over the array is V0. Each drop is widened until its edges lie m4.5ab or more from the gaps between the array's column straps, which Magic's met4.5a halo check would flag.
 
-The quad's side lines carry V1 and IN up the left on met2 to the follower, and V0 goes up the right on met2 from GB to M_R's drain. IBIAS leaves to the right on met2 and passes under V0 on met1. VSS runs up from the follower's drain on met2 to the upper side of the guard ring. Wires between blocks use li, met1 and met2 only, and met3 and met4 carry only the capacitor's own connections.
+V1 runs on met2 under the quad from the island's V1 line to the quad's GA line, which is carried down to it on met1, and the mirror's output joins it there. IN runs on met2 from the follower's gate rail to the DA line. VDD leaves the quad's source rail to the right on met2 over the VDD ring, OUT leaves the DB line and IBIAS the mirror's gate rail to the right. VSS runs down from the follower's drain on met2 to the lower side of the guard ring. Wires between blocks use li, met1 and met2, and met3 and met4 carry only the capacitor's own connections and the two V0 drops.
 
 | Size | Value |
 |---|---|
-| width | 50.5 um |
-| height | 35.98 um |
-| area | 1817 um2 |
+| width | 55.58 um |
+| height | 31.39 um |
+| area | 1745 um2 |
 
-The sizing search estimated 1207 um2 for the devices in their rings. The drawn cell is larger because the quad sets the width of both wells, so the island holds empty space right of the follower and the VDD well right of the mirror, and the well spacing and the guard ring add a margin all round.
+The array's ten units set the width, so M_R grew from W 2 um L 12 um to W 3 um L 18 um in the search at no cost in area. `python -m elbin.layout.synapse` also draws `synapse_nodiode`, the cell without M_BR whose IBIAS pin is M_B's gate line, for the tile (design review S2). Only the full cell is signed off.
 
 Every port is labelled once in the top cell, on a pin that reaches the cell's edge. Pins on the left and right edges lie at different heights, so two cells placed side by side join no nets. Heights are measured from the lower edge.
 
 | Port | Metal | Edge | Height (um) |
 |---|---|---|---|
 | VSS | met1 | bottom, under the guard ring | 0 to 0.425 |
-| VDD | met2 | left | 8.65 to 8.91 |
-| IN | met2 | left | 11.785 to 12.045 |
-| VPP | met2 | left | 28.22 to 28.48 |
-| OUT | met2 | right | 5.515 to 5.775 |
-| IBIAS | met2 | right | 19.185 to 19.445 |
+| IBIAS | met2 | right | 5.205 to 5.465 |
+| OUT | met2 | right | 11.995 to 12.255 |
+| VPP | met2 | left | 16.14 to 16.4 |
+| VDD | met2 | right | 17.63 to 17.89 |
+| IN | met2 | left | 24.205 to 24.465 |
 
-`tests/test_synapse_layout.py` checks that every vertex is on the grid, that each port is labelled once on metal that reaches the edge, that the guard ring encloses every diffusion and is the only p-tap, that each of the two wells has one closed n-tap ring and the lvt devices have the island to themselves, and that the gates over diffusion are, by W and L, the schematic's fingers and two dummies a row.
+In a 4x4 tile the cells of one row abut, so each cell's IN faces its left neighbour's right edge, where no pin lies at IN's height, and each OUT faces a left edge with no pin at its height. IN and OUT of the inner cells still need channels or met5 to reach the tile's edge, which is the tile's work.
+
+`tests/test_synapse_layout.py` checks that every vertex is on the grid, that each port is labelled once on metal that reaches the edge, that the guard ring encloses every diffusion and is the only p-tap, that each of the two wells has one closed n-tap ring and the lvt devices have the island to themselves, and that the gates over diffusion are, by W and L, the schematic's fingers and two dummies in each row of the quad and the mirror. It also checks that the tile's cell lacks M_BR's two fingers alone and keeps its pins on its edges, and the widening of the V0 drops against the column gaps.
 
 The cell passes DRC in the kit's KLayout deck and in Magic's full rules, LVS with device sizes and pins, and extraction (`taskset -c 2,3 signoff run signoff/synapse.toml --only drc,lvs,pex`). Magic finds 474.9 fF of wiring capacitance.
 
 ## Extracted cell
 
-`signoff run signoff/synapse.toml` on 2026-12-23 judged every row on the netlist that Magic extracts from the layout and ended in SIGNOFF PASS, with DRC, LVS and extraction clean and the planted faults caught. It took 3 min 10 s on two cores as measured by `time taskset -c 0,1 signoff run signoff/synapse.toml`. The table sets the extracted figures beside the schematic-level run of the section below.
+`signoff run signoff/synapse.toml` on 2026-12-23 judged every row of the revised cell (chosen point `q10x1f4_rl3x18vpp_fl20x4f4_c10x10_k1`) on the netlist that Magic extracts from the layout and ended in SIGNOFF PASS, with DRC, LVS and extraction clean and the planted faults caught. The schematic column comes from `signoff sim signoff/synapse.toml tune state gain thd floor supply headroom noise spread sag -j 4 --schematic` on the same day.
 
 | Row | Extracted, worst | Schematic, worst | Limit | Where (extracted) |
 |---|---|---|---|---|
-| tuning_low | 2.34 Hz | 2.54 Hz | at most 20 Hz | ff, 0 C, 1.5 V |
-| tuning_high | 778 Hz | 846 Hz | at least 500 Hz | ss, 70 C, 1.95 V |
-| prediction | 1.129 | 1.074 | at most 1.5 | ff, 0 C |
-| state_shift | 1.24% | 1.44% | at most 10% | ss, 70 C |
-| gain | 1.001 | 1.001 | 0.7 to 1.4 | ss, 0 C, 1.5 V |
+| tuning_low | 2.40 Hz | 2.57 Hz | at most 20 Hz | ff, 0 C, 1.5 V |
+| tuning_high | 799 Hz | 852 Hz | at least 500 Hz | ss, 70 C, 1.95 V |
+| prediction | 1.067 | 1.083 | at most 1.5 | ff, 0 C |
+| state_shift | 0.96% | 1.03% | at most 10% | ss, 70 C |
+| gain | 0.997 | 0.997 | 0.7 to 1.4 | ss, 0 C, 1.5 V |
 | gain_yield | 1 (40 of 40) | 1 | at least 0.95 | every point |
-| thd | 1.22% | 1.31% | at most 5% | ss, 0 C |
-| lowest_corner | 2.34 Hz | 2.54 Hz | at most 5 Hz | ff, 0 C |
-| lowest_corner_gain | 0.953 | 1.002 | at least 0.8 | ss, 70 C |
-| supply_current | 34.2 nA | 33.3 nA | at most 100 nA | ss, 70 C |
-| in_headroom | 0.298 V | 0.300 V | at least 0.15 V | ss, 0 C |
-| in_headroom_1v4 (stretch) | 0.196 V | 0.200 V | at least 0.15 V | ss, 0 C, 1.4 V |
-| area (stretch) | 1817 um2 | | at most 2500 um2 | |
-| noise_knee (stretch) | 11.8 Hz | 10.8 Hz | none | tt, 27 C |
+| thd | 1.10% | 1.15% | at most 5% | ss, 0 C |
+| lowest_corner | 2.40 Hz | 2.57 Hz | at most 5 Hz | ff, 0 C |
+| lowest_corner_gain | 0.987 | 0.987 | at least 0.8 | ss, 70 C |
+| supply_current | 32.3 nA | 31.5 nA | at most 100 nA | ss, 70 C |
+| in_headroom | 0.205 V | 0.205 V | at least 0.15 V | ss, 0 C |
+| corner_spread | 0.0466 | 0.0504 | at most 0.08 | tt, 27 C, 40 samples |
+| supply_shift | 5.83% | 5.83% | at most 10% | ss, 0 C |
+| supply_shift_1v4 (stretch) | 7.16% | 7.16% | at most 10% | ss, 0 C, 1.4 V |
+| in_headroom_1v4 (stretch) | 0.104 V, missed | 0.104 V, missed | at least 0.15 V | ss, 0 C, 1.4 V |
+| area (stretch) | 1745 um2 | | at most 2500 um2 | |
+| noise_knee (stretch) | 17.8 Hz | 16.5 Hz | none | tt, 27 C |
 
-The extracted headroom figures come from the run of `make test` on 2026-12-23 after the headroom bench was trimmed to sink a true 75 nA (design review F4). The schematic's 0.300 V and 0.200 V were measured before the trim, when the bench sank 71.6 nA. Every stretch row at 1.4 V is met on the extracted cell too. At the 100 Hz setting the corner, the passband gain and THD of the extracted cell lie within 10% of the schematic's, so no difference needs a separate account. The corners at the ends of the rated range fall by about 8%, because the extracted cell carries wiring and plate capacitance at V0 that the schematic lacks (Magic finds 475 fF of wiring capacitance over the cell), and the predictor, which knows only C and the gate of M_OUT, reads correspondingly higher. The gain at the lowest bias at ss and 70 C falls from 1.002 to 0.953, still well above its 0.8 limit. Leakage into V0 sets it, since V0 - V1 = UT ln(1 + I_L / G_R). Magic writes the whole junction of a net onto one shorted dummy, and the drain-side dummy of M_R carries the V0 junction a second time. With that dummy's source area and perimeter set to zero in a copy of the extracted netlist, the gain at ss and 70 C came back to 1.008 in a schematic-level ngspice run of the review below.
+Every other stretch row at 1.4 V is met on both. The corners at the ends of the rated range fall by about 6% on the extracted cell, because it carries wiring and plate capacitance at V0 that the schematic lacks, and the predictor, which knows only C, the gate of M_OUT and the drain of M_R, reads correspondingly higher. The revised M_R has no end dummies, so the extracted cell no longer carries V0's junction twice (design review F3), and the gain at the lowest bias at ss and 70 C is 0.987 on both netlists. The noise knee rose from 11.8 Hz on the first cell to 17.8 Hz. The row has no limit, its figure is that of the cell with the bench's nfet sink (design review F7), and the rise was not traced.
 
 ### Input currents of the benches
 
@@ -118,9 +124,63 @@ The sag has a second route in `python -m elbin.check.sag_route`, which runs the 
 
 The step and startup benches, which no row reads, were run on the extracted cell by `signoff sim signoff/synapse.toml BENCH --corner C --at temp=0,27,70 --at vdd=1.4,1.5,1.95` for tt, ss and ff. In the step the lowest IN voltage was 0.281 V at 1.5 V and 0.182 V at 1.4 V (ss, 0 C), with no overshoot above 0.006% of the step. Start-up ended at one operating point from both initial states at every point (spread at most 0.038%) and settled within 352 ms (ss, 27 C, 1.95 V).
 
+### Revision for tiling
+
+The revision holds the two rows with sizes alone. The follower is 4 um long instead of 1 um, M_R has 27 times the gate area of the first cell's at a third of its W/L, the quad's fingers are 10 um wide instead of 5 um, and C has ten units instead of six. The follower and M_R lost their end dummies, and the floorplan puts the VPP island beside the VDD well instead of above it. The topology is unchanged.
+
+#### Spread by device group
+
+`python -m elbin.sizing.spread_study` runs seeds 1 to 40 on the extracted first cell at tt, 27 C and 1.5 V with I_BIAS at `setting_a`, once with mismatch on every device and once with it on each group alone. A group is taken out by giving its kit instances mult = 1e12, which divides their mismatch sigma by a million and leaves their DC unchanged (with every group out the 40 corners lie within 4e-7 of the nominal). The tables are in `doc/spread_study_first_cell.md`.
+
+| Group | Sigma over mean alone | Share of the whole variance |
+|---|---|---|
+| M_R | 0.185 | 92.5% |
+| bias mirror M_BR, M_B | 0.038 | 3.8% |
+| follower M_F | 0.032 | 2.8% |
+| MiM C, quad, dummies, bench sink and load | 0.001 or less | 0.0% |
+| every group | 0.192 | 100% |
+
+On one set of seeds the parts add up to 99.2% of the whole, with 1.0% of cross terms, so the 67% of design review S5 came from mixing seeds. The second route is a hand estimate for M_R from the kit's mismatch constants of its bin. With the gate slope of the probe (n = 1.445) the vth0 and toxe terms give 0.190 against the simulated 0.185. At the first cell's W/L of 0.5, M_R of W 2 um L 4 um and W 3 um L 6 um gave 0.136 and 0.092, more than the square root of the area predicts, because each size falls in another bin of the kit's model with its own mismatch constant. The search therefore measures the spread of every candidate with 40 seeds of the kit's mismatch at tt, 27 C and 1.5 V (`evaluate.spread_deck`) and holds it at 0.07 or less.
+
+#### Supply shift
+
+The follower's drain-induced barrier lowering sets the shift. `python -m elbin.check.sag_route` runs the extracted cell beside a copy whose follower fingers have their drains on a source held at VDD - 1.5 V. On the first cell the free corner fell 15.06% from 1.5 V to 1.95 V and the held one moved by less than 0.01%, and on the revised cell 5.35% and less than 0.01% (both at tt, 27 C, I_BIAS at `setting_a`, 2026-12-23). The variants tried are in `doc/follower_study.md` (schematic runs of `python -m elbin.sizing.follower_study`, worst of tt at 27 C, ss at 0 C and ff at 70 C) and in the named evaluations of `python -m elbin.sizing.search --evaluate` on 2026-12-23 below.
+
+| Variant | Shift from 1.5 V | IN at 75 nA, ss, 0 C (1.5 V / 1.4 V) | Outcome |
+|---|---|---|---|
+| lvt follower, L 1 um, W/L 120 (first cell) | 16.05% | 0.298 / 0.196 V | misses `supply_shift` |
+| L 2 um, W/L 120 | 9.58% | - / 0.174 V | too close to 10% |
+| L 4 um, W/L 120 | 5.77% | - / 0.184 V | ten times the follower's area |
+| L 8 um, W/L 120 | 3.21% | - / 0.173 V | forty times the area |
+| lvt cascode M_C (W/L 114, gate on IN) under a W/L 180 follower | 2.04% | - / 0.199 V | see below |
+| L 2 um, W/L 20 (`q5x1f8_rl2x12vpp_fl10x2f4_c10x9_k1`) | 9.49% | 0.225 V / - | misses the search's 7% |
+| L 3 um, W/L 20 (`q5x1f8_rl2x12vpp_fl15x3f4_c10x9_k1`) | 7.31% | 0.229 V / - | misses the search's 7% |
+| L 4 um, W/L 20 (chosen, `q10x1f4_rl3x18vpp_fl20x4f4_c10x10_k1`) | 5.71% | 0.208 / 0.110 V | met |
+
+The cascode held the shift best and kept the first cell's headroom. With the cascode added to `candidate.subcircuit` in a working copy (M_C of eight fingers of W 10 um L 0.35 um, lvt, in the island), `--evaluate` gave a shift of 1.58% for `q5x1f8_rl3x6vpp_fl10x1f18_c10x6_k1` and 1.53% for `q5x1f8_rl4x8vpp_fl10x1f12_c10x6_k1`, with IN at 0.286 V and 0.280 V. Both missed other bounds. The prediction reached 1.62, past the `prediction` row's 1.5, because the predictor reads the follower's curve with its drain at VSS while the cascode leaves it 0.11 V to 0.16 V of VDS. The state shift reached 5.6% to 5.7% against the search's 5% (the row allows 10%), because the short cascode's own barrier lowering moves the follower's VDS with IN. The highest rated bias reached 73 nA and 93 nA against the generator's 60 nA. The cascode changes the cell's topology and needs a predictor for a cascoded follower, so the revision took the longer follower, and the cascode is left to a later revision. Its working copy was not committed.
+
+#### Search
+
+`make sizing-search` holds each candidate to a spread of 0.07 or less (the row's 0.08 less the 11% error of a sigma from 40 samples), a supply shift of 7% or less at every corner and temperature from 1.5 V, and a rated range inside the bias generator's 100 pA to 60 nA, beside every earlier bound. It ranks the feasible points by the area of the cell that the layout module draws, so a point the floorplan cannot hold is never chosen. A first run on a space of W 5 um quads found no feasible point, the closest being `q5x1f4_rl2x8vpp_fl20x4f6_c10x12_k1` with a spread of 0.074. Named evaluations then showed where the bounds meet (all on 2026-12-23, before the follower's and M_R's end dummies were dropped, which changes their junctions slightly).
+
+| Candidate | Spread | Shift | IN at 1.5 V | Rated I_BIAS | Missed |
+|---|---|---|---|---|---|
+| `q5x1f4_rl2x8vpp_fl20x4f6_c10x12_k1` | 0.074 | 6.34% | 0.204 V | 110 pA to 51 nA | spread |
+| `q5x1f4_rl3x12vpp_fl20x4f6_c10x12_k1` | 0.058 | 6.55% | 0.199 V | 130 pA to 57 nA | headroom bound 0.2 V |
+| `q5x1f8_rl3x12vpp_fl20x4f6_c10x12_k1` | 0.057 | 6.34% | 0.232 V | 140 pA to 61 nA | highest bias |
+| `q5x1f8_rl4x8vpp_fl20x4f12_c10x12_k1` | 0.060 | 6.31% | 0.260 V | 150 pA to 61 nA | highest bias |
+| `q5x1f8_rl3x12vpp_fl20x4f6_c10x9_k1` | 0.058 | 6.34% | 0.243 V | 110 pA to 47 nA | none, but 73 um wide beside the island |
+| `q10x1f4_rl2x12vpp_fl20x4f4_c10x10_k1` | 0.064 | 6.44% | 0.213 V | 100 pA to 47 nA | none |
+
+The W 5 um quad is 47 um wide and leaves no room for the island beside the VDD well, so the search's space took the W 10 um quad of the same W, 26 um wide, and C of nine to twelve units. The ten units of the MiM array then set the cell's width, and the rerun of `make sizing-search` chose `q10x1f4_rl3x18vpp_fl20x4f4_c10x10_k1` over the same point with M_R of W 2 um L 12 um, at the same area, by its smaller spread (0.052 against 0.064).
+
+#### Traded stretch row
+
+The longer follower needs more VSG at the highest rated bias, so IN at 75 nA, ss, 0 C and 1.4 V fell from 0.196 V on the first cell to 0.104 V on the revised one, and the stretch row `in_headroom_1v4` (0.15 V) is missed. Its 1.5 V row holds at 0.205 V. A follower of W/L 30 would have given 0.131 V at 1.4 V on the schematic and a larger cell, and only the cascode above kept 0.199 V.
+
 ## LEF
 
-`make lef` writes `build/lef/synapse.lef` from the built GDS with `python -m elbin.lef`, and the same file is committed as `lef/synapse.lef`. The macro is a CLASS BLOCK of the cell's outline, 50.5 um by 35.98 um. Each port is a PIN on its labelled pin shape, in the schematic's port order, and every other piece of li1 and met1 to met4 is an OBS rectangle on its own layer. The obstructions are the drawn metal itself, so the level above may route through the free tracks of each layer and across the whole cell on met5.
+`make lef` writes `build/lef/synapse.lef` from the built GDS with `python -m elbin.lef`, and the same file is committed as `lef/synapse.lef`. The macro is a CLASS BLOCK of the cell's outline, 55.58 um by 31.39 um. Each port is a PIN on its labelled pin shape, in the schematic's port order, and every other piece of li1 and met1 to met4 is an OBS rectangle on its own layer. The obstructions are the drawn metal itself, so the level above may route through the free tracks of each layer and across the whole cell on met5.
 
 | Pin | Direction | Use | Layer |
 |---|---|---|---|
@@ -135,7 +195,7 @@ Signoff's lef check holds each PIN to the metal of its own net and every drawn m
 
 ## AC testbench
 
-`xschem/tb_synapse_ac.sch` simulates the current gain against frequency at the 100 Hz setting, at tt, 27 C and VDD = 1.5 V. I_BIAS is 4.886 nA, the `setting_a` of that point in `elbin/sizing/chosen_figures.csv`. As in the benches, an nfet_01v8 mirror (W 4 um, L 2 um) fed by a 10 nA source sinks the input from IN through the 0 V source Vin, and OUT drives an nfet_01v8 diode of the same size through the 0 V source Vout. VPP is VDD - 0.5 V. A code block includes `benches/options.spice` and the kit's models, and the control block runs `ac dec 10 0.1 1e5` and prints the -3 dB corner `fc_hz` of the gain i(vout)/i(vin) and its value at 0.1 Hz.
+`xschem/tb_synapse_ac.sch` simulates the current gain against frequency at the 100 Hz setting, at tt, 27 C and VDD = 1.5 V. I_BIAS is 5.212 nA, the `setting_a` of that point in `elbin/sizing/chosen_figures.csv`. As in the benches, an nfet_01v8 mirror (W 4 um, L 2 um) fed by a 10 nA source sinks the input from IN through the 0 V source Vin, and OUT drives an nfet_01v8 diode of the same size through the 0 V source Vout. VPP is VDD - 0.5 V. A code block includes `benches/options.spice` and the kit's models, and the control block runs `ac dec 10 0.1 1e5` and prints the -3 dB corner `fc_hz` of the gain i(vout)/i(vin) and its value at 0.1 Hz.
 
 A designer opens it from the `xschem/` folder with the kit's xschemrc and simulates it in ngspice from xschem's menu:
 
@@ -145,8 +205,8 @@ A designer opens it from the `xschem/` folder with the kit's xschemrc and simula
 
 | Figure | Value |
 |---|---|
-| corner fc_hz | 101.1 Hz |
-| gain at 0.1 Hz | 1.009 |
+| corner fc_hz | 100.9 Hz |
+| gain at 0.1 Hz | 1.006 |
 
 ## Schematic-level sign-off
 
