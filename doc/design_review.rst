@@ -185,7 +185,7 @@ Once the synapse was sized, drawn and signed off, it was read for faults with on
      - moderate
      - The crossings are relabelled in ``doc/synapse.md`` and ``signoff/crossings.toml``. The sizing search should hold its headroom, step, corner and gain bounds at sf and fs as well.
      - ``signoff sim signoff/crossings.toml headroom --corner sf_typical`` and the step bench at sf, 0 C, both at 0.15 V or more at 1.5 V, and a search report with sf and fs points.
-     - Open. With the headroom bench trimmed to a true 75 nA, sf at 0 C gave 0.202 V at 1.5 V and 0.100 V at 1.4 V (``signoff sim`` on 2026-12-23), listed as ``misses:crossing_sf_cold_in_headroom_1v4``. The search has no sf or fs points yet.
+     - Open. On the first cell, with the headroom bench trimmed to a true 75 nA, sf at 0 C gave 0.202 V at 1.5 V and 0.100 V at 1.4 V. On the revised cell the crossings of 2026-12-23 gave 0.112 V at 1.5 V, and at 1.4 V the sink could not reach 75 nA (``doc/synapse.md``, Crossings), listed as ``misses:crossing_sf_cold_in_headroom`` and ``misses:crossing_sf_cold_in_headroom_1v4``. The search has no sf or fs points yet.
    * - F2. A quoted mismatch spread of the gain could not be reproduced
      - A schematic-level run was quoted as spreading the 40 gain samples from 0.78 to 1.30. Runs of the review with the kit's mismatch (mult of 32 on the quad) gave 0.949 to 1.062 on the schematic at tt, ss and ff, and 0.950 to 1.030 on the extracted cell. The quoted spread fits a sigma taken per finger.
      - moderate
@@ -342,3 +342,55 @@ The plan of the second release (the synapse revised for tiling, the neuron, the 
      - The row now states each bias at 1 nA.
      - The neuron's ``rest_current`` row with ILEAK, IREFR and ITHR at 1 nA each.
      - Open until the neuron's schematic and benches run the ``rest_current`` row with each bias at 1 nA.
+
+Review of the revision for tiling
+---------------------------------
+
+The revised synapse (follower 4 um long, M_R of W 3 um and L 18 um, ten MiM units, the island beside the VDD well, no end dummies on the follower and M_R) was read for faults by one reader with only the locked limits of the synapse, the tile and the bias generator, the plan, and the revision's own documents (the synapse note, the search report and the chosen point) to hand. Nine short schematic-level ngspice decks of the candidate's cell were run where a number decided a fault (the review's decks t0, d1, d4, d5 and sa). A first deck reproduced the plan's first-cell figures (100.1 Hz at 1.5 V and 85.06 Hz at 1.95 V against 100.9 Hz and 85.8 Hz). No synapse row failed at a point the revision had left unrun. The review found sound the supply shift (5.83% to 5.84% at 0 C at tt, ss and ff, monotonic in VDD), the headroom at 1.5 V (0.208 V at ss and 0 C), the bias diode's window (0.537 V to 1.023 V over the rated range and the corners, inside 0.5 V to 1.1 V with 37 mV to spare at the low end), the shared M_B gate line of a 16-cell tile (34 uV to 40 uV of movement for a 5 nA to 75 nA step on one input), and the tile's area (16 cells of 1745 um2 leave 4080 um2 of the 32000 um2 row). The sf crossing was found afterwards, when the crossings were run on the extracted cell, and is the first row below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - T1. The headroom at sf and 0 C falls below its row
+     - On the extracted revised cell at sf and 0 C, IN fell to 0.112 V at 1.5 V with 75 nA at the highest rated bias, against the row's 0.15 V, and at 1.4 V the bench's sink could not reach 75 nA. The first cell gave 0.202 V. sf lies outside the specification's corners, so no row fails, but sf is the kit's slowest pfet point. The longer follower needs about 90 mV more VSG at the highest bias.
+     - moderate
+     - The cascoded follower of the follower study (a W/L 180 lvt follower over an lvt cascode with its gate on IN) holds the shift at about 2% and keeps the first cell's headroom. It needs the predictor to read the follower's curve at the cascode's VDS and a longer cascode for the state shift (both measured in the synapse note). The search should also hold its headroom at sf (F1).
+     - The headroom bench at sf, 0 C and 1.5 V at 0.15 V or more on the extracted cell.
+     - Open. ``misses:crossing_sf_cold_in_headroom`` and ``misses:crossing_sf_cold_in_headroom_1v4``.
+   * - T2. Routing on met5 over a cell couples into its V0
+     - The MiM array lies over both wells, and all met4 over it is V0, the integrating node, with nothing above it. The plan still offers met5 over the cells for the inner cells' IN and OUT. In the review's 16-cell tile deck (d4), each fF from a stepped cell's IN to a victim's V0 gave about 0.28% of the victim's output (1.42% for 5 fF at tt and 27 C, 1.44% at ss and 0 C), so the 1% crosstalk row is reached at about 3.5 fF. One met5 line of 1.6 um over 20 um of V0 comes to about 5.5 fF by Magic's plate and fringe coefficients (an estimate, not a run, with the met5 width not looked up in the kit).
+     - moderate
+     - Bring the inner cells' IN and OUT out on met2 in channels between the columns and keep met5 off every V0.
+     - The tile extracted with its coupling capacitance, and its crosstalk row at 0, 27 and 70 C.
+     - Open until the tile is drawn.
+   * - T3. The generator's temperature law was fitted to the first cell
+     - At fixed bias and 1.8 V the revised cell gave 104.06 Hz, 100 Hz and 93.92 Hz at 0, 27 and 70 C (deck d1), against the plan's 105.5 Hz, 100 Hz and 92.8 Hz for the first cell, so it needs a bias that rises about 0.15% a kelvin rather than 0.19%. Keeping the old law leaves about 1% of drift by a linear estimate, well inside the 10% row.
+     - minor
+     - Refit the mix of delta-VBE/R and VBE/R against the revised cell.
+     - The generator's ``temperature_drift`` bench loaded by the revised synapse.
+     - Open until the bias generator is designed.
+   * - T4. The reason given for dropping the dummies did not hold
+     - The synapse note said that neither the follower nor M_R is matched to another device, but the corner is set by M_R's conductance against the follower's curve. The kit's length-of-diffusion terms for these lvt devices are not zero, and with the drawn rows the review's deck d5 put the corner 2.6% above the run without them, and 5.8% above it with dummies drawn. Extraction leaves sa and sb at zero, so signoff does not see it.
+     - minor
+     - The note now gives the pairing and the offset. The offset is the same in every cell, so the bias takes it up and the spread does not change.
+     - The synapse note's layout section.
+     - Closed in the synapse note. The offset itself stays unmeasured on the extracted cell, because the extraction writes no sa and sb.
+   * - T5. Two misses at 1.4 V were left out of the traded row
+     - The note's section on the traded stretch row named only ``in_headroom_1v4``. The search also misses its step bound at 1.4 V (IN at 0.102 V against 0.15 V) and its own 7% supply-shift bound at 1.4 V (7.03%), while the ``supply_shift_1v4`` row holds at 7.16% against 10%.
+     - minor
+     - List both in the section.
+     - The synapse note's section on the traded stretch row.
+     - Closed.
+   * - T6. The spread was split by device group for the first cell only
+     - The bias mirror alone gave 0.038 on the first cell, which would be about half of the revised cell's variance. In the tile M_BR is shared, so its part drops out of the cell-to-cell spread and M_B's part stays.
+     - minor
+     - Run the spread study on the revised cell.
+     - ``python -m elbin.sizing.spread_study`` on the revised extracted cell.
+     - Closed. On 2026-12-23 it gave 0.065 for every group on seeds 1 to 40, with M_R at 44.6%, the bias mirror at 45.7% and the follower at 8.4%, and the parts add up to 98.7% (``doc/spread_study_revised_cell.md``). The hand estimate for M_R was 1.12 times its simulated 0.0434.

@@ -4,7 +4,7 @@ ELBIN designs analog blocks on SKY130 for a neuromorphic sensor group. The first
 
 ## Results
 
-The synapse is drawn, DRC and LVS clean, and judged on its extracted netlist at tt, ss and ff and 0, 27 and 70 C. In `signoff run signoff/synapse.toml` of 2026-12-23 (commit e67b64e) the corner tunes from 2.34 Hz or less to 779 Hz or more over the rated bias of 100 pA to 59 nA, the sizing model predicts it within a ratio of 1.13, and it shifts by 1.22% at most as the mean input goes from 5 nA to 50 nA. THD at the 100 Hz setting is 1.22% at worst, the cell draws 32.4 nA at most with 10 nA in, IN stays at 0.298 V or more with 75 nA sunk, and the cell covers 1817 um2. The two rows added for tiling, `corner_spread` and `supply_shift`, have no bench yet, so that run ended in SIGNOFF OPEN. `doc/datasheet.md` gives the ports, the rows and the curves.
+The synapse is drawn, DRC and LVS clean, and judged on its extracted netlist at tt, ss and ff and 0, 27 and 70 C. In `signoff run signoff/synapse.toml` of 2026-12-23 on the cell revised for tiling (commit 42e6818), which ended in SIGNOFF PASS, the corner tunes from 2.40 Hz or less to 799 Hz or more over the rated bias of 120 pA to 53 nA, the sizing model predicts it within a ratio of 1.07, and it shifts by 0.96% at most as the mean input goes from 5 nA to 50 nA. Over 40 mismatch samples the corner's sigma is 0.047 of its mean, and at fixed bias it moves by 5.8% at most as VDD rises from 1.5 V to 1.95 V. THD at the 100 Hz setting is 1.10% at worst, the cell draws 32.3 nA at most with 10 nA in, IN stays at 0.205 V or more with 75 nA sunk, and the cell covers 1745 um2. The stretch row `in_headroom_1v4` is missed at 0.104 V, the price of the longer follower (see `doc/synapse.md`). `doc/datasheet.md` gives the ports, the rows and the curves.
 
 Three words of the flow have a fixed meaning:
 
@@ -65,15 +65,15 @@ The benches sink IN through an nfet_01v8 mirror, whose output sits at the IN vol
 
 ## Run times
 
-Each time was measured with `time taskset -c A,B COMMAND` on two cores of the 8-core development machine. The first two rows come from one run of `.ci/run` at commit fa5e8c8, which `time` inside the script split into `make` and `make test`.
+Each time was measured with `time taskset -c CORES COMMAND` on the cores that the table gives, of the 8-core development machine. The first two rows come from one run of `.ci/run` at commit fa5e8c8, which `time` inside the script split into `make` and `make test`.
 
 | Command | Cores | Time | Date |
 |---|---|---|---|
 | `bash .ci/run` in a clean clone with an empty HOME (`make` and `make test`) | 2 | 18 min 49 s (9 min 29 s of `make test`) | 2026-12-23 |
 | `make` in a clean clone with an empty HOME | 2 | 9 min 17 s | 2026-12-23 |
 | `signoff run signoff/primitives.toml` | 2 | 30 s | 2026-12-23 |
-| `signoff run signoff/synapse.toml` | 2 | 2 min 50 s | 2026-12-23 |
-| `make sizing-search` in a clean clone | 4 | 14 min 34 s | 2026-12-23 |
+| `signoff run signoff/synapse.toml` | 2 | 2 min 29 s | 2026-12-23 |
+| `make sizing-search SEARCH_JOBS=6` | 6 | 12 min 40 s | 2026-12-23 |
 | `make chosen-check` | 2 | 43 s | 2026-12-23 |
 | `make veriloga-check` after `make test` | 2 | 9.6 s | 2026-12-23 |
 | `make monte-carlo N=40` | 2 | 3 min 15 s | 2026-12-23 |

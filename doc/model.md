@@ -70,15 +70,15 @@ Design review R10 simulated a probe (quad W 20 um L 1 um, lvt M_R W 1 um L 1 um,
 
 ## Chosen point against the extracted cell
 
-For the chosen point, hM is the quad's fit at 5 nA to 15 nA and a is `elbin.sizing.predict.share`, both from the chosen device tables in `elbin/sizing/tables/chosen`. The model figures come from `python -m elbin.model` and the extracted cell's from its thd bench, `signoff sim signoff/synapse.toml thd --corner tt,ss,ff --at temp=27 --at vdd=1.5`, both on 2026-12-23. The bench runs at its own 100 Hz setting with a 10 nA mean input, modulation 0.5 and a 100 Hz sine, and takes the FFT over the last 8 of 12 periods.
+For the chosen point, hM is the quad's fit at 5 nA to 15 nA and a is `elbin.sizing.predict.share`, both from the chosen device tables in `elbin/sizing/tables/chosen`. The model figures come from `python -m elbin.model` (`make model`) and the extracted cell's from its thd bench, `signoff sim signoff/synapse.toml thd --corner tt,ss,ff --at temp=27 --at vdd=1.5`, both on the revised cell at commit 42e6818 on 2026-12-23. The bench runs at its own 100 Hz setting with a 10 nA mean input, modulation 0.5 and a 100 Hz sine, and takes the FFT over the last 8 of 12 periods.
 
 | Corner | hM | a | Model THD (%) | Model THD, a = 0 (%) | Extracted THD (%) | Model less extracted (points) |
 |---|---|---|---|---|---|---|
-| tt | 1.3895 | 0.0091 | 1.68 | 1.58 | 1.08 | +0.60 |
-| ss | 1.3900 | 0.0081 | 1.67 | 1.58 | 1.09 | +0.58 |
-| ff | 1.3891 | 0.0103 | 1.69 | 1.58 | 1.07 | +0.62 |
+| tt | 1.3895 | 0.0092 | 1.68 | 1.58 | 0.97 | +0.71 |
+| ss | 1.3900 | 0.0090 | 1.68 | 1.58 | 0.99 | +0.69 |
+| ff | 1.3891 | 0.0096 | 1.68 | 1.58 | 0.94 | +0.74 |
 
-The model is 0.6 points above the extracted cell at all three corners, and the loading term accounts for 0.1 points of its figure. The sizing study found the same bias at schematic level, where Eq. 15 with the large-signal hM overstated the transient's THD by 0.3 to 1.2 points (`doc/sizing.md`). The slope factors of M_F and M_R in the island are 1.477 and 1.481 at tt and 27 C, so their difference moves tau with the input by well under 1% and does not explain the gap. We have not traced the rest of it, so the model is a bound on the cell's THD rather than a prediction.
+The model is 0.7 points above the extracted cell at all three corners, and the loading term accounts for 0.1 points of its figure. On the first cell the gap was 0.6 points. The sizing study found the same bias at schematic level, where Eq. 15 with the large-signal hM overstated the transient's THD by 0.3 to 1.2 points (`doc/sizing.md`). The slope factors of M_F and M_R in the island are 1.481 and 1.483 at tt and 27 C in the chosen device tables of commit 42e6818, so their difference moves tau with the input by well under 1% and does not explain the gap. We have not traced the rest of it, so the model is a bound on the cell's THD rather than a prediction.
 
 ## Verilog-A view
 
@@ -89,35 +89,35 @@ The model is 0.6 points above the extracted cell at all three corners, and the l
 - An internal node holds VDD - V0, and its equation is the state equation above with the capacitor current C dV/dt, so the internal currents are those of M_R.
 - OUT sources I0M z^(1/hM).
 
-The corner is set from I_BIAS by the relation of the sizing tables. For each corner and temperature, `elbin.model.card` evaluates G_R at 25 biases over the rated range with `elbin.sizing.predict` (the follower curve at k_B I_BIAS, then the resistor curve at that source-gate voltage) and fits ln G_R as a cubic in ln(I_BIAS / 1 nA). The fit stays within 0.15% of the curves and the card generator fails above 1%. C is the MiM array, the gate of M_OUT and the drain of M_R from the tables, as in the predictor, plus the wiring at V0 of the extracted cell, 121.4 fF, which the generator reads from `signoff extract` and checks against the chosen number of MiM units. The weak-inversion loading has no solution once z_in / z passes 1 + 1/a, so the view holds the denominator 1 + a g smoothly above 0.05 to keep Newton on one branch. Steps on the two pins are limited as at a diode, which lets the operating point converge without gmin stepping.
+The corner is set from I_BIAS by the relation of the sizing tables. For each corner and temperature, `elbin.model.card` evaluates G_R at 25 biases over the rated range with `elbin.sizing.predict` (the follower curve at k_B I_BIAS, then the resistor curve at that source-gate voltage) and fits ln G_R as a cubic in ln(I_BIAS / 1 nA). The card generator fails when the fit misses the curves by more than 1% at any corner and temperature, and it wrote every card of the revised cell in `make veriloga-check` on 2026-12-23. C is the MiM array, the gate of M_OUT and the drain of M_R from the tables, as in the predictor, plus the wiring at V0 of the extracted cell, 151.2 fF in `make veriloga-check` on 2026-12-23, which the generator reads from `signoff extract` and checks against the chosen number of MiM units. The weak-inversion loading has no solution once z_in / z passes 1 + 1/a, so the view holds the denominator 1 + a g smoothly above 0.05 to keep Newton on one branch. Steps on the two pins are limited as at a diode, which lets the operating point converge without gmin stepping.
 
-`make veriloga` compiles the view with OpenVAF (`openvaf -E warnings`, so that a warning also fails) into `build/veriloga/synapse.osdi` and writes the cards for tt, ss and ff at 0, 27 and 70 C to `build/veriloga/synapse_models.spice`, named `synapse_CORNER_TEMP`. Neither file is committed. A deck loads the view with `pre_osdi` in a leading `.control` block and includes `benches/options.spice`. The card at tt and 27 C holds these values (`make veriloga` on 2026-12-23).
+`make veriloga` compiles the view with OpenVAF (`openvaf -E warnings`, so that a warning also fails) into `build/veriloga/synapse.osdi` and writes the cards for tt, ss and ff at 0, 27 and 70 C to `build/veriloga/synapse_models.spice`, named `synapse_CORNER_TEMP`. Neither file is committed. A deck loads the view with `pre_osdi` in a leading `.control` block and includes `benches/options.spice`. The card at tt and 27 C holds these values (`make veriloga`, run by `make veriloga-check` at commit 42e6818 on 2026-12-23).
 
 | Parameter | Value |
 |---|---|
 | quad_slope | 1.3895 |
-| share | 0.009103 |
-| input_drop | 0.7897 V |
-| capacitance | 1.7155 pF |
-| conductance_fit0 to 3 | -25.9407, 0.98853, -0.0021121, -0.00040323 |
+| share | 0.009225 |
+| input_drop | 0.8776 V |
+| capacitance | 2.5873 pF |
+| conductance_fit0 to 3 | -25.594, 0.99678, -0.0010779, -0.00043155 |
 
 ## View against the extracted cell
 
 `benches/veriloga.spice` simulates the extracted cell and the view side by side in one ngspice run at tt, 27 C and 1.5 V. Each has its own nfet_01v8 sink and load as in the other benches, and a current-controlled source copies the cell's bias to the view. The deck searches the cell's 100 Hz setting with `benches/corner_search.spice`, runs the 100 Hz sine there, and sweeps both at the lowest and highest rated I_BIAS. Its post, `elbin.post.veriloga`, finds every corner and THD from the raw files and fails with a message when a corner of the view lies more than 10% from the cell's or the THD differs by more than one percentage point. It also fails at any other corner, temperature or supply, since the deck names the card of tt and 27 C.
 
-`make veriloga-check` builds the view and its cards and runs the bench with `signoff sim signoff/synapse.toml veriloga --corner tt --at temp=27`, which simulates the extracted cell. It is part of `make test`. The run on 2026-12-23 gave the figures below.
+`make veriloga-check` builds the view and its cards and runs the bench with `signoff sim signoff/synapse.toml veriloga --corner tt --at temp=27`, which simulates the extracted cell. It is part of `make test`. The run at commit 42e6818 on 2026-12-23 gave the figures below. The search started from `setting_a` (5.212 nA), where the extracted cell's corner was 94.5 Hz, and settled at 5.52 nA.
 
 | Point | I_BIAS | Cell corner (Hz) | View corner (Hz) | Difference | Bound |
 |---|---|---|---|---|---|
-| 100 Hz setting | 5.25 nA | 99.87 | 99.46 | 0.41% | 10% |
-| lowest rated bias | 100 pA | 2.003 | 1.984 | 0.95% | 10% |
-| highest rated bias | 59 nA | 1030.5 | 1028.1 | 0.23% | 10% |
+| 100 Hz setting | 5.52 nA | 99.94 | 99.51 | 0.43% | 10% |
+| lowest rated bias | 120 pA | 2.215 | 2.201 | 0.65% | 10% |
+| highest rated bias | 53 nA | 915.3 | 912.8 | 0.27% | 10% |
 
 | Figure | Cell | View | Difference | Bound |
 |---|---|---|---|---|
-| THD at the 100 Hz setting | 1.08% | 1.66% | +0.57 points | 1 point |
+| THD at the 100 Hz setting | 0.98% | 1.66% | +0.68 points | 1 point |
 
-The view's THD is the model's, 0.6 points above the cell's as in the table of the previous section. Without the wiring at V0 the view's C would be 1.594 pF instead of 1.716 pF, and its corners would read 7.6% high, inside the bound but with little margin. In a clean clone on 2026-12-23, `time taskset -c 4,5 .ci/run` took 7 min 57 s for the whole of `make test`, and `time taskset -c 4,5 make veriloga-check` then took 9.6 s, which includes extracting the cell and writing the cards.
+The view's THD is the model's, 0.7 points above the cell's as in the table of the previous section, which leaves 0.3 points to the bound. Without the wiring at V0 the view's C would be 2.436 pF instead of 2.587 pF. The corners scale as 1/C, so they would rise by 6.2% and lie 5.5% to 5.9% above the cell's (computed from the card and the figures above, not simulated). That is inside the bound, but the wiring is what keeps the view within 1% of the cell.
 
 ## Tests
 
@@ -129,4 +129,4 @@ The view's THD is the model's, 0.6 points above the cell's as in the table of th
 |---|---|
 | `elbin:model:eq15` | `python -m elbin.model` and `tests/test_model.py` on 2026-12-23. They integrate Eq. 15 with the loading term by scipy, give 3.84% from Eq. 8 against the paper's 3.8%, and set the chosen point beside the extracted cell's thd bench at tt, ss and ff |
 | `elbin:model:thd_recomputed` | the recomputation of `python -m elbin.model` on 2026-12-23, with every reading recorded above. No reading gives the paper's 4.2%, and the model reports 1.62% |
-| `elbin:view:veriloga` | `make veriloga-check` on 2026-12-23, which compiled the view with OpenVAF and found it within 0.95% of the extracted cell's corners and 0.57 points of its THD |
+| `elbin:view:veriloga` | `make veriloga-check` on 2026-12-23, which ran the view that OpenVAF had compiled from `veriloga/synapse.va` the same day and found it within 0.65% of the extracted cell's corners and 0.68 points of its THD |

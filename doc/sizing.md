@@ -123,9 +123,17 @@ The evaluation takes three steps, with up to 15 candidates in one deck per proce
 
 The share a = I0R / I0F and the predictor's worst ratio over the rated range come from device tables that `extract_tables` writes for each quad with its followers and resistors. The predictor reads the follower curve at the whole of I_B. Reading it at I_B / (1 + a), as the plan's review item R12 asks, made the prediction worse in a scratch tune run of a W 40 um quad with an lvt M_R of W 2 um and L 1 um and a W 40 um lvt follower (predicted over simulated 0.75 to 0.86 in the island, against 0.997 to 1.010 at the whole I_B). In DC the drain of M_R sits at V1, so M_R carries no current and the follower carries all of I_B.
 
-The bounds are those of issue 10 and `elbin/sizing/judge.py`. Every bound holds at all nine corner and temperature points at 1.5 V, the tuning and gain bounds at 1.95 V too, and the leakage at ff and 70 C. Points that meet every bound are ranked by the number of bounds they meet at 1.4 V, then by area. The area is the larger of the MiM array and the devices drawn by the primitives, since the array sits over the devices.
+The bounds are in `elbin/sizing/judge.py`. Every bound holds at all nine corner and temperature points at 1.5 V, the tuning and gain bounds at 1.95 V too, and the leakage at ff and 70 C. Three bounds came with the revision for tiling.
 
-The committed chosen point and report come from `time taskset -c 2-5 make sizing-search` on 2026-12-23, which evaluated 98 candidates. Rerun in a clean clone, the same command wrote the committed chosen file, figures and report byte for byte in 14 min 34 s on four cores. The report itself carries no time, so that a rerun writes it identically.
+- The spread is the sigma over mean of the corner over seeds 1 to 40 of the kit's mismatch, at tt, 27 C and 1.5 V with I_BIAS held at the candidate's 100 Hz setting (`evaluate.spread_deck`), at most 0.07. It runs for the points that pass the screen, one deck a candidate, so a candidate's draws do not depend on the others in its batch.
+- The supply shift is the largest change of the corner from 1.5 V to 1.8 V and 1.95 V at the bias of the 1.5 V setting, read from the sweeps by log-log interpolation, at most 7% at every point.
+- The rated range must lie inside the bias generator's 100 pA to 60 nA.
+
+Points that meet every bound are ranked by the area of the cell that `elbin/layout/synapse.py` draws for them, then by the number of bounds they meet at 1.4 V, then by the smaller spread. A point the layout module refuses has an infinite area, so it is never chosen.
+
+Each new figure was set against a second route by `python -m elbin.sizing.search --check q10x1f4_rl3x18vpp_fl20x4f4_c10x10_k1` on 2026-12-23. The swept supply shift lies 0.04 to 1.16 points below direct runs at the fixed bias, so the 7% bound stands for about 8.2% run directly, and the worst direct figure from 1.5 V was 6.38% (ss, 0 C). The 40-seed spread of 0.0521 became 0.0548 over 200 seeds with one kit line a device and the kit's m, and 0.0474 over 200 seeds with one line a finger as the extracted layout has it. The 95% intervals of a 40-seed sigma are about 22% wide either way, which is why the bound sits below the row's 0.08.
+
+The committed chosen point and report come from `time taskset -c 2-7 make sizing-search SEARCH_JOBS=6` on 2026-12-23, which evaluated 92 candidates in 760 s on six cores. The report itself carries no time, so that a rerun writes it identically.
 
 ## Open points
 

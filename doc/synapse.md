@@ -11,7 +11,7 @@ The synapse is a current-mode first-order log-domain lowpass after Fig. 7 of Sho
 | VSS | supply | ground and drain of the follower | 0 V |
 | IN | input | input current, sunk by the driver's nfet | 2.5 nA to 75 nA, with IN at 0.15 V or more |
 | OUT | output | output current, sourced into the next stage | follows the input current |
-| IBIAS | input | follower bias reference, sunk by the bias generator | 100 pA to 59 nA |
+| IBIAS | input | follower bias reference, sunk by the bias generator | 120 pA to 53 nA |
 
 The rated range of IBIAS is `lowest_a` to `highest_a` in `elbin/sizing/chosen.toml`.
 
@@ -50,7 +50,7 @@ With `top_is_subckt` set, `build/xschem/synapse.spice` holds the cell as `.subck
 
 - The VDD n-well on the right holds the quad, with the bias mirror below it. The mirror is flipped, so its output faces the V1 line on the left and its diode faces the right. One n-tap ring on VDD encloses both.
 - The VPP island on the left holds the follower, with M_R standing on it. A met1 line on the left of the two joins their gate rails (IN) and one on the right their source rails (V1). The island has its own n-tap ring on VPP.
-- The follower and M_R have no end dummies. Neither is matched to another device, and the dummies of a 4 um and an 18 um gate would cost 8.6 um and 37 um of row. The quad's and the mirror's rows keep theirs.
+- The follower and M_R have no end dummies, because the dummies of a 4 um and an 18 um gate would cost 8.6 um and 37 um of row. The two set the corner together, so their edges matter. A schematic-level run of the review with the kit's length-of-diffusion terms for the drawn rows put the corner 2.6% above the run without them, and 5.8% above it with dummies drawn. Extraction leaves those terms at zero, so signoff does not see the offset. It is the same in every cell, so the bias takes it up and the spread does not change. The quad's and the mirror's rows keep their dummies.
 - The MiM array of two rows of five units lies over both wells. Its bottom rail lies over the lower side of the VDD ring and is joined to it by a via stack. M_R's drain and the top of the GB line each rise to met4 above the array, clear of the bottom plate by capm.2b_a, and drop onto the array's top rail, since all met4 over the array is V0. Each drop is widened until its edges lie m4.5ab or more from the gaps between the array's column straps, which Magic's met4.5a halo check would flag.
 
 V1 runs on met2 under the quad from the island's V1 line to the quad's GA line, which is carried down to it on met1, and the mirror's output joins it there. IN runs on met2 from the follower's gate rail to the DA line. VDD leaves the quad's source rail to the right on met2 over the VDD ring, OUT leaves the DB line and IBIAS the mirror's gate rail to the right. VSS runs down from the follower's drain on met2 to the lower side of the guard ring. Wires between blocks use li, met1 and met2, and met3 and met4 carry only the capacitor's own connections and the two V0 drops.
@@ -142,6 +142,19 @@ The revision holds the two rows with sizes alone. The follower is 4 um long inst
 
 On one set of seeds the parts add up to 99.2% of the whole, with 1.0% of cross terms, so the 67% of design review S5 came from mixing seeds. The second route is a hand estimate for M_R from the kit's mismatch constants of its bin. With the gate slope of the probe (n = 1.445) the vth0 and toxe terms give 0.190 against the simulated 0.185. At the first cell's W/L of 0.5, M_R of W 2 um L 4 um and W 3 um L 6 um gave 0.136 and 0.092, more than the square root of the area predicts, because each size falls in another bin of the kit's model with its own mismatch constant. The search therefore measures the spread of every candidate with 40 seeds of the kit's mismatch at tt, 27 C and 1.5 V (`evaluate.spread_deck`) and holds it at 0.07 or less.
 
+On the revised extracted cell the same study (`doc/spread_study_revised_cell.md`) gave 0.065 for every group together, with M_R at 44.6% of the variance, the bias mirror at 45.7% and the follower at 8.4%, and the parts add up to 98.7%. The hand estimate for M_R (W 3 um L 18 um, another bin) is 0.049 against 0.043 simulated. The spread of one 40-seed draw has a 95% interval of about 22% either way, and the draws of the flow differ.
+
+| Run | Netlist | Seeds | Sigma over mean |
+|---|---|---|---|
+| `signoff run signoff/synapse.toml`, `corner_spread` | extracted | signoff's 40 | 0.0466 |
+| `signoff sim ... spread --schematic` | xschem | signoff's 40 | 0.0504 |
+| `python -m elbin.sizing.spread_study` | extracted | 1 to 40 | 0.0650 |
+| `python -m elbin.sizing.search --check` | search cell, kit's m | 1 to 40 | 0.0521 |
+| the same | search cell, kit's m | 1 to 200 | 0.0548 |
+| the same | search cell, one line a finger | 1 to 200 | 0.0474 |
+
+The 200-seed figures put the cell's spread near 0.05, and the highest 40-seed draw, 0.065, still lies 19% under the row's 0.08. The mirror now carries as much as M_R. In the tile M_BR is shared, so its part drops out of the cell-to-cell spread there (design review T6).
+
 #### Supply shift
 
 The follower's drain-induced barrier lowering sets the shift. `python -m elbin.check.sag_route` runs the extracted cell beside a copy whose follower fingers have their drains on a source held at VDD - 1.5 V. On the first cell the free corner fell 15.06% from 1.5 V to 1.95 V and the held one moved by less than 0.01%, and on the revised cell 5.35% and less than 0.01% (both at tt, 27 C, I_BIAS at `setting_a`, 2026-12-23). The variants tried are in `doc/follower_study.md` (schematic runs of `python -m elbin.sizing.follower_study`, worst of tt at 27 C, ss at 0 C and ff at 70 C) and in the named evaluations of `python -m elbin.sizing.search --evaluate` on 2026-12-23 below.
@@ -176,7 +189,7 @@ The W 5 um quad is 47 um wide and leaves no room for the island beside the VDD w
 
 #### Traded stretch row
 
-The longer follower needs more VSG at the highest rated bias, so IN at 75 nA, ss, 0 C and 1.4 V fell from 0.196 V on the first cell to 0.104 V on the revised one, and the stretch row `in_headroom_1v4` (0.15 V) is missed. Its 1.5 V row holds at 0.205 V. A follower of W/L 30 would have given 0.131 V at 1.4 V on the schematic and a larger cell, and only the cascode above kept 0.199 V.
+The longer follower needs more VSG at the highest rated bias, so IN at 75 nA, ss, 0 C and 1.4 V fell from 0.196 V on the first cell to 0.104 V on the revised one, and the stretch row `in_headroom_1v4` (0.15 V) is missed. Its 1.5 V row holds at 0.205 V. A follower of W/L 30 would have given 0.131 V at 1.4 V on the schematic and a larger cell, and only the cascode above kept 0.199 V. The search's own bounds at 1.4 V are missed for the same reason (`doc/sizing_search.md`): the step's lowest IN (0.102 V against 0.15 V) and the supply shift from 1.4 V (7.03% against the search's 7%, while the `supply_shift_1v4` row holds at 7.16% against 10%). At the sf crossing the same cost takes the 1.5 V headroom below its row (see Crossings).
 
 ## LEF
 
@@ -210,51 +223,35 @@ A designer opens it from the `xschem/` folder with the kit's xschemrc and simula
 
 ## Schematic-level sign-off
 
-`signoff run signoff/synapse.toml` judges every row of the specification on `build/xschem/synapse.spice` while the cell has no layout. The benches in `benches/` sink IN through the nfet_01v8 mirror, load OUT with the nfet_01v8 diode and take their biases from `benches/synapse_bias.spice`, which `make bench-params` writes from the chosen sizing files. The state, thd and step benches find the 100 Hz setting at each point with the secant search of `benches/corner_search.spice`. The run below ended in SIGNOFF OPEN on 2026-12-23, with every row met on the schematic and open only for the extracted cell, in 66 s on two cores as measured by `time taskset -c 0,1 signoff run signoff/synapse.toml`.
+`signoff run signoff/synapse.toml` judges every row on `build/xschem/synapse.spice` while the cell has no layout, and `signoff sim ... --schematic` runs the benches on it afterwards. The benches in `benches/` sink IN through the nfet_01v8 mirror, load OUT with the nfet_01v8 diode and take their biases from `benches/synapse_bias.spice`, which `make bench-params` writes from the chosen sizing files. The state, thd and step benches find the 100 Hz setting at each point with the secant search of `benches/corner_search.spice`. The schematic figures of the revised cell are the schematic column of the table under "Extracted cell".
 
-| Row | Worst on the schematic | Limit | Where |
-|---|---|---|---|
-| tuning_low | 2.54 Hz | at most 20 Hz | ff, 0 C, 1.5 V |
-| tuning_high | 846 Hz | at least 500 Hz | ss, 70 C, 1.95 V |
-| prediction | 1.074 | at most 1.5 | ss, 0 C |
-| state_shift | 1.44% | at most 10% | ss, 70 C |
-| gain | 1.001 | 0.7 to 1.4 | ss, 0 C, 1.5 V |
-| gain_yield | 1 (40 of 40 samples) | at least 0.95 | every point |
-| thd | 1.31% | at most 5% | ss, 0 C |
-| lowest_corner | 2.54 Hz | at most 5 Hz | ff, 0 C |
-| lowest_corner_gain | 1.002 | at least 0.8 | ss, 0 C |
-| supply_current | 33.3 nA | at most 100 nA | ss, 70 C |
-| in_headroom | 0.300 V | at least 0.15 V | ss, 0 C |
-| in_headroom_1v4 (stretch) | 0.200 V | at least 0.15 V | ss, 0 C, 1.4 V |
-| noise_knee (stretch) | 10.6 Hz to 10.9 Hz | none | tt, ss and ff at 27 C |
-
-Every other stretch row at 1.4 V is met as well. The noise knee is that of the cell with the bench's nfet sink, whose 1/f noise dominates, and a run of the noise bench that counted the cell's devices alone gave 0.18 Hz at tt and 27 C. The tune and floor benches also print the peaking of the impedance at IN (`in_peaking_db`), which no row judges. It is about 24 dB at the lowest rated bias, where the input loop rings near 16 kHz.
+The noise knee is that of the cell with the bench's nfet sink, whose 1/f noise dominates. On the first cell a run of the noise bench that counted the cell's devices alone gave 0.18 Hz at tt and 27 C. The tune and floor benches also print the peaking of the impedance at IN (`in_peaking_db`), which no row judges. On the revised cell it reached 17 dB on the extracted netlist and 20 dB on the schematic at the lowest rated bias at ss and 70 C (the floor bench runs of design review F3).
 
 ## Start-up and input step
 
-No row reads the startup and step benches, so signoff does not run them. They were run by `signoff sim signoff/synapse.toml BENCH --corner C --schematic --at temp=0,27,70 --at vdd=1.4,1.5,1.95` for tt, ss and ff on 2026-12-23.
+No row reads the startup and step benches, so signoff does not run them. They were run on the extracted revised cell by `signoff sim signoff/synapse.toml startup step -j 2 --corner tt,ss,ff --at temp=0,27,70 --at vdd=1.4,1.5,1.95` on 2026-12-23.
 
-The startup bench ramps VDD and VPP up in 10 us at the lowest rated I_BIAS, once with V0 and V1 starting at VSS and once at VDD. A log-domain loop can bias itself to an unintended point (Xu and El-Masry, "Synthesis of Log-Domain Filter with Well-Defined Operating Point", Section 1), so both starts are compared. At all 27 points both starts ended at the same operating point, the output currents agreeing within 0.037%, which is the size of the solver's error at the deck's reltol of 1e-5. The output settled to within 1% of its final value in the times below (ms). While V1 is released from VDD, IN is pulled below ground until the nfet sink's drain junction clamps it (down to -0.45 V at ff, 70 C and 1.95 V).
+The startup bench ramps VDD and VPP up in 10 us at the lowest rated I_BIAS, once with V0 and V1 starting at VSS and once at VDD. A log-domain loop can bias itself to an unintended point (Xu and El-Masry, "Synthesis of Log-Domain Filter with Well-Defined Operating Point", Section 1), so both starts are compared. At all 27 points both starts ended at the same operating point, the output currents agreeing within 0.042%, which is the size of the solver's error at the deck's reltol of 1e-5. The output settled to within 1% of its final value in the times below (ms). While V1 is released from VDD, IN is pulled below ground until the nfet sink's drain junction clamps it, down to -0.69 V at tt, 70 C and 1.95 V. That is the bench's sink, not the cell.
 
 | Corner | 0 C, 1.4 / 1.5 / 1.95 V | 27 C | 70 C |
 |---|---|---|---|
-| tt | 250 / 256 / 280 | 265 / 271 / 297 | 278 / 284 / 307 |
-| ss | 273 / 280 / 306 | 289 / 296 / 327 | 301 / 308 / 335 |
-| ff | 226 / 232 / 256 | 242 / 248 / 272 | 256 / 262 / 283 |
+| tt | 266 / 263 / 260 | 274 / 274 / 270 | 280 / 278 / 275 |
+| ss | 278 / 278 / 269 | 285 / 285 / 282 | 290 / 288 / 284 |
+| ff | 253 / 252 / 248 | 264 / 264 / 258 | 270 / 270 / 264 |
 
-The step bench steps the input from 5 nA to 75 nA and back at the 100 Hz setting and at the highest rated I_BIAS. The lowest IN voltage was 0.284 V at 1.5 V and 0.184 V at 1.4 V, both at ss and 0 C. The output showed no overshoot above 0.0005% of the step, and the delay to half way was 1.39 ms to 1.49 ms, set by the 100 Hz corner.
+The step bench steps the input from 5 nA to 75 nA and back at the 100 Hz setting and at the highest rated I_BIAS. The lowest IN voltage was 0.195 V at 1.5 V and 0.095 V at 1.4 V, both at ss and 0 C, against 0.284 V and 0.184 V on the first cell's schematic, which follows from the longer follower's larger VSG (see the traded stretch row above). The output showed no overshoot above 0.0076% of the step, and the delay to half way was 1.51 ms to 1.60 ms, set by the 100 Hz corner.
 
 ## Crossings
 
-Before the corners count as closed, the short benches (gain, headroom and tune) were run once on the schematic at the crossings that the specification's ranges allow, outside CI. `signoff/crossings.toml` adds six corners to the synapse's configuration, and each was run by `signoff sim signoff/crossings.toml BENCH --corner C --schematic --at vdd=1.4,1.5` on 2026-12-23, at 0, 27 and 70 C because the rows name those temperatures. The headroom column was run again after the headroom bench was trimmed to sink a true 75 nA (design review F4). The resistor and capacitor corners (res and cap) move the MiM capacitance, which the specification's own corners leave at its typical value.
+Before the corners count as closed, the short benches and the two benches of the rows for tiling were run once on the extracted revised cell at the crossings that the specification's ranges allow, outside CI. `signoff/crossings.toml` adds six corners to the synapse's configuration, and all were run by `signoff sim signoff/crossings.toml gain headroom tune sag spread -j 2 --corner ss_high_cold,ss_low_cold,ff_low_hot,ff_high_hot,sf_typical,fs_typical --at vdd=1.4,1.5` on 2026-12-23, at 0, 27 and 70 C because the rows name those temperatures. The resistor and capacitor corners (res and cap) move the MiM capacitance, which the specification's own corners leave at its typical value. The prediction is read at 1.5 V only, where its device tables are extracted. The spread holds I_BIAS at the tt setting, so at the other corners it is the spread of whatever corner that bias gives.
 
-| Crossing | Process, passives | tuning_low worst | tuning_high worst | in_headroom at 1.5 V / 1.4 V | gain | prediction |
-|---|---|---|---|---|---|---|
-| slow and cold, largest C | ss, high | 2.03 Hz | 883 Hz | 0.298 / 0.196 V | 0.997 to 1.017 | 1.045 to 1.071 |
-| slow transistors, smallest C | ss, low | 2.49 Hz | 1079 Hz | 0.298 / 0.196 V | 0.997 to 1.017 | 1.173 to 1.202 |
-| fast and hot, smallest C | ff, low | 2.95 Hz | 1227 Hz | 0.508 / 0.406 V | 1.007 to 1.030 | 1.069 to 1.132 |
-| fast transistors, largest C | ff, high | 2.41 Hz | 1004 Hz | 0.508 / 0.406 V | 1.007 to 1.030 | 1.122 to 1.149 |
-| fast nfets, slow pfets | sf, typical | 2.05 Hz | 924 Hz | 0.202 / 0.100 V | 0.995 to 1.015 | 1.053 to 1.102 |
-| slow nfets, fast pfets | fs, typical | 2.95 Hz | 1175 Hz | 0.609 / 0.507 V | 1.009 to 1.035 | 1.015 to 1.021 |
+| Crossing | Process, passives | tuning_low worst | tuning_high worst | in_headroom at 1.5 V / 1.4 V | gain | prediction | corner_spread | supply_shift from 1.5 V / 1.4 V |
+|---|---|---|---|---|---|---|---|---|
+| slow and cold, largest C | ss, high | 2.04 Hz | 754 Hz | 0.205 / 0.104 V | 0.993 to 1.015 | 1.169 to 1.176 | 0.0467 | 5.82% / 7.15% |
+| slow transistors, smallest C | ss, low | 2.51 Hz | 929 Hz | 0.205 / 0.104 V | 0.993 to 1.015 | 1.057 to 1.099 | 0.0467 | 5.83% / 7.16% |
+| fast and hot, smallest C | ff, low | 2.71 Hz | 972 Hz | 0.403 / 0.302 V | 1.003 to 1.027 | 1.046 to 1.125 | 0.0465 | 5.80% / 7.13% |
+| fast transistors, largest C | ff, high | 2.20 Hz | 790 Hz | 0.403 / 0.302 V | 1.003 to 1.027 | 1.140 to 1.182 | 0.0465 | 5.80% / 7.12% |
+| fast nfets, slow pfets | sf, typical | 2.22 Hz | 832 Hz | 0.112 V / no figure | 0.991 to 1.012 | 1.056 to 1.060 | 0.0470 | 5.88% / 7.23% |
+| slow nfets, fast pfets | fs, typical | 2.48 Hz | 877 Hz | 0.500 / 0.399 V | 1.006 to 1.031 | 1.060 to 1.073 | 0.0463 | 5.74% / 7.06% |
 
-The kit's library header names sf as slow nfets and fast pfets, but its sf parameter file makes the pfets slower than at ss (the lvt pfet's threshold shift is -0.149 against -0.090 at ss) and the nfets fast, so for this all-pfet cell sf is the slowest process point. Every row holds at every crossing at 1.5 V. The tightest figure is the voltage at IN at sf and 0 C, 0.202 V at 1.5 V against the row's 0.15 V. At 1.4 V it falls to 0.100 V, so the stretch row `in_headroom_1v4` would miss at that crossing. The case is listed as `misses:crossing_sf_cold_in_headroom_1v4` in `signoff/pending`. The predictor takes the typical MiM capacitance, so it reads up to 1.20 where the capacitors are at their low corner, within the row's 1.5. The tune bench's prediction needs device tables at each process corner, so `make chosen-tables` writes them for sf and fs as well.
+The kit's library header names sf as slow nfets and fast pfets, but its sf parameter file makes the pfets slower than at ss (the lvt pfet's threshold shift is -0.149 against -0.090 at ss) and the nfets fast, so for this all-pfet cell sf is the slowest process point. Both rows for tiling hold at every crossing, and so does every other row except the headroom at sf and 0 C. There IN fell to 0.112 V at 1.5 V with 75 nA at the highest rated bias, below the row's 0.15 V, and at 1.4 V the bench's sink could not reach 75 nA at all (70.0 nA after four trims, so the run stopped). The first cell gave 0.202 V and 0.100 V there. The longer follower's larger VSG costs the 90 mV, as in the traded stretch row above. sf lies outside the specification's corners, so no row fails, and the case is listed as `misses:crossing_sf_cold_in_headroom` and `misses:crossing_sf_cold_in_headroom_1v4` in `signoff/pending`. The cascoded follower of `doc/follower_study.md` keeps the first cell's headroom and is the fix we would try next (design review, revision for tiling).
