@@ -120,7 +120,7 @@ DATASHEET_DISTORTION_HZ := 5 10 20 50 100 200 500   # runs.DISTORTION_HZ of the 
 $(DATASHEET_SAMPLES): build/gds/.done build/xschem/synapse.spice $(VENV)/.done
 	$(MAKE) monte-carlo N=400
 datasheet: signoff-synapse $(DATASHEET_SAMPLES)
-	$(PY) -m elbin.datasheet --jobs $(DATASHEET_JOBS)
+	$(PY) -m elbin.datasheet --block synapse --jobs $(DATASHEET_JOBS)
 	$(PY) -m elbin.check.inputs build/datasheet/tune/spec tune
 	$(PY) -m elbin.check.inputs build/datasheet/response/spec response
 	$(PY) -m elbin.check.inputs build/datasheet/step/spec step

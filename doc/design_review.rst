@@ -201,7 +201,7 @@ Once the synapse was sized, drawn and signed off, it was read for faults with on
    * - F4. The headroom bench sank less than 75 nA
      - At IN's low voltage the bench's nfet mirror sank 71.6 nA at ss, 0 C and 1.5 V, and 67.9 nA at sf, 0 C and 1.4 V, instead of 75 nA.
      - minor
-     - ``benches/headroom.spice`` scales its reference until 75 nA flows into IN, fails the run when four trims do not reach it within 0.1%, and prints ``sunk_na``.
+     - ``benches/synapse/headroom.spice`` scales its reference until 75 nA flows into IN, fails the run when four trims do not reach it within 0.1%, and prints ``sunk_na``.
      - The headroom bench printing ``sunk_na = 75`` beside ``in_min_v``.
      - Closed. ``signoff sim`` on 2026-12-23 gave 0.298 V at ss, 0 C and 1.5 V and 0.196 V at 1.4 V on the schematic, with 75 nA sunk.
    * - F5. The quad's centre n-tap is tied to VDD through the well only

@@ -10,6 +10,7 @@ from elbin.primitives.guard_ring import guard_ring, least_margin
 from elbin.primitives.mim_array import mim_array
 from elbin.primitives.nwell_island import nwell_island
 from elbin.primitives.mirror import mirror
+from elbin.primitives.nfet import nfet
 from elbin.primitives.pfet import pfet
 from elbin.primitives.pnp_05v5 import pnp_05v5
 from elbin.primitives.quad import quad
@@ -29,6 +30,16 @@ PFET_CELLS = {
     "tc_pfet_lvt_w0p42_l0p35_f8": ("plain", "pfet_01v8_lvt", 0.42, 0.35, 8, True),
     "tc_pfet_lvt_w10_l4_f1": ("plain", "pfet_01v8_lvt", 10.0, 4.0, 1, False),
     "tc_pfet_lvt_w1_l1_f5": ("plain", "pfet_01v8_lvt", 1.0, 1.0, 5, False),
+}
+
+# name: (W, L, fingers, dummies), each inside a p-tap guard ring on VSS, its body
+NFET_CELLS = {
+    "tc_nfet_f1": (1.0, 0.5, 1, False),
+    "tc_nfet_f4_dummy": (2.0, 1.0, 4, True),
+    "tc_nfet_w0p42_l0p15_f1": (0.42, 0.15, 1, True),
+    "tc_nfet_w5_l0p5_f3": (5.0, 0.5, 3, True),
+    "tc_nfet_w10_l4_f8": (10.0, 4.0, 8, True),
+    "tc_nfet_w2_l0p155_f2": (2.0, 0.155, 2, False),
 }
 
 # name: (unit W, unit L, rows, columns, pfet test cell drawn under the array)
@@ -166,6 +177,38 @@ def _draw_pfet(layout, top, arrangement, device_name, w, l, fingers, dummies, ma
     return device
 
 
+def build_nfet_cell(layout, name):
+    return draw_nfet_cell(layout, name, *NFET_CELLS[name])
+
+
+def draw_nfet_cell(layout, name, w, l, fingers, dummies, margin=None):
+    top = layout.create_cell(name)
+    device = nfet(layout, w, l, fingers, dummies=dummies)
+    _place(top, device.cell)
+    for net in ("D", "G", "S"):
+        _label_rail(top, net, device.rails[net])
+    _substrate_ring(top, layout, margin)
+    return top
+
+
+def _substrate_ring(top, layout, margin=None):
+    """p-tap guard ring round everything drawn so far, labelled VSS, the nfets' body."""
+    least = least_margin()
+    if margin is None:
+        margin = least
+    draw.check_finite(("guard margin", margin))
+    if margin < least - 1e-9:
+        raise LayoutError(f"guard margin {margin} um is under psdm.1 + psd.5a ({least} um)")
+    inside = top.dbbox()
+    x1, y1 = tech.snap(inside.left - margin), tech.snap(inside.bottom - margin)
+    x2, y2 = tech.snap(inside.right + margin), tech.snap(inside.top + margin)
+    ring = guard_ring(layout, round(x2 - x1, 4), round(y2 - y1, 4))
+    _place(top, ring.cell, x1, y1)
+    bottom = ring.ring[0]
+    _label_rail(top, "VSS", ("met1", db.DBox(bottom.left + x1, bottom.bottom + y1,
+                                               bottom.right + x1, bottom.top + y1)))
+
+
 # name: (unit W, L, fingers per unit)
 QUAD_CELLS = {
     "tc_quad_w2_l2": (2.0, 2.0, 2),
@@ -203,6 +246,27 @@ def build_mirror_cell(layout, name):
 
 def draw_mirror_cell(layout, name, w, l, ratio, device="pfet_01v8"):
     return _ringed(layout, name, mirror(layout, w, l, ratio, device))
+
+
+# name: (unit W, L, ratio), inside a p-tap guard ring on VSS, the body
+NMIRROR_CELLS = {
+    "tc_nmirror_1to1": (2.0, 1.0, 1),
+    "tc_nmirror_1to4": (2.0, 1.0, 4),
+}
+
+
+def build_nmirror_cell(layout, name):
+    return draw_nmirror_cell(layout, name, *NMIRROR_CELLS[name])
+
+
+def draw_nmirror_cell(layout, name, w, l, ratio):
+    top = layout.create_cell(name)
+    device = mirror(layout, w, l, ratio, "nfet_01v8")
+    _place(top, device.cell)
+    for net, rail in device.rails.items():
+        _label_rail(top, net, rail)
+    _substrate_ring(top, layout)
+    return top
 
 
 def build_mim_cell(layout, name):
@@ -276,7 +340,9 @@ def build_pnp_cell(layout, name):
 # TABLE OF TEST CELLS
 # Each builder draws the named top cell into the layout it is given.
 TEST_CELLS = {name: build_pfet_cell for name in PFET_CELLS}
+TEST_CELLS.update({name: build_nfet_cell for name in NFET_CELLS})
 TEST_CELLS.update({name: build_quad_cell for name in QUAD_CELLS})
+TEST_CELLS.update({name: build_nmirror_cell for name in NMIRROR_CELLS})
 TEST_CELLS.update({name: build_mirror_cell for name in MIRROR_CELLS})
 TEST_CELLS.update({name: build_mim_cell for name in MIM_CELLS})
 TEST_CELLS.update({name: build_resistor_cell for name in RESISTOR_CELLS})
@@ -289,6 +355,11 @@ def build_swept_cell(layout, name):
         arrangement = "plain" if kind == "pfet" else kind
         return draw_pfet_cell(layout, name, arrangement, p["device"], p["w"], p["l"],
                               p["fingers"], bool(p["dummies"]), p.get("margin"))
+    if kind == "nfet":
+        return draw_nfet_cell(layout, name, p["w"], p["l"], p["fingers"], bool(p["dummies"]),
+                              p["margin"])
+    if kind == "nmirror":
+        return draw_nmirror_cell(layout, name, p["w"], p["l"], p["ratio"])
     if kind == "quad":
         return draw_quad_cell(layout, name, p["w"], p["l"], p["fingers"])
     if kind == "mim":

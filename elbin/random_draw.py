@@ -24,6 +24,7 @@ REASONS_SHOWN = 3                       # reasons printed for each failing check
 DEVICES = ("pfet_01v8", "pfet_01v8_lvt")
 WIDTH = (0.42, 20.0)
 LENGTH = (0.35, 8.0)
+NFET_LENGTH = (0.15, 8.0)
 FINGERS = (1, 10)
 MARGIN = (0.505, 5.0)
 RATIO = (1, 8)
@@ -61,6 +62,16 @@ def draw_parameters(generator, kind):
                  "dummies": generator.randint(0, 1)}
         if kind != "pfet":
             drawn["margin"] = _on_grid(generator, *MARGIN)
+    elif kind == "nfet":
+        drawn = {"w": _on_grid(generator, *WIDTH),
+                 "l": _on_grid(generator, *NFET_LENGTH),
+                 "fingers": generator.randint(*FINGERS),
+                 "dummies": generator.randint(0, 1),
+                 "margin": _on_grid(generator, *MARGIN)}
+    elif kind == "nmirror":
+        drawn = {"w": _on_grid(generator, *WIDTH),
+                 "l": _on_grid(generator, *NFET_LENGTH),
+                 "ratio": generator.randint(*RATIO)}
     elif kind == "quad":
         drawn = {"w": _on_grid(generator, *WIDTH),
                  "l": _on_grid(generator, *LENGTH),
@@ -89,6 +100,11 @@ def draw_cell(layout, name, kind, p):
         arrangement = "plain" if kind == "pfet" else kind
         return cells.draw_pfet_cell(layout, name, arrangement, p["device"], p["w"], p["l"],
                                     p["fingers"], bool(p["dummies"]), p.get("margin"))
+    if kind == "nfet":
+        return cells.draw_nfet_cell(layout, name, p["w"], p["l"], p["fingers"], bool(p["dummies"]),
+                                    p["margin"])
+    if kind == "nmirror":
+        return cells.draw_nmirror_cell(layout, name, p["w"], p["l"], p["ratio"])
     if kind == "quad":
         return cells.draw_quad_cell(layout, name, p["w"], p["l"], p["fingers"])
     if kind == "mirror":

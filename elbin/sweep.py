@@ -11,8 +11,10 @@ KINDS = {
                "margin": float},
     "guard": {"device": str, "w": float, "l": float, "fingers": int, "dummies": int,
               "margin": float},
+    "nfet": {"w": float, "l": float, "fingers": int, "dummies": int, "margin": float},
     "quad": {"w": float, "l": float, "fingers": int},
     "mirror": {"w": float, "l": float, "ratio": int},
+    "nmirror": {"w": float, "l": float, "ratio": int},
     "mim": {"w": float, "l": float, "rows": int, "columns": int},
     "res": {"w": float, "l": float},
 }
@@ -81,6 +83,15 @@ def schematic(name, kind, parameters):
         lines.append(f".subckt {name} D G S {body} VSS")
         lines.append(f"XM1 D G S {body} sky130_fd_pr__{p['device']} "
                      f"W={_number(p['w'])} L={_number(p['l'])} m={p['fingers']}")
+    elif kind == "nfet":
+        lines.append(f".subckt {name} D G S VSS")
+        lines.append(f"XM1 D G S VSS sky130_fd_pr__nfet_01v8 W={_number(p['w'])} L={_number(p['l'])} "
+                     f"m={p['fingers']}")
+    elif kind == "nmirror":
+        size = f"W={_number(p['w'])} L={_number(p['l'])}"
+        lines.append(f".subckt {name} IN OUT S VSS")
+        lines.append(f"XMR IN IN S VSS sky130_fd_pr__nfet_01v8 {size} m=2")
+        lines.append(f"XMO OUT IN S VSS sky130_fd_pr__nfet_01v8 {size} m={2 * p['ratio']}")
     elif kind == "quad":
         size = f"W={_number(p['w'])} L={_number(p['l'])} m={4 * p['fingers']}"
         lines.append(f".subckt {name} GA GB DA DB S B VSS")

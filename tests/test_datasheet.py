@@ -3,9 +3,10 @@ import json
 import pytest
 from matplotlib.figure import Figure
 
-from elbin.datasheet import __main__ as datasheet
+from elbin.datasheet import __main__ as generator
 from elbin.datasheet import figures, runs
-from elbin.datasheet.__main__ import agree, condition, loop_bump, monte_carlo
+from elbin.datasheet import synapse as datasheet
+from elbin.datasheet.synapse import agree, condition, loop_bump, monte_carlo
 from elbin.datasheet.spec import (DatasheetError, place, read_report, read_table, read_values,
                                   spec_rows)
 from elbin.monte_carlo import report as monte_carlo_report
@@ -281,7 +282,7 @@ def test_datasheet_fails_before_its_runs_without_the_monte_carlo(tmp_path, monke
     monkeypatch.setattr(datasheet, "MONTE_CARLO_REPORT", report)
     monkeypatch.setattr(datasheet, "write", lambda found: pytest.fail("the datasheet was written"))
     monkeypatch.setattr(runs, "run", lambda one, jobs: pytest.fail("a run started"))
-    assert datasheet.main([]) == 1
+    assert generator.main(["--block", "synapse"]) == 1
     error = capsys.readouterr().err
     assert error.startswith("datasheet: ") and message in error
 
@@ -290,3 +291,15 @@ def test_monte_carlo_histogram_within_the_size_limit(tmp_path):
     path = figures.gain_histogram(tmp_path / "gain_histogram.png", [0.98, 1.0, 1.01, 1.02, 1.05], 0.7, 1.4,
                                   "make monte-carlo N=400 on 2026-12-23")
     assert 0 < path.stat().st_size <= figures.LARGEST_BYTES
+
+
+@pytest.mark.parametrize("argv, message", [
+    ([], "the following arguments are required: --block"),
+    (["--block", "neuron"], "invalid choice: 'neuron'"),
+])
+def test_datasheet_needs_a_known_block(monkeypatch, capsys, argv, message):
+    monkeypatch.setattr(generator, "BLOCKS", {"synapse": lambda jobs, start_runs: pytest.fail("a datasheet started")})
+    with pytest.raises(SystemExit) as stopped:
+        generator.main(argv)
+    assert stopped.value.code == 2
+    assert message in capsys.readouterr().err

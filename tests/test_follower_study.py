@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from elbin.sizing import analysis, spice
+from elbin.sim import ngspice
+from elbin.sizing import analysis
 from elbin.sizing import follower_study as study
 from elbin.sizing.candidate import Candidate
 
@@ -100,17 +101,17 @@ def test_headroom_nodes_of_a_run():
 
 
 def test_garbled_headroom_file_fails():
-    with pytest.raises(spice.SpiceError, match="fields for"):
+    with pytest.raises(ngspice.SpiceError, match="fields for"):
         study.read_nodes(CASES / "head_garbled.txt", NAMED)
 
 
 def test_missing_headroom_file_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="no sweep file"):
+    with pytest.raises(ngspice.SpiceError, match="no sweep file"):
         study.read_nodes(tmp_path / "head.txt", NAMED)
 
 
 def test_file_without_an_instance_fails():
-    with pytest.raises(spice.SpiceError, match="no column in_c2v140"):
+    with pytest.raises(ngspice.SpiceError, match="no column in_c2v140"):
         study.read_nodes(CASES / "head.txt", {("lvt_l2", 1.4): "c2v140"})
 
 
@@ -125,7 +126,7 @@ def test_held_corners_are_read_at_every_reference(tmp_path):
 def test_hold_without_its_ac_file_fails(tmp_path):
     write_hold(tmp_path, {"c0v140": 100.0, "c1v140": 84.0})
     (tmp_path / "hold_ac_140.txt").unlink()
-    with pytest.raises(spice.SpiceError, match="no sweep file"):
+    with pytest.raises(ngspice.SpiceError, match="no sweep file"):
         study.read_hold(tmp_path, NAMED)
 
 
@@ -133,7 +134,7 @@ def test_hold_with_a_non_number_fails(tmp_path):
     write_hold(tmp_path, {"c0v140": 100.0, "c1v140": 84.0})
     path = tmp_path / "hold_op_150.txt"
     path.write_text(path.read_text().replace("7.900000e-01", "nan", 1))
-    with pytest.raises(spice.SpiceError, match="nan"):
+    with pytest.raises(ngspice.SpiceError, match="nan"):
         study.read_hold(tmp_path, NAMED)
 
 

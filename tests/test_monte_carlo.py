@@ -5,7 +5,7 @@ import pytest
 
 from elbin.monte_carlo import __main__ as monte_carlo
 from elbin.monte_carlo import report, runs, samples as sample_file, statistics
-from elbin.sizing import spice
+from elbin.sim import ngspice
 
 LOW, HIGH = 0.7, 1.4
 POINT = runs.OperatingPoint(1.5, 27.0, 0.5, LOW, HIGH)
@@ -202,7 +202,7 @@ def test_worker_deck_sets_the_mismatch_switch_after_the_mc_section():
 def test_every_seed_trims_its_input_before_its_figures(draw):
     lines = runs.deck("worker", runs.worker_models(), [1, 3], POINT, "cell.spice", draw=draw).splitlines()
     assert ".param input_mean = 1e-08" in lines and ".csparam input_target = {input_mean}" in lines
-    trim = lines.index(f"  .include {spice.ROOT.as_posix()}/benches/input_trim.spice")
+    trim = lines.index(f"  .include {ngspice.ROOT.as_posix()}/benches/synapse/input_trim.spice")
     assert lines.index("foreach seed 1 3") < trim < lines.index("  wrdata op_{$seed}.txt gain in_v input")
     assert not any(line.strip() == "op" for line in lines)
     sine = lines.index("    alter @isrc[sin] = [ $&sine_offset $&sine_amplitude $&signal_hz ]")
@@ -333,7 +333,7 @@ def fake_run(monkeypatch, tmp_path, inside):
     monkeypatch.setattr(runs, "jobs", jobs)
     monkeypatch.setattr(runs, "run", run)
     monkeypatch.setattr(runs, "signoff_gain", lambda build, point: 1.01215)
-    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    monkeypatch.setattr(ngspice, "ROOT", tmp_path)
 
 
 @pytest.mark.parametrize("inside, code", [(38, 0), (37, 1)])

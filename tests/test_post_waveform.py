@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from elbin.post import startup, step, thd, waveform
-from elbin.sizing import analysis
+from elbin.sim import fourier, raw_file
 
 CASES = Path(__file__).resolve().parent / "cases" / "bench"
 FREQUENCY = 100.0
@@ -59,8 +59,8 @@ def test_thd_over_more_periods_than_the_run_holds_fails():
 
 def test_harmonic_distortion_of_broken_periods_fails():
     _, current = sine_run()
-    with pytest.raises(analysis.AnalysisError, match="whole periods"):
-        analysis.harmonic_distortion(current[:8 * PER_PERIOD + 3], 8)
+    with pytest.raises(fourier.DistortionError, match="whole periods"):
+        fourier.harmonic_distortion(current[:8 * PER_PERIOD + 3], 8)
 
 
 def test_thd_told_the_wrong_frequency_fails():
@@ -128,15 +128,15 @@ def rc_raw(tmp_path_factory):
 
 
 def test_ngspice_raw_file_is_read(rc_raw):
-    run = waveform.read(rc_raw, ["v(out)", "I(V1)"])
+    run = raw_file.read(rc_raw, ["v(out)", "I(V1)"])
     assert run["time"][-1] == pytest.approx(5e-6)
     assert run["v(out)"][-1] == pytest.approx(1 - math.exp(-(5e-6 - 10e-9) / 1e-6), abs=1e-3)
     assert run["I(V1)"][-1] == pytest.approx(-(1 - run["v(out)"][-1]) / 1e3, rel=1e-6)
 
 
 def test_missing_raw_file_fails(tmp_path, monkeypatch, capsys):
-    with pytest.raises(waveform.BenchError, match="no raw file"):
-        waveform.read(tmp_path / "thd.raw", ["i(vout)"])
+    with pytest.raises(raw_file.RawError, match="no raw file"):
+        raw_file.read(tmp_path / "thd.raw", ["i(vout)"])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert thd.main(["--frequency", "100", "--periods", "8"]) == 1
     captured = capsys.readouterr()
@@ -152,20 +152,20 @@ def test_garbled_raw_file_fails(tmp_path, damage, rc_raw):
                "count": data.replace(b"No. Points: 44", b"No. Points: 4x")}[damage]
     path = tmp_path / "rc.raw"
     path.write_bytes(garbled)
-    with pytest.raises(waveform.BenchError, match="not a raw file that can be read"):
-        waveform.read(path, ["v(out)"])
+    with pytest.raises(raw_file.RawError, match="not a raw file that can be read"):
+        raw_file.read(path, ["v(out)"])
 
 
 def test_missing_vector_fails(rc_raw):
-    with pytest.raises(waveform.BenchError, match="no vector v\\(in\\)"):
-        waveform.read(rc_raw, ["v(in)"])
+    with pytest.raises(raw_file.RawError, match="no vector v\\(in\\)"):
+        raw_file.read(rc_raw, ["v(in)"])
 
 
 def test_vector_that_is_not_finite_fails(tmp_path):
     time = np.linspace(0, 1, 5)
     write_raw(tmp_path / "bad.raw", {"time": time, "v(in)": [0, 1, math.nan, 1, 0]})
-    with pytest.raises(waveform.BenchError, match="not real and finite"):
-        waveform.read(tmp_path / "bad.raw", ["v(in)"])
+    with pytest.raises(raw_file.RawError, match="not real and finite"):
+        raw_file.read(tmp_path / "bad.raw", ["v(in)"])
 
 
 # STEP

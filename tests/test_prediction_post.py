@@ -3,7 +3,8 @@ import math
 import pytest
 
 from elbin.post import prediction
-from elbin.sizing import predict, search, spice, tables
+from elbin.sim import ngspice
+from elbin.sizing import predict, search, tables
 from elbin.sizing.candidate import mim_capacitance
 from elbin.sizing.chosen_tables import CORNERS as TABLE_CORNERS, FOLDER
 from elbin.sizing.devices import CORNERS, TEMPS
@@ -61,11 +62,11 @@ def test_main_prints_the_ratio_at_the_tables_supply(tmp_path, monkeypatch, capsy
 
 
 def test_missing_corners_fail(tmp_path):
-    with pytest.raises(spice.SpiceError, match="no sweep file"):
+    with pytest.raises(ngspice.SpiceError, match="no sweep file"):
         prediction.read_corners(tmp_path / prediction.CORNERS_FILE)
 
 
 def test_garbled_corners_fail(tmp_path):
     (tmp_path / prediction.CORNERS_FILE).write_text("bias_a fc_hz\n1e-10 2.1\n5.9e-08 x\n")
-    with pytest.raises(spice.SpiceError, match="not a number"):
+    with pytest.raises(ngspice.SpiceError, match="not a number"):
         prediction.read_corners(tmp_path / prediction.CORNERS_FILE)

@@ -84,8 +84,9 @@ def test_refused_sets_are_drawn_again(monkeypatch):
 
 def test_endless_refusals_stop_the_draw(monkeypatch):
     monkeypatch.setattr(random_draw, "WIDTH", (0.42, 0.9))
+    count = list(random_draw.KINDS).index("quad") + 1
     with pytest.raises(RandomDrawError, match="draws of quad in a row were refused"):
-        random_draw.draw_sets(3, 4)
+        random_draw.draw_sets(3, count)
 
 
 # FILES

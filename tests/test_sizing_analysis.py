@@ -4,6 +4,7 @@ import random
 import numpy as np
 import pytest
 
+from elbin.sim import fourier
 from elbin.sizing import analysis, eq15
 
 FREQUENCY = np.logspace(-5, 7, 241)
@@ -101,15 +102,15 @@ def test_harmonic_distortion_of_a_known_signal():
     periods, per_period = 8, 400
     phase = 2 * math.pi * np.arange(periods * per_period) / per_period
     signal = 10 + 5 * np.sin(phase) + 0.15 * np.sin(2 * phase) + 0.2 * np.cos(3 * phase)
-    thd, mean, amplitude = analysis.harmonic_distortion(signal, periods)
+    thd, mean, amplitude = fourier.harmonic_distortion(signal, periods)
     assert thd == pytest.approx(0.05, rel=1e-6)
     assert mean == pytest.approx(10)
     assert amplitude == pytest.approx(5)
 
 
 def test_harmonic_distortion_with_too_few_samples_fails():
-    with pytest.raises(analysis.AnalysisError):
-        analysis.harmonic_distortion(np.ones(10), 8)
+    with pytest.raises(fourier.DistortionError):
+        fourier.harmonic_distortion(np.ones(10), 8)
 
 
 def test_eq15_is_linear_at_unit_slope_factor():

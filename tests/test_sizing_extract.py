@@ -7,6 +7,7 @@ import pytest
 
 from elbin.check import decks
 from elbin.tech import TechError
+from elbin.sim import ngspice
 from elbin.sizing import extract, spice
 from elbin.sizing.devices import Device, VDD, VPP, thermal_voltage
 
@@ -31,7 +32,7 @@ def behavioural_run(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder = tmp_path_factory.mktemp("behavioural")
-    spice.run(behavioural_deck(), folder, extract.device_outputs((TEMP,)))
+    ngspice.run(behavioural_deck(), folder, extract.device_outputs((TEMP,)))
     return folder
 
 
@@ -79,7 +80,7 @@ def test_garbled_sweep_fails(behavioural_run, tmp_path):
     fields[3] = "1.0e-1x"
     lines[5] = " ".join(fields)
     sweep.write_text("\n".join(lines) + "\n")
-    with pytest.raises(spice.SpiceError, match="not a number"):
+    with pytest.raises(ngspice.SpiceError, match="not a number"):
         extract.read_sweeps(tmp_path, (TEMP,), sweep_list)
 
 
@@ -90,39 +91,39 @@ def test_short_row_fails(behavioural_run, tmp_path):
     lines = sweep.read_text().splitlines()
     lines[7] = " ".join(lines[7].split()[:-1])
     sweep.write_text("\n".join(lines) + "\n")
-    with pytest.raises(spice.SpiceError, match="fields"):
+    with pytest.raises(ngspice.SpiceError, match="fields"):
         extract.read_sweeps(tmp_path, (TEMP,), behavioural_sweeps())
 
 
 def test_missing_sweep_fails(behavioural_run, tmp_path):
     shutil.copy(behavioural_run / f"ac_{TEMP}.txt", tmp_path)
-    with pytest.raises(spice.SpiceError, match="no sweep file"):
+    with pytest.raises(ngspice.SpiceError, match="no sweep file"):
         extract.read_sweeps(tmp_path, (TEMP,), behavioural_sweeps())
 
 
 def test_missing_column_fails(behavioural_run, tmp_path):
     for name in extract.device_outputs((TEMP,)):
         shutil.copy(behavioural_run / name, tmp_path / name)
-    with pytest.raises(spice.SpiceError, match="no column"):
+    with pytest.raises(ngspice.SpiceError, match="no column"):
         extract.read_sweeps(tmp_path, (TEMP,), behavioural_sweeps() + behavioural_sweeps()[:1])
 
 
 def test_run_fails_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
-        spice.run(behavioural_deck(), tmp_path / "run", extract.device_outputs((TEMP,)))
+    with pytest.raises(ngspice.SpiceError, match="ngspice is not on PATH"):
+        ngspice.run(behavioural_deck(), tmp_path / "run", extract.device_outputs((TEMP,)))
 
 
 def test_run_fails_on_a_deck_error(behavioural_run, tmp_path):
     deck = behavioural_deck().replace("Xref v1 v1 vdd vdd behavioural_pfet", "Xref v1 v1 vdd vdd no_such_device")
-    with pytest.raises(spice.SpiceError):
-        spice.run(deck, tmp_path / "run", extract.device_outputs((TEMP,)))
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.run(deck, tmp_path / "run", extract.device_outputs((TEMP,)))
 
 
 def test_wrong_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(TechError, match="nokit"):
-        spice.models("tt")
+        ngspice.models("tt")
 
 
 def test_every_sizing_deck_includes_options(tmp_path):
@@ -133,7 +134,7 @@ def test_every_sizing_deck_includes_options(tmp_path):
 
 
 def test_unfilled_placeholder_fails():
-    with pytest.raises(spice.SpiceError, match="no value"):
+    with pytest.raises(ngspice.SpiceError, match="no value"):
         spice.render("device.spice", models="")
 
 

@@ -9,7 +9,8 @@ import pytest
 from elbin import cells, sweep
 from elbin.primitives.draw import LayoutError
 from elbin.primitives.mim_array import RAIL_WIDTH
-from elbin.sizing import geometry, spice
+from elbin.sim import ngspice
+from elbin.sizing import geometry
 from elbin.sizing.geometry import TERMINALS
 from elbin.tech import rule
 
@@ -157,7 +158,7 @@ def test_mim_capacitance_in_ngspice_is_count_units_of_the_model_card(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     arrays = {"one": (10.0, 10.0, 1), "four": (10.0, 10.0, 4), "six": (6.0, 4.0, 6)}
-    lines = [f".include {spice.OPTIONS.as_posix()}", spice.models("tt")]
+    lines = [f".include {ngspice.OPTIONS.as_posix()}", ngspice.models("tt")]
     control = ["ac lin 1 1e6 1e6"]
     for name, (w, l, count) in arrays.items():
         lines.append(f"V{name} {name} 0 dc 0 ac 1")
@@ -165,7 +166,7 @@ def test_mim_capacitance_in_ngspice_is_count_units_of_the_model_card(tmp_path):
         control.append(f"let c_{name} = -imag(i(v{name}))/(2*pi*real(frequency))")
         control.append(f"print c_{name} > {name}.txt")
     deck = "\n".join(["* MiM count", *lines, ".control", *control, ".endc", ".end", ""])
-    outputs = spice.run(deck, tmp_path / "mim", [f"{name}.txt" for name in arrays])
+    outputs = ngspice.run(deck, tmp_path / "mim", [f"{name}.txt" for name in arrays])
     for (name, (w, l, count)), path in zip(arrays.items(), outputs):
         found = re.fullmatch(rf"c_{name} = (\S+)", path.read_text().strip())
         assert found, f"{path.name}: {path.read_text()!r}"

@@ -6,7 +6,8 @@ import statistics
 import numpy as np
 import pytest
 
-from elbin.sizing import evaluate, judge, search, spice
+from elbin.sim import ngspice
+from elbin.sizing import evaluate, judge, search
 from elbin.sizing.candidate import Candidate, _device, mim_capacitance, subcircuit
 from elbin.sizing.evaluate import EvaluationError
 from elbin.sizing.search import SearchError
@@ -117,12 +118,12 @@ def test_a_twelve_finger_line_draws_the_mismatch_of_twelve_fingers(tmp_path):
     control = [f"foreach seed {' '.join(map(str, seeds))}", "  setseed $seed", "  reset", "  op",
                "  wrdata op_{$seed}.txt i(vone) i(vapart) i(vsingle)", "  destroy all", "end"]
     deck = evaluate._deck("mismatch of fingers", evaluate.spread_models(), [".temp 27", *lines], control)
-    spice.run(deck, tmp_path / "fingers", [f"op_{seed}.txt" for seed in seeds])
+    ngspice.run(deck, tmp_path / "fingers", [f"op_{seed}.txt" for seed in seeds])
     currents = {name: [] for name in ("one", "apart", "single")}
     for seed in seeds:
-        table = spice.read_table(tmp_path / "fingers" / f"op_{seed}.txt")
+        table = ngspice.read_table(tmp_path / "fingers" / f"op_{seed}.txt")
         for name in currents:
-            currents[name].append(math.log(abs(spice.column(table, f"i(v{name})")[0])))
+            currents[name].append(math.log(abs(ngspice.column(table, f"i(v{name})")[0])))
     sigma = {name: statistics.stdev(values) for name, values in currents.items()}
     assert 0.75 < sigma["one"] / sigma["apart"] < 1.33
     assert 2.5 < sigma["single"] / sigma["one"] < 5.0
@@ -187,10 +188,10 @@ def test_spread_is_sigma_over_mean_of_the_corners(tmp_path):
 
 def test_missing_garbled_or_unresolved_seed_fails(tmp_path):
     write_spread(tmp_path, [90.0, 100.0, 110.0])
-    with pytest.raises(spice.SpiceError, match="spread_4.txt"):
+    with pytest.raises(ngspice.SpiceError, match="spread_4.txt"):
         evaluate.read_spread(tmp_path, range(1, 5), "c0v150")
     (tmp_path / "spread_2.txt").write_text("frequency g_c0v150\n1 nan\n")
-    with pytest.raises(spice.SpiceError, match="nan"):
+    with pytest.raises(ngspice.SpiceError, match="nan"):
         evaluate.read_spread(tmp_path, range(1, 4), "c0v150")
     write_spread(tmp_path, [90.0, 1e6, 110.0])
     with pytest.raises(EvaluationError, match="spread_2.txt"):

@@ -180,9 +180,9 @@ def test_input_off_its_target_fails(tmp_path):
 
 def test_ngspice_failure_ends_the_study_with_a_message(monkeypatch, tmp_path, capsys):
     def failing(jobs, workers):
-        raise study.spice.SpiceError("deck: ngspice exited with 1")
+        raise study.ngspice.SpiceError("deck: ngspice exited with 1")
 
-    monkeypatch.setattr(study.spice, "run_all", failing)
+    monkeypatch.setattr(study.ngspice, "run_all", failing)
     monkeypatch.setattr(study, "library_path", lambda library: Path("/kit/sky130.lib.spice"))
     assert study.main(["--cell", str(CASE), "--build", str(tmp_path)]) == 1
     assert "ngspice exited with 1" in capsys.readouterr().err

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from elbin import sweep, tech
+from elbin import cells, sweep, tech
 
 
 class LayoutCheckError(Exception):
@@ -20,7 +20,9 @@ CELLS = {
     "synapse": ("guard_ring", "vpp_tap", "quad_dummies"),
     "synapse_nodiode": ("guard_ring", "vpp_tap", "quad_dummies"),
 }
-SWEPT_CHECKS = {"guard": ("guard_ring",), "island": ("vpp_tap",), "quad": ("quad_dummies",)}
+CELLS.update({name: ("guard_ring",) for name in (*cells.NFET_CELLS, *cells.NMIRROR_CELLS)})
+SWEPT_CHECKS = {"guard": ("guard_ring",), "island": ("vpp_tap",), "quad": ("quad_dummies",),
+                "nfet": ("guard_ring",), "nmirror": ("guard_ring",)}
 CELLS.update({name: SWEPT_CHECKS[kind] for name, (kind, _) in sweep.read_table().items()
               if kind in SWEPT_CHECKS})
 
@@ -142,7 +144,9 @@ def outermost_ring(taps):
 # GUARD RING
 def check_guard_ring(cell):
     ring = outermost_ring((cell.optional("tap") & cell.optional("psdm")).merged())
-    nwell = cell.region("nwell").merged()
+    # A cell of nfets alone has no n-well, but one with p-diffusion must have it.
+    pdiff = cell.region("diff") & cell.optional("psdm")
+    nwell = (cell.region("nwell") if not pdiff.is_empty() else cell.optional("nwell")).merged()
     diff = cell.region("diff").merged()
     if ring is None:
         return ["guard ring not closed, no p-tap of the cell forms a ring"]

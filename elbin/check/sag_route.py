@@ -3,10 +3,11 @@ import re
 import sys
 from pathlib import Path
 
-from elbin.sizing import analysis, spice
+from elbin.sim import ngspice
+from elbin.sizing import analysis
 
-CELL = spice.ROOT / "build" / "extracted" / "synapse.spice"
-BIAS = spice.ROOT / "benches" / "synapse_bias.spice"
+CELL = ngspice.ROOT / "build" / "extracted" / "synapse.spice"
+BIAS = ngspice.ROOT / "benches" / "synapse" / "synapse_bias.spice"
 SUPPLIES = (1.5, 1.95)
 HELD_BELOW_VDD = 1.5                   # V, the follower's drain at 1.5 V as in the plan's run
 VPP_OFFSET = 0.5
@@ -78,7 +79,7 @@ def deck(cell_text, held_text, values, temp=27):
                     f"wrdata sag_{supply:g}.txt gain_free gain_held"]
     return "\n".join([
         "* sag second route: the cell against the same cell with its follower's drain held",
-        spice.models("tt"), f".temp {temp}", f".include {spice.OPTIONS.as_posix()}",
+        ngspice.models("tt"), f".temp {temp}", f".include {ngspice.OPTIONS.as_posix()}",
         cell_text, held_text, *bench, ".control", *control, ".endc", ".end", ""])
 
 
@@ -91,10 +92,10 @@ def corners(folder):
     found = {}
     for supply, name in zip(SUPPLIES, outputs()):
         path = Path(folder) / name
-        table = spice.read_table(path)
-        frequency = spice.column(table, "frequency", path)
+        table = ngspice.read_table(path)
+        frequency = ngspice.column(table, "frequency", path)
         for tag in ("free", "held"):
-            found[(tag, supply)] = analysis.corner_frequency(frequency, spice.column(table, f"gain_{tag}", path))
+            found[(tag, supply)] = analysis.corner_frequency(frequency, ngspice.column(table, f"gain_{tag}", path))
     return found
 
 
@@ -108,17 +109,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m elbin.check.sag_route",
                                      description="corner shift with VDD, free and with the follower's drain held")
     parser.add_argument("--cell", type=Path, default=CELL)
-    parser.add_argument("--out", type=Path, default=spice.ROOT / "build" / "sag-route")
+    parser.add_argument("--out", type=Path, default=ngspice.ROOT / "build" / "sag-route")
     args = parser.parse_args(argv)
     try:
         if not args.cell.is_file():
             raise RouteError(f"no cell {args.cell}: run signoff extract signoff/synapse.toml synapse")
         text = args.cell.read_text()
         held, count = held_cell(text)
-        spice.run(deck(text, held, setting()), args.out, outputs())
+        ngspice.run(deck(text, held, setting()), args.out, outputs())
         found = corners(args.out)
         change = shifts(found)
-    except (RouteError, spice.SpiceError, analysis.AnalysisError) as error:
+    except (RouteError, ngspice.SpiceError, analysis.AnalysisError) as error:
         print(f"sag_route: {error}", file=sys.stderr)
         return 1
     for tag in ("free", "held"):

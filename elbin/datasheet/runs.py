@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from elbin.datasheet.spec import DatasheetError
-from elbin.sizing import spice
+from elbin.sim import ngspice
 
 CONFIG = "signoff/datasheet.toml"
 OUT = Path("build/datasheet")
@@ -112,8 +112,8 @@ def figures(path, names):
 def columns(path, names):
     """The named columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     try:
-        table = spice.read_table(path)
-    except spice.SpiceError as error:
+        table = ngspice.read_table(path)
+    except ngspice.SpiceError as error:
         raise DatasheetError(f"cannot read {error}") from error
     if list(table) != list(names):
         raise DatasheetError(f"{path}: columns {list(table)} are not {list(names)}")

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.integrate import solve_ivp
 
-from elbin.sizing import analysis
+from elbin.sim import fourier
 
 RTOL = 1e-10
 ATOL = 1e-12
@@ -135,8 +135,8 @@ def distortion(equation, omega_tau=1.0, drive=None, periods=16, analysed=8, samp
         raise ModelError(f"not settled after {periods} periods: the output drifts by {drift / swing:.2g} "
                          f"of its swing over the last {analysed + 1}")
     try:
-        thd, mean, amplitude = analysis.harmonic_distortion(output[window], analysed, HARMONICS)
-        _, mean_in, amplitude_in = analysis.harmonic_distortion(source[window], analysed, HARMONICS)
-    except analysis.AnalysisError as error:
+        thd, mean, amplitude = fourier.harmonic_distortion(output[window], analysed, HARMONICS)
+        _, mean_in, amplitude_in = fourier.harmonic_distortion(source[window], analysed, HARMONICS)
+    except fourier.DistortionError as error:
         raise ModelError(str(error)) from error
     return Result(float(100 * thd), float(100 * (mean / mean_in - 1)), float(amplitude / amplitude_in))

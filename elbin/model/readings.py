@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from elbin.model import integrate
-from elbin.sizing import analysis
+from elbin.sim import fourier
 
 ETA = 1.4                              # Section IV-A, Eq. 8
 H_M = 1.4                              # Section IV-E, Eq. 15
@@ -53,7 +53,7 @@ def _summed_harmonics(equation, periods=16, analysed=8, samples=integrate.SAMPLE
 def _unsettled(equation, periods):
     """THD over the first periods from the state of the mean input, in percent."""
     _, output = integrate.response(equation, 1.0, integrate.sine(MODULATION), periods)
-    thd, _, _ = analysis.harmonic_distortion(output, periods, integrate.HARMONICS)
+    thd, _, _ = fourier.harmonic_distortion(output, periods, integrate.HARMONICS)
     return 100 * thd
 
 

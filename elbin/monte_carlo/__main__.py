@@ -6,9 +6,10 @@ from pathlib import Path
 
 from elbin import tech
 from elbin.monte_carlo import report, runs, samples as sample_file, statistics
-from elbin.sizing import evaluate, spice
+from elbin.sim import ngspice
+from elbin.sizing import evaluate
 
-DOCUMENT = spice.ROOT / "doc" / "monte_carlo.md"
+DOCUMENT = ngspice.ROOT / "doc" / "monte_carlo.md"
 DOCUMENT_SAMPLES = 400
 
 
@@ -41,12 +42,12 @@ def main(argv=None):
                                      description="global and mismatch Monte Carlo of the extracted synapse")
     parser.add_argument("--samples", type=int, default=40, help="seeds 1 to this")
     parser.add_argument("--jobs", type=int, default=2, help="workers, one ngspice process each (at most 3)")
-    parser.add_argument("--build", type=Path, default=spice.ROOT / "build" / "monte-carlo")
+    parser.add_argument("--build", type=Path, default=ngspice.ROOT / "build" / "monte-carlo")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     if args.samples < runs.CHECK_SEED:
         parser.error(f"--samples must reach the check seed {runs.CHECK_SEED}")
-    if not 1 <= args.jobs <= spice.MAX_JOBS:
-        parser.error(f"--jobs must lie from 1 to {spice.MAX_JOBS}")
+    if not 1 <= args.jobs <= ngspice.MAX_JOBS:
+        parser.error(f"--jobs must lie from 1 to {ngspice.MAX_JOBS}")
     start = time.monotonic()
     try:
         point = runs.operating_point()
@@ -60,12 +61,12 @@ def main(argv=None):
         statistics.distinct((s.seed, (s.gain, s.corner_hz, s.in_v)) for s in samples)
         found_routes, nominal = routes(found, results, runs.signoff_gain(build, point))
         result = report.Result(samples, args.jobs, point, nominal, found_routes,
-                               build.relative_to(spice.ROOT).as_posix(), time.monotonic() - start)
+                               build.relative_to(ngspice.ROOT).as_posix(), time.monotonic() - start)
         command = sample_file.command(args.samples)
         date = datetime.date.today().isoformat()
         text = report.text(result, command, date)
         figures = report.summary(result)
-    except (runs.MonteCarloError, statistics.StatisticsError, report.ReportError, spice.SpiceError,
+    except (runs.MonteCarloError, statistics.StatisticsError, report.ReportError, ngspice.SpiceError,
             tech.TechError) as error:
         print(f"monte_carlo: {error}", file=sys.stderr)
         return 1

@@ -2,9 +2,10 @@ import re
 from dataclasses import dataclass
 
 from elbin.monte_carlo import runs, statistics
-from elbin.sizing import evaluate, spice
+from elbin.sim import ngspice
+from elbin.sizing import evaluate
 
-BIAS_INCLUDE = spice.ROOT / "benches" / "synapse_bias.spice"
+BIAS_INCLUDE = ngspice.ROOT / "benches" / "synapse" / "synapse_bias.spice"
 
 
 class ReportError(RuntimeError):
@@ -102,10 +103,10 @@ def text(result, command, date):
         "each loops over its seeds in one single-threaded ngspice process with `setseed` and `reset`, so the "
         "models load once per worker.",
         "",
-        f"The bench is that of the gain bench: I_BIAS at the 100 Hz setting of `benches/synapse_bias.spice` "
+        f"The bench is that of the gain bench: I_BIAS at the 100 Hz setting of `benches/synapse/synapse_bias.spice` "
         f"({setting_a() * 1e9:.4g} nA), {evaluate.INPUT_MEAN * 1e9:g} nA sunk from IN through the nfet_01v8 "
         "W 4 L 2 mirror and OUT into the nfet diode, which vary with the cell. The mirror's output sits at "
-        "the voltage of IN, so for each seed `benches/input_trim.spice` scales its reference until the "
+        "the voltage of IN, so for each seed `benches/synapse/input_trim.spice` scales its reference until the "
         "stated current flows into IN, and a seed whose measured input lies more than "
         f"{100 * runs.INPUT_TOLERANCE:g}% from it fails the run. The gain is the operating "
         "point's ratio of the currents at OUT and IN, and the corner is the -3 dB point of one AC sweep "

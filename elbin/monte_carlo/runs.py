@@ -9,15 +9,16 @@ from pathlib import Path
 
 from elbin import tech
 from elbin.post import waveform
+from elbin.sim import ngspice, raw_file
 from elbin.sizing import analysis, evaluate, spice
 
 TEMPLATE = Path(__file__).resolve().parent / "samples.spice"
-CELL = spice.ROOT / "build" / "extracted" / "synapse.spice"
+CELL = ngspice.ROOT / "build" / "extracted" / "synapse.spice"
 CELL_PORTS = ".subckt synapse VDD VPP VSS IN OUT IBIAS"
 CONFIG = "signoff/synapse.toml"
-LIMITS = spice.ROOT / "signoff" / "synapse.limits.toml"
+LIMITS = ngspice.ROOT / "signoff" / "synapse.limits.toml"
 CORNER = "tt"
-AC = "ac dec 40 10m 10meg"                     # the sweep of benches/corner.spice
+AC = "ac dec 40 10m 10meg"                     # the sweep of benches/synapse/corner.spice
 SAMPLES_WITH_THD = 40
 CHECK_SEED = 7                                 # never first in its worker's loop
 ALONE_TOLERANCE = 1e-6                         # relative; wrdata prints nine digits
@@ -152,9 +153,9 @@ def worker_seeds(count, workers):
 # READING
 
 def _only(table, name, path):
-    values = spice.column(table, name, path)
+    values = ngspice.column(table, name, path)
     if len(values) != 1:
-        raise spice.SpiceError(f"{path}: {len(values)} values of {name}, one expected")
+        raise ngspice.SpiceError(f"{path}: {len(values)} values of {name}, one expected")
     return values[0]
 
 
@@ -172,18 +173,18 @@ def read_sample(folder, seed):
     folder = Path(folder)
     try:
         op_path, ac_path = folder / f"op_{seed}.txt", folder / f"ac_{seed}.txt"
-        op = spice.read_table(op_path)
+        op = ngspice.read_table(op_path)
         gain, in_v = _only(op, "gain", op_path), _only(op, "in_v", op_path)
         input_na = 1e9 * _only(op, "input", op_path)
-        ac = spice.read_table(ac_path)
-        corner_hz = analysis.corner_frequency(spice.column(ac, "frequency", ac_path),
-                                              spice.column(ac, "gain", ac_path))
+        ac = ngspice.read_table(ac_path)
+        corner_hz = analysis.corner_frequency(ngspice.column(ac, "frequency", ac_path),
+                                              ngspice.column(ac, "gain", ac_path))
         thd_pct = None
         if seed <= SAMPLES_WITH_THD:
-            run = waveform.read(folder / f"thd_{seed}.raw", ["i(vout)"])
+            run = raw_file.read(folder / f"thd_{seed}.raw", ["i(vout)"])
             thd = evaluate.THD
             thd_pct = float(waveform.thd_pct(run["time"], run["i(vout)"], thd["frequency"], thd["analysed"]))
-    except (spice.SpiceError, analysis.AnalysisError, waveform.BenchError) as error:
+    except (ngspice.SpiceError, raw_file.RawError, analysis.AnalysisError, waveform.BenchError) as error:
         raise MonteCarloError(f"seed {seed}: {error}") from error
     if not gain > 0:
         raise MonteCarloError(f"seed {seed}: gain {gain}")
@@ -218,7 +219,7 @@ def jobs(build, count, workers, point, cell):
 
 def run(found, workers):
     """Run the jobs, at most workers ngspice processes at once, and read each job's samples."""
-    spice.run_all([(job.text, job.folder, outputs(job.seeds)) for job in found], workers)
+    ngspice.run_all([(job.text, job.folder, outputs(job.seeds)) for job in found], workers)
     return [[read_sample(job.folder, seed) for seed in job.seeds] for job in found]
 
 
@@ -231,7 +232,7 @@ def signoff_gain(build, point):
     command = [program, "sim", CONFIG, "gain", "--corner", CORNER, "--samples", "0",
                "--at", f"temp={point.temp:g}", "--at", f"vdd={point.vdd:g}", "-j", "1", "--out", str(out)]
     try:
-        done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True, timeout=SIGNOFF_TIMEOUT)
+        done = subprocess.run(command, cwd=ngspice.ROOT, capture_output=True, text=True, timeout=SIGNOFF_TIMEOUT)
     except subprocess.TimeoutExpired as error:
         raise MonteCarloError("signoff sim of the gain bench did not finish") from error
     (Path(build) / "signoff.out").write_text(done.stdout + done.stderr)

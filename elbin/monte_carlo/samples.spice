@@ -2,7 +2,7 @@
 {{models}}
 .temp {{temp}}
 .include {{root}}/benches/options.spice
-.include {{root}}/benches/synapse_bias.spice
+.include {{root}}/benches/synapse/synapse_bias.spice
 .include {{cell}}
 
 .param vdd = {{vdd}}
@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 foreach seed {{seeds}}
 {{draw}}
-  .include {{root}}/benches/input_trim.spice
+  .include {{root}}/benches/synapse/input_trim.spice
   let gain = i(vout) / i(vin)
   let in_v = v(in)
   let input = i(vin)

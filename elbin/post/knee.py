@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from elbin.post import waveform
+from elbin.sim import raw_file
 
 RAW = "noise.raw"
 AXIS = "frequency"
@@ -20,8 +20,8 @@ class KneeError(ValueError):
 def spectra(path):
     """Frequency and the 1/f and white parts of the output noise density squared, from a .noise raw file."""
     try:
-        waves = waveform.read_all(path, AXIS)
-    except waveform.BenchError as error:
+        waves = raw_file.read_all(path, AXIS)
+    except raw_file.RawError as error:
         raise KneeError(str(error)) from error
     names = list(waves)
     if names[:1] != [AXIS] or TOTAL not in waves:

@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from elbin.sizing import analysis, predict, search, spice
+from elbin.sim import ngspice
+from elbin.sizing import analysis, predict, search
 from elbin.sizing.candidate import mim_capacitance
 from elbin.sizing.chosen_tables import FOLDER
 from elbin.sizing.devices import VDD
@@ -17,8 +18,8 @@ class PredictionError(RuntimeError):
 
 def read_corners(path):
     """(I_BIAS, fc) points that the tune bench wrote."""
-    table = spice.read_table(path)
-    points = list(zip(spice.column(table, "bias_a", path), spice.column(table, "fc_hz", path)))
+    table = ngspice.read_table(path)
+    points = list(zip(ngspice.column(table, "bias_a", path), ngspice.column(table, "fc_hz", path)))
     if len(points) < 2:
         raise PredictionError(f"{path}: fewer than two bias points")
     return points

@@ -1,12 +1,13 @@
 import sys
 
 from elbin.post import waveform
+from elbin.sim import raw_file
 
 STARTS = ("vss", "vdd")
 
 
 def measure(folder):
-    runs = [waveform.read(folder / f"startup_{start}.raw", ["i(vout)", "v(in)"]) for start in STARTS]
+    runs = [raw_file.read(folder / f"startup_{start}.raw", ["i(vout)", "v(in)"]) for start in STARTS]
     settle = [waveform.settle_time(run["time"], run["i(vout)"]) for run in runs]
     finals = [float(run["i(vout)"][-1]) for run in runs]
     return {"settle_ms": 1e3 * max(settle),

@@ -1,6 +1,7 @@
 import sys
 
 from elbin.post import waveform
+from elbin.sim import raw_file
 
 RUNS = ("setting", "highest")
 
@@ -8,7 +9,7 @@ RUNS = ("setting", "highest")
 def measure(folder):
     runs = []
     for which in RUNS:
-        run = waveform.read(folder / f"step_{which}.raw", ["i(vsource)", "i(vout)", "v(in)"])
+        run = raw_file.read(folder / f"step_{which}.raw", ["i(vsource)", "i(vout)", "v(in)"])
         runs.append({"time": run["time"], "source": -run["i(vsource)"], "output": run["i(vout)"],
                      "v(in)": run["v(in)"]})
     return waveform.step_figures(runs)

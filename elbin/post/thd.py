@@ -3,10 +3,11 @@ import os
 import sys
 
 from elbin.post import waveform
+from elbin.sim import raw_file
 
 
 def measure(folder, frequency, periods):
-    run = waveform.read(folder / "thd.raw", ["i(vout)", "v(in)"])
+    run = raw_file.read(folder / "thd.raw", ["i(vout)", "v(in)"])
     return {"thd_pct": waveform.thd_pct(run["time"], run["i(vout)"], frequency, periods),
             "in_min_v": float(run["v(in)"].min())}
 

@@ -7,6 +7,7 @@ import numpy as np
 from spicelib import RawRead
 
 from elbin.post import waveform
+from elbin.sim import raw_file
 from elbin.sizing import analysis
 
 CORNER_ERROR = 0.10                    # of the cell's corner
@@ -69,7 +70,7 @@ def measure(folder):
         if error > CORNER_ERROR:
             failures.append(f"the view's corner is {view:.4g} Hz against the cell's {cell:.4g} Hz at the "
                             f"{setting} bias, {100 * error:.3g}% apart")
-    run = waveform.read(folder / "veriloga_sine.raw", ["i(vout)", "i(vout_model)"])
+    run = raw_file.read(folder / "veriloga_sine.raw", ["i(vout)", "i(vout_model)"])
     cell = waveform.thd_pct(run["time"], run["i(vout)"], SIGNAL_HZ, ANALYSED)
     view = waveform.thd_pct(run["time"], run["i(vout_model)"], SIGNAL_HZ, ANALYSED)
     figures |= {"thd_pct": cell, "thd_model_pct": view, "thd_difference": view - cell}

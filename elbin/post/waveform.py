@@ -4,9 +4,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
-from elbin.sizing import analysis
+from elbin.sim import fourier, raw_file
 
 GRID_TOLERANCE = 1e-6                  # relative, of a linearized time grid
 SETTLE_BAND = 0.01                     # of the final value
@@ -24,45 +23,6 @@ def run_folder():
     if not folder:
         raise BenchError("SIGNOFF_DIR is not set: run this as the post of a signoff bench")
     return Path(folder)
-
-
-def read_all(path, axis="time"):
-    """Every vector of the one plot of an ngspice binary raw file, axis first, real and finite."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no raw file {path}")
-    try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
-        plots = raw.get_nr_plots()
-        vectors = {name: np.asarray(raw.get_wave(name)) for name in raw.get_trace_names()}
-    except Exception as error:
-        raise BenchError(f"{path}: not a raw file that can be read: {error}") from error
-    if plots != 1:
-        raise BenchError(f"{path}: {plots} plots, one expected")
-    if axis not in {name.lower() for name in vectors}:
-        raise BenchError(f"{path}: no {axis} axis (it holds {', '.join(vectors)})")
-    for name, values in vectors.items():
-        if np.iscomplexobj(values):
-            if np.any(values.imag != 0):
-                raise BenchError(f"{path}: {name} is not real throughout")
-            values = values.real
-        if not np.all(np.isfinite(values)):
-            raise BenchError(f"{path}: {name} is not real and finite throughout")
-        vectors[name] = values.astype(float)
-    scale = vectors[next(name for name in vectors if name.lower() == axis)]
-    if len(scale) < 3 or np.any(np.diff(scale) <= 0):
-        raise BenchError(f"{path}: {axis} does not rise over at least three points")
-    return vectors
-
-
-def read(path, names, axis="time"):
-    """The axis and the named vectors of an ngspice binary raw file, names matched in any case."""
-    vectors = read_all(path, axis)
-    found = {name.lower(): name for name in vectors}
-    missing = [name for name in (axis, *names) if name.lower() not in found]
-    if missing:
-        raise BenchError(f"{Path(path)}: no vector {', '.join(missing)} (it holds {', '.join(vectors)})")
-    return {name: vectors[found[name.lower()]] for name in (axis, *names)}
 
 
 # DISTORTION
@@ -85,8 +45,8 @@ def thd_pct(time, signal, frequency, periods):
     if np.argmax(spectrum) != periods:
         raise BenchError(f"the strongest component is not at {frequency:g} Hz")
     try:
-        thd, _, _ = analysis.harmonic_distortion(window, periods)
-    except analysis.AnalysisError as error:
+        thd, _, _ = fourier.harmonic_distortion(window, periods)
+    except fourier.DistortionError as error:
         raise BenchError(str(error)) from error
     return 100 * thd
 
@@ -193,7 +153,7 @@ def report(bench, measure):
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise BenchError(f"{name} is {value}")
-    except BenchError as error:
+    except (BenchError, raw_file.RawError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -5,11 +5,13 @@ from elbin.primitives import draw
 from elbin.primitives.draw import LayoutError, box
 from elbin.tech import rule
 
+# device: (diffusion type, threshold layer)
 DEVICES = {
-    "pfet_01v8": None,
-    "pfet_01v8_lvt": "lvtn",
+    "pfet_01v8": ("p", None),
+    "pfet_01v8_lvt": ("p", "lvtn"),
+    "nfet_01v8": ("n", None),
 }
-MIN_LENGTH = 0.35
+MIN_LENGTH = 0.35           # um, the pfets' least L (poly.1b for the lvt one) kept for both
 CONTACT_ROW_MARGIN = 0.02   # um past the poly contact's spacing rules, off their limit
 LI_END_MARGIN = tech.GRID   # a strip with one contact then has li over the li.6 area, not at it
 SOURCE_RAIL_GAP = 0.2       # um of met1 added to m1.2 between the strips and the source rail
@@ -41,13 +43,20 @@ def check_parameters(device, w, l, fingers):
         raise LayoutError(f"unknown device {device!r}, expected one of {sorted(DEVICES)}")
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
         raise LayoutError(f"fingers must be a whole number of at least 1, got {fingers!r}")
-    if l < MIN_LENGTH - 1e-9:
+    if polarity(device) == "n":
+        if l < rule("poly.1a") - 1e-9:
+            raise LayoutError(f"L = {l} um is under poly.1a ({rule('poly.1a')} um)")
+    elif l < MIN_LENGTH - 1e-9:
         raise LayoutError(f"L = {l} um is under the {MIN_LENGTH} um minimum")
     if w < rule("diff/tap.2") - 1e-9:
         raise LayoutError(f"W = {w} um is under diff/tap.2 ({rule('diff/tap.2')} um)")
     for name, value in (("W", w), ("L", l)):
         if not tech.on_grid(value):
             raise LayoutError(f"{name} = {value} um is off the {tech.GRID} um grid")
+
+
+def polarity(device):
+    return DEVICES[device][0]
 
 
 def cell_name(device, w, l, fingers, dummies):
@@ -75,15 +84,20 @@ def finger_frame(l, gates):
 
 
 def draw_body(cell, device, w, l, length):
-    """Diffusion with its implant, n-well and threshold layer; returns (diff, nwell)."""
+    """Diffusion with its implant, n-well and threshold layer; returns (diff, nwell).
+
+    An nfet sits in the substrate, so it has no n-well and nwell is None."""
     diff = box(cell, "diff", 0, 0, length, w)
-    implant = rule("psd.5a")
-    box(cell, "psdm", -implant, -implant, length + implant, w + implant)
-    well = rule("diff/tap.8")
-    nwell = box(cell, "nwell", -well, -well, length + well, w + well)
-    if DEVICES[device]:
+    kind, threshold = DEVICES[device]
+    implant = rule("psd.5a" if kind == "p" else "nsd.5a")
+    box(cell, f"{kind}sdm", -implant, -implant, length + implant, w + implant)
+    nwell = None
+    if kind == "p":
+        well = rule("diff/tap.8")
+        nwell = box(cell, "nwell", -well, -well, length + well, w + well)
+    if threshold:
         grow = max(rule("LVTN"), (rule("lvtn.1a") - l) / 2)
-        box(cell, DEVICES[device], -grow, -grow, length + grow, w + grow)
+        box(cell, threshold, -grow, -grow, length + grow, w + grow)
     return diff, nwell
 
 
@@ -122,11 +136,16 @@ def draw_gate_group(cell, xs, l, w, with_npc=True):
     strap_high = round(contact_low + contact + rule("licon.8a"), 4)
     for x in xs:
         box(cell, "poly", x, -rule("poly.8"), x + l, strap_high)
-    box(cell, "poly", xs[0], strap_low, xs[-1] + l, strap_high)
     contacts = []
     for x in xs:
         cx = round(x + tech.snap_down((l - contact) / 2), 4)
         contacts.append(box(cell, "licon1", cx, contact_low, cx + contact, contact_low + contact))
+
+    # A gate shorter than a contact and its licon.8 enclosure gets a strap that
+    # reaches past the outer contacts.
+    enclosure = rule("licon.8")
+    box(cell, "poly", min(xs[0], round(contacts[0].left - enclosure, 4)), strap_low,
+        max(xs[-1] + l, round(contacts[-1].right + enclosure, 4)), strap_high)
     if with_npc:
         draw_npc(cell, contacts)
     li_left = contacts[0].left - rule("li.5")
@@ -168,6 +187,10 @@ def draw_dummy(cell, x, outer_strip_x, l, w):
     box(cell, "poly", x, low - rule("licon.8a"), x + l, w + rule("poly.8"))
     cx = round(x + tech.snap_down((l - contact) / 2), 4)
     box(cell, "licon1", cx, low, cx + contact, top)
+    enclosure = rule("licon.8")
+    if l < contact + 2 * enclosure - 1e-9:
+        box(cell, "poly", round(cx - enclosure, 4), low - rule("licon.8a"),
+            round(cx + contact + enclosure, 4), round(top + rule("licon.8a"), 4))
     npc = rule("NPC")
     box(cell, "npc", cx - npc, low - npc, cx + contact + npc, top + npc)
     outer_cx = round(outer_strip_x + (strip_width() - contact) / 2, 4)

@@ -3,7 +3,8 @@ import math
 import sys
 from pathlib import Path
 
-from elbin.sizing import analysis, cellbench, eq15, extract, predict, report, spice, tables
+from elbin.sim import fourier, ngspice
+from elbin.sizing import analysis, cellbench, eq15, extract, predict, report, tables
 from elbin.sizing.devices import CORNERS, QUAD, TEMPS
 
 TARGET = 100.0                         # Hz, the setting of the distortion check
@@ -14,16 +15,16 @@ def parse(argv):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (at most 3)")
     parser.add_argument("--build", type=Path, default=Path("build/sizing"))
     parser.add_argument("--tables", type=Path, default=tables.TABLES)
-    parser.add_argument("--report", type=Path, default=spice.ROOT / "doc" / "sizing_results.md")
+    parser.add_argument("--report", type=Path, default=ngspice.ROOT / "doc" / "sizing_results.md")
     return parser.parse_args(argv)
 
 
 def cell_jobs(build):
     jobs = []
     for corner in CORNERS:
-        text, outputs = cellbench.tune_deck(spice.models(corner), TEMPS)
+        text, outputs = cellbench.tune_deck(ngspice.models(corner), TEMPS)
         jobs.append((text, build / f"tune_{corner}", outputs))
-        text, outputs = cellbench.basic_deck(spice.models(corner), TEMPS)
+        text, outputs = cellbench.basic_deck(ngspice.models(corner), TEMPS)
         jobs.append((text, build / f"basic_{corner}", outputs))
     return jobs
 
@@ -32,7 +33,7 @@ def main(argv=None):
     args = parse(sys.argv[1:] if argv is None else argv)
     build = args.build.resolve()
     sweep_list = extract.sweeps()
-    spice.run_all(extract.extraction_jobs(build, sweep_list) + cell_jobs(build), args.jobs)
+    ngspice.run_all(extract.extraction_jobs(build, sweep_list) + cell_jobs(build), args.jobs)
     extract.write_tables(build, sweep_list, args.tables)
     predict.reload()
 
@@ -53,9 +54,9 @@ def main(argv=None):
             settings[corner].append((temp, analysis.bias_for_corner(points, TARGET)))
     transient_jobs = []
     for corner in CORNERS:
-        text, outputs = cellbench.transient_deck(spice.models(corner), settings[corner])
+        text, outputs = cellbench.transient_deck(ngspice.models(corner), settings[corner])
         transient_jobs.append((text, build / f"transient_{corner}", outputs))
-    spice.run_all(transient_jobs, args.jobs)
+    ngspice.run_all(transient_jobs, args.jobs)
 
     distortion = {}
     frequency = cellbench.TRANSIENT["frequency"]
@@ -63,8 +64,8 @@ def main(argv=None):
     for corner in CORNERS:
         for temp, bias in settings[corner]:
             current_in, current_out = cellbench.read_transient(build / f"transient_{corner}" / f"tran_{temp}.txt")
-            thd_out, mean_out, _ = analysis.harmonic_distortion(current_out, analysed)
-            thd_in, mean_in, _ = analysis.harmonic_distortion(current_in, analysed)
+            thd_out, mean_out, _ = fourier.harmonic_distortion(current_out, analysed)
+            thd_in, mean_in, _ = fourier.harmonic_distortion(current_in, analysed)
             quad = predict.device_row(corner, temp, QUAD, "vdd", "vdd", window="input", folder=args.tables)
             model_thd, model_mean = eq15.distortion(quad["eta"], 1 / (2 * math.pi * TARGET), frequency,
                                                     cellbench.TRANSIENT["modulation"],

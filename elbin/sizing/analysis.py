@@ -74,18 +74,3 @@ def bias_for_corner(points, target):
             share = math.log(target / f0) / math.log(f1 / f0)
             return math.exp(math.log(b0) + share * math.log(b1 / b0))
     raise AnalysisError(f"{target:g} Hz lies outside {points[0][1]:.3g} Hz to {points[-1][1]:.3g} Hz")
-
-
-def harmonic_distortion(samples, periods, harmonics=9):
-    """THD of uniformly sampled whole periods, and the mean and the fundamental amplitude."""
-    samples = np.asarray(samples, dtype=float)
-    if periods < 1 or len(samples) < 4 * harmonics * periods:
-        raise AnalysisError("too few samples for the harmonics asked for")
-    if len(samples) % periods:
-        raise AnalysisError(f"{len(samples)} samples do not hold {periods} whole periods")
-    spectrum = np.fft.rfft(samples) / len(samples)
-    fundamental = abs(spectrum[periods])
-    if fundamental == 0:
-        raise AnalysisError("no fundamental")
-    higher = [abs(spectrum[h * periods]) for h in range(2, harmonics + 1)]
-    return math.sqrt(sum(a * a for a in higher)) / fundamental, samples.mean(), 2 * fundamental

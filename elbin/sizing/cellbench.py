@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
+from elbin.sim import ngspice
 from elbin.sizing import analysis, spice
 from elbin.sizing.devices import INPUT_MEAN, VDD
 from elbin.sizing.predict import ARRANGEMENTS
@@ -101,8 +102,8 @@ def transient_deck(models, settings, arrangement="island", cap=2e-12):
 
 def read_transient(path, tag="island"):
     """Input and output current over the analysed whole periods of a transient run."""
-    table = spice.read_table(path)
-    time = np.array(spice.column(table, "time", path))
+    table = ngspice.read_table(path)
+    time = np.array(ngspice.column(table, "time", path))
     period = 1 / TRANSIENT["frequency"]
     per_period = round(period / TRANSIENT["step"])
     start = (TRANSIENT["periods"] - TRANSIENT["analysed"]) * per_period
@@ -111,8 +112,8 @@ def read_transient(path, tag="island"):
         raise analysis.AnalysisError(f"{path}: {len(time)} samples, {start + count} needed")
     if abs(time[start] - start * TRANSIENT["step"]) > TRANSIENT["step"] / 100:
         raise analysis.AnalysisError(f"{path}: samples are not on the {TRANSIENT['step']:g} s grid")
-    current_in = np.array(spice.column(table, f"i(vin_{tag})", path))[start:start + count]
-    current_out = np.array(spice.column(table, f"i(vout_{tag})", path))[start:start + count]
+    current_in = np.array(ngspice.column(table, f"i(vin_{tag})", path))[start:start + count]
+    current_out = np.array(ngspice.column(table, f"i(vout_{tag})", path))[start:start + count]
     return current_in, current_out
 
 
@@ -127,12 +128,12 @@ def read_cell_runs(folder, temps, points, tags):
     for t in temps:
         for point in points:
             op_path = folder / f"op_{t}_{point:g}.txt"
-            op = spice.read_table(op_path)
+            op = ngspice.read_table(op_path)
             ac_path = folder / f"ac_{t}_{point:g}.txt"
-            ac = spice.read_table(ac_path)
-            frequency = spice.column(ac, "frequency", ac_path)
+            ac = ngspice.read_table(ac_path)
+            frequency = ngspice.column(ac, "frequency", ac_path)
             for tag in tags:
-                gain = spice.column(ac, f"gain_{tag}", ac_path)
+                gain = ngspice.column(ac, f"gain_{tag}", ac_path)
                 try:
                     fc = analysis.corner_frequency(frequency, gain)
                 except analysis.AnalysisError as error:

@@ -3,6 +3,7 @@ import math
 import numpy as np
 from scipy.integrate import solve_ivp
 
+from elbin.sim import fourier
 from elbin.sizing import analysis
 
 
@@ -32,5 +33,5 @@ def response(h_m, tau, frequency, modulation, periods, analysed, samples_per_per
 def distortion(h_m, tau, frequency, modulation=0.5, periods=12, analysed=8):
     """THD and mean output over mean input from Eq. 15."""
     output = response(h_m, tau, frequency, modulation, periods, analysed)
-    thd, mean, _ = analysis.harmonic_distortion(output, analysed)
+    thd, mean, _ = fourier.harmonic_distortion(output, analysed)
     return thd, mean

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from elbin.sizing import analysis, spice
+from elbin.sim import fourier, ngspice
+from elbin.sizing import analysis
 from elbin.sizing.candidate import subcircuit
 from elbin.sizing.devices import KIT_PREFIX
 
@@ -61,7 +62,7 @@ def _instances(batch, vdds, waveform=None, bias=1e-10, apart=False):
 
 
 def _deck(title, models, body, control):
-    return "\n".join([f"* {title}", f".include {spice.OPTIONS.as_posix()}", models, *body, "",
+    return "\n".join([f"* {title}", f".include {ngspice.OPTIONS.as_posix()}", models, *body, "",
                       ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc",
                       ".end", ""])
 
@@ -102,11 +103,11 @@ def read_sweep(folder, temps, tags, biases=SWEEP_BIASES):
     for temp in temps:
         for k, bias in enumerate(biases):
             op_path, ac_path = folder / f"op_{temp}_{k}.txt", folder / f"ac_{temp}_{k}.txt"
-            op, ac = spice.read_table(op_path), spice.read_table(ac_path)
-            frequency = spice.column(ac, "frequency", ac_path)
+            op, ac = ngspice.read_table(op_path), ngspice.read_table(ac_path)
+            frequency = ngspice.column(ac, "frequency", ac_path)
             for t in tags:
-                gain = spice.column(ac, f"g_{t}", ac_path)
-                v_in = spice.column(op, f"v(in_{t})", op_path)[0]
+                gain = ngspice.column(ac, f"g_{t}", ac_path)
+                v_in = ngspice.column(op, f"v(in_{t})", op_path)[0]
                 found.setdefault((t, temp), []).append((bias, _corner(ac_path, frequency, gain),
                                                         gain[0], v_in))
     return found
@@ -185,8 +186,8 @@ def point_deck(models, batch, temps, settings, vdds=VDDS):
 
 
 def _first(path, name):
-    table = spice.read_table(path)
-    return spice.column(table, name, path)[0]
+    table = ngspice.read_table(path)
+    return ngspice.column(table, name, path)[0]
 
 
 def read_points(folder, temps, tags):
@@ -198,9 +199,9 @@ def read_points(folder, temps, tags):
             fcs = []
             for k, _ in enumerate(STATE_INPUTS):
                 path = folder / f"acstate_{temp}_{k}.txt"
-                table = spice.read_table(path)
-                fcs.append(_corner(path, spice.column(table, "frequency", path),
-                                   spice.column(table, f"g_{t}", path)))
+                table = ngspice.read_table(path)
+                fcs.append(_corner(path, ngspice.column(table, "frequency", path),
+                                   ngspice.column(table, f"g_{t}", path)))
             mean = folder / f"opstate_{temp}_{STATE_INPUTS.index(INPUT_MEAN)}.txt"
             cell_supply = -(_first(mean, f"i(vdd_{t})") + _first(mean, f"i(vpp_{t})"))
             through = _first(mean, f"i(vin_{t})") + _first(mean, f"i(vout_{t})")
@@ -215,9 +216,9 @@ def read_points(folder, temps, tags):
             }
             for which in ("lowest", "highest"):
                 path = folder / f"ac{which}_{temp}.txt"
-                table = spice.read_table(path)
-                gain = spice.column(table, f"g_{t}", path)
-                figures[f"fc_{which}_hz"] = _corner(path, spice.column(table, "frequency", path), gain)
+                table = ngspice.read_table(path)
+                gain = ngspice.column(table, f"g_{t}", path)
+                figures[f"fc_{which}_hz"] = _corner(path, ngspice.column(table, "frequency", path), gain)
                 figures[f"gain_{which}"] = gain[0]
             found[(t, temp)] = figures
     return found
@@ -268,14 +269,14 @@ def read_thd(folder, temps, tags):
     count = THD["analysed"] * per_period
     for temp in temps:
         path = folder / f"thd_setting_{temp}.txt"
-        table = spice.read_table(path)
-        time = np.array(spice.column(table, "time", path))
+        table = ngspice.read_table(path)
+        time = np.array(ngspice.column(table, "time", path))
         if len(time) < start + count or abs(time[start] - start * THD["step"]) > THD["step"] / 100:
             raise EvaluationError(f"{path}: samples are not {start + count} points on the "
                                   f"{THD['step']:g} s grid")
         for t in tags:
-            samples = np.array(spice.column(table, f"i(vout_{t})", path))[start:start + count]
-            thd, _, _ = analysis.harmonic_distortion(samples, THD["analysed"])
+            samples = np.array(ngspice.column(table, f"i(vout_{t})", path))[start:start + count]
+            thd, _, _ = fourier.harmonic_distortion(samples, THD["analysed"])
             found[(t, temp)] = {"thd_pct": 100 * thd}
     return found
 
@@ -288,11 +289,11 @@ def read_step(folder, temps, tags):
             lowest = []
             for which in ("setting", "highest"):
                 path = folder / f"step_{which}_{temp}.txt"
-                table = spice.read_table(path)
-                time = np.array(spice.column(table, "time", path))
+                table = ngspice.read_table(path)
+                time = np.array(ngspice.column(table, "time", path))
                 if time[-1] < STEP["stop"] * 0.999:
                     raise EvaluationError(f"{path}: the run stops at {time[-1]:.4g} s")
-                lowest.append(min(spice.column(table, f"v(in_{t})", path)))
+                lowest.append(min(ngspice.column(table, f"v(in_{t})", path)))
             found[(t, temp)] = {"step_in_min_v": min(lowest)}
     return found
 
@@ -300,7 +301,7 @@ def read_step(folder, temps, tags):
 # MISMATCH SPREAD
 
 def spread_models(corner="tt"):
-    return f"{spice.models(corner)}\n.param MC_MM_SWITCH=1"
+    return f"{ngspice.models(corner)}\n.param MC_MM_SWITCH=1"
 
 
 def spread_deck(models, candidate, bias, seeds=SPREAD_SEEDS, apart=False):
@@ -327,10 +328,10 @@ def read_spread(folder, seeds, t):
     corners = []
     for seed in seeds:
         path = folder / f"spread_{seed}.txt"
-        table = spice.read_table(path)
+        table = ngspice.read_table(path)
         try:
-            corners.append(analysis.corner_frequency(spice.column(table, "frequency", path),
-                                                     spice.column(table, f"g_{t}", path)))
+            corners.append(analysis.corner_frequency(ngspice.column(table, "frequency", path),
+                                                     ngspice.column(table, f"g_{t}", path)))
         except analysis.AnalysisError as error:
             raise EvaluationError(f"{path}: {error}") from error
     if len(corners) < 2:
@@ -365,12 +366,12 @@ def read_shift(folder, temps, references, tags):
     for temp in temps:
         for reference in references:
             path = folder / f"shift_{temp}_{round(reference * 100)}.txt"
-            table = spice.read_table(path)
-            frequency = spice.column(table, "frequency", path)
+            table = ngspice.read_table(path)
+            frequency = ngspice.column(table, "frequency", path)
             corners = {}
             for vdd, t in zip(VDDS, tags):
                 try:
-                    corners[vdd] = analysis.corner_frequency(frequency, spice.column(table, f"g_{t}", path))
+                    corners[vdd] = analysis.corner_frequency(frequency, ngspice.column(table, f"g_{t}", path))
                 except analysis.AnalysisError as error:
                     raise EvaluationError(f"{path}: {t}: {error}") from error
             found[(temp, reference)] = corners

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from elbin.sim import ngspice
 from elbin.sizing import spice, tables
 from elbin.sizing.devices import (CORNERS, DEVICES, FOLLOWERS, INPUT_MEAN, KIT_PREFIX, QUAD, QUADS, RESISTORS,
                                   TEMPS, VDD, VPP, thermal_voltage)
@@ -123,20 +124,20 @@ def read_sweeps(folder, temps, sweep_list, vdd=VDD):
     results = {}
     for t in temps:
         path = folder / f"dc_{t}.txt"
-        table = spice.read_table(path)
-        vsg = np.array(spice.column(table, "v-sweep", path))
-        v1 = np.array(spice.column(table, "v(v1)", path))
+        table = ngspice.read_table(path)
+        vsg = np.array(ngspice.column(table, "v-sweep", path))
+        v1 = np.array(ngspice.column(table, "v(v1)", path))
         currents = []
         for index, sweep in enumerate(sweep_list):
-            raw = np.array(spice.column(table, f"i(vd{index})", path))
+            raw = np.array(ngspice.column(table, f"i(vd{index})", path))
             currents.append(raw if sweep.role == "follower" else -raw)
         if len(vsg) < 3 or np.any(np.diff(vsg) <= 0):
             raise ExtractionError(f"{path}: sweep is not increasing")
         if not (0 < v1.min() and v1.max() < vdd) or np.ptp(v1) > V1_SPREAD:
             raise ExtractionError(f"{path}: V1 of {v1[0]:.4g} V is not a steady point inside the supply")
         ac_path = folder / f"ac_{t}.txt"
-        ac = spice.read_table(ac_path)
-        probes = {name: spice.column(ac, name, ac_path)[0] for name in PROBES}
+        ac = ngspice.read_table(ac_path)
+        probes = {name: ngspice.column(ac, name, ac_path)[0] for name in PROBES}
         results[t] = {"v1": float(v1[0]), "vsg": vsg, "currents": currents, "probes": probes}
     return results
 
@@ -262,7 +263,7 @@ def extract_point(corner, temp, point, sweep_list, vdd=VDD, vpp=VPP, quads=QUADS
 # TABLES OF A DEVICE LIST
 def extraction_jobs(build, sweep_list, corners=CORNERS, temps=TEMPS, reference=QUAD,
                     resistor=RESISTORS[0]):
-    return [(device_deck(spice.models(corner), temps, sweep_list, reference=reference, resistor=resistor),
+    return [(device_deck(ngspice.models(corner), temps, sweep_list, reference=reference, resistor=resistor),
              Path(build) / f"device_{corner}", device_outputs(temps)) for corner in corners]
 
 
@@ -294,5 +295,5 @@ def extract_tables(folder, build, quad, followers, resistors, corners=CORNERS, t
         raise ExtractionError("extraction needs at least one follower and one resistor")
     sweep_list = candidate_sweeps(quad, followers, resistors)
     # drain probe on the first resistor
-    spice.run_all(extraction_jobs(build, sweep_list, corners, temps, quad, resistors[0]), jobs)
+    ngspice.run_all(extraction_jobs(build, sweep_list, corners, temps, quad, resistors[0]), jobs)
     return write_tables(build, sweep_list, folder, corners, temps, quads=(quad,), header=header)

@@ -7,12 +7,13 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from elbin import tech
-from elbin.sizing import analysis, evaluate, geometry, spice
+from elbin.sim import ngspice
+from elbin.sizing import analysis, evaluate, geometry
 from elbin.sizing.candidate import subcircuit
 from elbin.sizing.devices import KIT_PREFIX, thermal_voltage
 from elbin.sizing.search import SearchError, read_chosen
 
-BUILD = spice.ROOT / "build" / "follower-study"
+BUILD = ngspice.ROOT / "build" / "follower-study"
 MAX_JOBS = 2
 POINTS = (("tt", 27), ("ss", 0), ("ff", 70))
 SUPPLIES = (1.4, 1.5, 1.8, 1.95)
@@ -24,7 +25,7 @@ ROUNDS = 3
 SWEEP_BIASES = tuple(10.0 ** (k / 8) for k in range(-76, -55))     # 0.3 nA to 0.1 uA
 HOLD_AC = "ac dec 40 1 1e4"            # finer than the sweep's, so interpolation adds no shift
 HEADROOM_INPUT = evaluate.HEADROOM_INPUT
-INPUT_TOLERANCE = 1e-3                 # relative, as benches/input_trim.spice
+INPUT_TOLERANCE = 1e-3                 # relative, as benches/synapse/input_trim.spice
 TRIMS = 4
 TRIM_LIMIT = 1.5                       # reference over target; a saturated sink is a few percent off
 SHIFT_MARGIN = 7.0                     # %, margin against the 10% supply_shift row
@@ -220,7 +221,7 @@ def pick_deck(models, chosen, found, runs):
 # READING
 
 def _one(table, name, path):
-    values = spice.column(table, name, path)
+    values = ngspice.column(table, name, path)
     if len(values) != 1:
         raise StudyError(f"{path}: {len(values)} values of {name}, one expected")
     return values[0]
@@ -240,10 +241,10 @@ def read_sweep(folder, named, biases=SWEEP_BIASES):
     found = {key: [] for key in named}
     for k, bias in enumerate(biases):
         path = folder / f"sweep_{k}.txt"
-        table = spice.read_table(path)
-        frequency = spice.column(table, "frequency", path)
+        table = ngspice.read_table(path)
+        frequency = ngspice.column(table, "frequency", path)
         for key, t in named.items():
-            found[key].append((bias, corner_or_nan(frequency, spice.column(table, f"g_{t}", path))))
+            found[key].append((bias, corner_or_nan(frequency, ngspice.column(table, f"g_{t}", path))))
     return found
 
 
@@ -267,11 +268,11 @@ def read_hold(folder, named):
     for reference in REFERENCES:
         suffix = round(reference * 100)
         op_path, ac_path = folder / f"hold_op_{suffix}.txt", folder / f"hold_ac_{suffix}.txt"
-        op, ac = spice.read_table(op_path), spice.read_table(ac_path)
-        frequency = spice.column(ac, "frequency", ac_path)
+        op, ac = ngspice.read_table(op_path), ngspice.read_table(ac_path)
+        frequency = ngspice.column(ac, "frequency", ac_path)
         for (name, vdd), t in named.items():
             figures = found.setdefault((name, reference), {"corner": {}, "v1": {}, "vds": {}})
-            figures["corner"][vdd] = corner_or_nan(frequency, spice.column(ac, f"g_{t}", ac_path))
+            figures["corner"][vdd] = corner_or_nan(frequency, ngspice.column(ac, f"g_{t}", ac_path))
             figures["v1"][vdd] = _one(op, f"v1_{t}", op_path)
             figures["vds"][vdd] = _one(op, f"vds_{t}", op_path)
     return found
@@ -279,7 +280,7 @@ def read_hold(folder, named):
 
 def read_nodes(path, named):
     """{name: (V(IN), V1, VDS, input current)} of one operating point."""
-    table = spice.read_table(path)
+    table = ngspice.read_table(path)
     return {name: tuple(_one(table, f"{quantity}_{t}", path) for quantity in ("in", "v1", "vds", "input"))
             for (name, _), t in named.items()}
 
@@ -359,9 +360,9 @@ def pick_cascodes(chosen, rated, build, jobs):
     picks = {}
     for name, options in cascode_options(chosen).items():
         sized = [replace(option, name=f"{name}_{k}") for k, option in enumerate(options)]
-        deck, outputs, named = pick_deck(spice.models(corner), chosen, sized, pick_runs(rated))
+        deck, outputs, named = pick_deck(ngspice.models(corner), chosen, sized, pick_runs(rated))
         folder = Path(build) / f"pick_{name}"
-        spice.run_all([(deck, folder, outputs)], jobs)
+        ngspice.run_all([(deck, folder, outputs)], jobs)
         runs = {option.name: [] for option in sized}
         for path in outputs:
             for option, (_, _, vds, _) in read_nodes(folder / path, named).items():
@@ -376,9 +377,9 @@ def settings(chosen, found, build, jobs):
     """{(corner, temp): {(name, reference): (bias, slope) or failure text}} from the bias sweeps."""
     jobs_list, named = [], {}
     for corner, temp in POINTS:
-        deck, outputs, named[(corner, temp)] = sweep_deck(spice.models(corner), chosen, found, temp)
+        deck, outputs, named[(corner, temp)] = sweep_deck(ngspice.models(corner), chosen, found, temp)
         jobs_list.append((deck, _folder(build, "sweep", corner, temp), outputs))
-    spice.run_all(jobs_list, jobs)
+    ngspice.run_all(jobs_list, jobs)
     found_settings = {}
     for corner, temp in POINTS:
         sweep = read_sweep(_folder(build, "sweep", corner, temp), named[(corner, temp)])
@@ -403,10 +404,10 @@ def hold(chosen, found, build, jobs, start):
             runs[(corner, temp)] = [variant for variant in found
                                     if all((variant.name, r) in biases[(corner, temp)] for r in REFERENCES)]
             held = {key: bias for key, (bias, _) in biases[(corner, temp)].items()}
-            deck, outputs, named[(corner, temp)] = hold_deck(spice.models(corner), chosen, runs[(corner, temp)],
+            deck, outputs, named[(corner, temp)] = hold_deck(ngspice.models(corner), chosen, runs[(corner, temp)],
                                                              temp, held)
             jobs_list.append((deck, _folder(build, f"hold{round_number}", corner, temp), outputs))
-        spice.run_all(jobs_list, jobs)
+        ngspice.run_all(jobs_list, jobs)
         settled = True
         for corner, temp in POINTS:
             found_hold = read_hold(_folder(build, f"hold{round_number}", corner, temp), named[(corner, temp)])
@@ -441,9 +442,9 @@ def headroom(chosen, found, build, jobs, highest):
         jobs_list, named = [], {}
         for corner, temp in POINTS:
             deck, outputs, named[(corner, temp)] = headroom_deck(
-                spice.models(corner), chosen, found, temp, vdd, highest, references[(corner, temp)])
+                ngspice.models(corner), chosen, found, temp, vdd, highest, references[(corner, temp)])
             jobs_list.append((deck, _folder(build, f"head{round_number}", corner, temp), outputs))
-        spice.run_all(jobs_list, jobs)
+        ngspice.run_all(jobs_list, jobs)
         for corner, temp in POINTS:
             nodes[(corner, temp)] = read_nodes(_folder(build, f"head{round_number}", corner, temp) / "head.txt",
                                                named[(corner, temp)])
@@ -576,7 +577,7 @@ def main(argv=None):
     begun = time.monotonic()
     try:
         text, _ = study(args.build.resolve(), args.jobs)
-    except (StudyError, SearchError, spice.SpiceError, analysis.AnalysisError, tech.TechError) as error:
+    except (StudyError, SearchError, ngspice.SpiceError, analysis.AnalysisError, tech.TechError) as error:
         print(f"follower_study: {error}", file=sys.stderr)
         return 1
     minutes = (time.monotonic() - begun) / 60

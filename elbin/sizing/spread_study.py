@@ -9,13 +9,14 @@ from pathlib import Path
 
 from elbin import tech
 from elbin.monte_carlo import runs, statistics
-from elbin.sizing import analysis, evaluate, spice
+from elbin.sim import ngspice
+from elbin.sizing import analysis, evaluate
 
 CELL = runs.CELL
 CELL_PORTS = runs.CELL_PORTS
-BUILD = spice.ROOT / "build" / "spread-study"
-BIAS = spice.ROOT / "benches" / "synapse_bias.spice"
-TRIM = spice.ROOT / "benches" / "input_trim.spice"
+BUILD = ngspice.ROOT / "build" / "spread-study"
+BIAS = ngspice.ROOT / "benches" / "synapse" / "synapse_bias.spice"
+TRIM = ngspice.ROOT / "benches" / "synapse" / "input_trim.spice"
 LIBRARIES = {"ngspice": "libs.tech/ngspice/sky130.lib.spice", "combined": "libs.tech/combined/sky130.lib.spice"}
 SEEDS = 40
 MAX_JOBS = 2
@@ -285,7 +286,7 @@ def deck(run, lines, grouped, point, library, count):
         f"* spread study, {run.label}, {library} library",
         models(library, run.mismatch),
         f".temp {point.temp:g}",
-        f".include {(spice.ROOT / 'benches' / 'options.spice').as_posix()}",
+        f".include {(ngspice.ROOT / 'benches' / 'options.spice').as_posix()}",
         f".include {BIAS.as_posix()}",
         "",
         cell_text(lines, grouped, run, library),
@@ -358,7 +359,7 @@ def study_runs():
 # READING
 
 def _only(table, name, path):
-    values = spice.column(table, name, path)
+    values = ngspice.column(table, name, path)
     if len(values) != 1:
         raise SpreadError(f"{path}: {len(values)} values of {name}, one expected")
     return values[0]
@@ -369,12 +370,12 @@ def read_sample(folder, seed):
     folder = Path(folder)
     op_path, ac_path = folder / f"op_{seed}.txt", folder / f"ac_{seed}.txt"
     try:
-        op = spice.read_table(op_path)
+        op = ngspice.read_table(op_path)
         input_a = _only(op, "input", op_path)
         in_v, v1_v = _only(op, "in_v", op_path), _only(op, "v1_v", op_path)
-        ac = spice.read_table(ac_path)
-        corner_hz = analysis.corner_frequency(spice.column(ac, "frequency", ac_path), spice.column(ac, "gain", ac_path))
-    except (spice.SpiceError, analysis.AnalysisError) as error:
+        ac = ngspice.read_table(ac_path)
+        corner_hz = analysis.corner_frequency(ngspice.column(ac, "frequency", ac_path), ngspice.column(ac, "gain", ac_path))
+    except (ngspice.SpiceError, analysis.AnalysisError) as error:
         raise SpreadError(f"{folder.name} seed {seed}: {error}") from error
     if not abs(input_a / evaluate.INPUT_MEAN - 1) <= INPUT_TOLERANCE:
         raise SpreadError(f"{folder.name} seed {seed}: {1e9 * input_a:.6g} nA into IN, not "
@@ -478,7 +479,7 @@ def probe_deck(library, instance, sample, point, alter=()):
     lines = [f"* probe of {instance.name} at the nominal operating point, {library} library",
              models(library, mismatch=False),
              f".temp {point.temp:g}",
-             f".include {(spice.ROOT / 'benches' / 'options.spice').as_posix()}",
+             f".include {(ngspice.ROOT / 'benches' / 'options.spice').as_posix()}",
              f"Vsource source 0 {sample.v1_v:.9g}",
              f"Vbody body 0 {vpp:.9g}",
              f"Vgate gate 0 {sample.in_v:.9g}",
@@ -500,8 +501,8 @@ def read_probe(folder):
     """Log current at the gate's nominal voltage, its slope against the gate, and the showmod figures."""
     folder = Path(folder)
     path = folder / "probe.txt"
-    table = spice.read_table(path)
-    current = spice.column(table, "probe_i", path)
+    table = ngspice.read_table(path)
+    current = ngspice.column(table, "probe_i", path)
     if len(current) != 3 or min(current) <= 0:
         raise SpreadError(f"{path}: {len(current)} probe currents, three positive ones expected")
     log_current = [math.log(value) for value in current]
@@ -696,7 +697,7 @@ def group_rows(grouped):
 
 def probe(library, instance, sample, point, folder):
     """Gate slope, parameter sensitivities, bin and slopes of M_R at the nominal operating point."""
-    spice.run(probe_deck(library, instance, sample, point), folder / "probe", ["probe.txt"])
+    ngspice.run(probe_deck(library, instance, sample, point), folder / "probe", ["probe.txt"])
     log_current, gate_slope, shown = read_probe(folder / "probe")
     if library == "combined":
         return gate_slope, {}, None, combined_slope(instance.model)
@@ -710,7 +711,7 @@ def probe(library, instance, sample, point, folder):
             raise SpreadError(f"{bin_name}: ngspice shows {parameter} = {shown[parameter]:g}, the card {nominal:g}")
         stepped = nominal * (1 + PARAMETER_STEP)
         target = folder / f"probe_{parameter}"
-        spice.run(probe_deck(library, instance, sample, point, [(parameter, stepped)]), target, ["probe.txt"])
+        ngspice.run(probe_deck(library, instance, sample, point, [(parameter, stepped)]), target, ["probe.txt"])
         change = read_probe(target)[0] - log_current
         sensitivities[parameter] = change / math.log1p(PARAMETER_STEP) if parameter == "toxe" \
             else change / (stepped - nominal)
@@ -724,7 +725,7 @@ def study(library, count, jobs, build, cell=CELL):
     grouped = groups(instances(lines))
     build = Path(build) / library
     found = study_runs()
-    spice.run_all([(deck(run, lines, grouped, point, library, count), build / run.name,
+    ngspice.run_all([(deck(run, lines, grouped, point, library, count), build / run.name,
                     outputs(seeds_of(run, count))) for run in found], jobs)
     results = {run.name: read_run(build / run.name, seeds_of(run, count)) for run in found}
     nominal = results["nominal"][1]
@@ -745,7 +746,7 @@ def study(library, count, jobs, build, cell=CELL):
 
     text = [f"## Spread study, {library} library, {count} seeds", "",
             f"tt, {point.temp:g} C, VDD {point.vdd:g} V, VPP {point.vdd - point.vpp_offset:g} V, "
-            f"{evaluate.INPUT_MEAN * 1e9:g} nA in, I_BIAS at setting_a of {BIAS.relative_to(spice.ROOT)}. "
+            f"{evaluate.INPUT_MEAN * 1e9:g} nA in, I_BIAS at setting_a of {BIAS.relative_to(ngspice.ROOT)}. "
             f"With every group off the seeds lie within {worst_off:.1e} of the nominal corner.", "",
             "### Device groups", "", *group_rows(grouped), "",
             "### Runs", "", *run_rows(found, results, count, nominal_hz), "",
@@ -775,7 +776,7 @@ def main(argv=None):
     start = time.monotonic()
     try:
         text, _ = study(args.library, args.seeds, args.jobs, args.build.resolve(), args.cell)
-    except (SpreadError, spice.SpiceError, runs.MonteCarloError, statistics.StatisticsError, tech.TechError) as error:
+    except (SpreadError, ngspice.SpiceError, runs.MonteCarloError, statistics.StatisticsError, tech.TechError) as error:
         print(f"spread_study: {error}", file=sys.stderr)
         return 1
     minutes = (time.monotonic() - start) / 60

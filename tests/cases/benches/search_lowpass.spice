@@ -35,7 +35,7 @@ Vout out 0 0
 
 .control
 let in_min_v = 1
-.include benches/corner_search.spice
+.include benches/synapse/corner_search.spice
 echo "search_bias = $&search_bias"
 echo "search_steps = $&search_steps"
 echo "fc = $&fc"

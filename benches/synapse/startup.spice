@@ -1,6 +1,6 @@
 * synapse start-up at the lowest rated bias from V0 and V1 at VSS and at VDD
 .include benches/options.spice
-.include benches/synapse_bias.spice
+.include benches/synapse/synapse_bias.spice
 
 .param input_a=10e-9
 .param ramp_s=10e-6 stop_s=2 step_s=1e-3

@@ -14,7 +14,7 @@ let search_y = 0
 let search_new = 0
 let search_bias = 0
 alter Ib dc = exp(search_x)
-.include benches/corner.spice
+.include benches/synapse/corner.spice
 let search_bias = exp(search_x)
 echo "corner search: start at I_BIAS $&search_bias A, corner $&fc Hz"
 let search_y = ln(fc / search_target)
@@ -39,7 +39,7 @@ while abs(search_y) gt 0.005
     let search_next = search_lowest
   end
   alter Ib dc = exp(search_next)
-  .include benches/corner.spice
+  .include benches/synapse/corner.spice
   let search_new = ln(fc / search_target)
   let search_slope = (search_new - search_y) / (search_next - search_x)
   if search_slope le 0

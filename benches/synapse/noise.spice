@@ -1,11 +1,12 @@
-* gain: passband current gain at the 100 Hz setting of the sizing table
+* noise: 1/f knee of the output current noise at the 100 Hz setting
 .include benches/options.spice
-.include benches/synapse_bias.spice
+.include benches/synapse/synapse_bias.spice
 
+.param target_hz = 100
 .param input_mean = 10n
 .csparam input_target = {input_mean}
-.csparam gain_min = {gain_min}
-.csparam gain_max = {gain_max}
+.csparam search_target = {target_hz}
+.csparam supply = {vdd}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -17,7 +18,7 @@ Xsynapse vdd vpp 0 in out ibias synapse
 Ib ibias 0 dc {setting_a}
 
 * INPUT SINK
-Isrc source sink_gate dc {input_mean}
+Isrc source sink_gate dc {input_mean} ac 1
 XMsink_reference sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 XMsink sink_drain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 Vin in sink_drain 0
@@ -25,14 +26,18 @@ Vin in sink_drain 0
 * OUTPUT LOAD
 Vout out load 0
 XMload load load 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
+Hsense sense 0 Vout 1
 
 .control
-.include benches/input_trim.spice
-let gain = i(vout) / i(vin)
-let in_window = (gain ge gain_min) * (gain le gain_max)
-let in_min_v = v(in)
-echo "gain = $&gain"
-echo "in_window = $&in_window"
+let in_min_v = supply
+* 100 HZ SETTING
+.include benches/synapse/corner_search.spice
+* OUTPUT NOISE CURRENT
+* Hsense gives the current through Vout as a voltage on 1 ohm; a summary point count of 1
+* keeps each device's 1/f and white contributions for the knee.
+noise v(sense) Isrc dec 20 10m 10meg 1
+setplot previous
+write noise.raw
 echo "in_min_v = $&in_min_v"
 .endc
 .end

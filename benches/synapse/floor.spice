@@ -1,9 +1,10 @@
-* headroom: IN at the highest input and the highest rated I_BIAS
+* floor: corner and passband gain at the lowest rated I_BIAS
 .include benches/options.spice
-.include benches/synapse_bias.spice
+.include benches/synapse/synapse_bias.spice
 
-.param input_highest = 75n
-.csparam input_target = {input_highest}
+.param input_mean = 10n
+.csparam input_target = {input_mean}
+.csparam supply = {vdd}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -12,10 +13,10 @@ Vsource source 0 {vdd}
 
 * CELL
 Xsynapse vdd vpp 0 in out ibias synapse
-Ib ibias 0 dc {highest_a}
+Ib ibias 0 dc {lowest_a}
 
 * INPUT SINK
-Isrc source sink_gate dc {input_highest}
+Isrc source sink_gate dc {input_mean} ac 1
 XMsink_reference sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 XMsink sink_drain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 Vin in sink_drain 0
@@ -25,8 +26,11 @@ Vout out load 0
 XMload load load 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 
 .control
-.include benches/input_trim.spice
-let in_min_v = v(in)
+let in_min_v = supply
+.include benches/synapse/corner.spice
+echo "fc_hz = $&fc"
+echo "gain = $&passband_gain"
+echo "in_peaking_db = $&in_peaking_db"
 echo "in_min_v = $&in_min_v"
 .endc
 .end

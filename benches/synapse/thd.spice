@@ -1,6 +1,6 @@
 * synapse harmonic distortion at the 100 Hz setting
 .include benches/options.spice
-.include benches/synapse_bias.spice
+.include benches/synapse/synapse_bias.spice
 
 .param target_hz=100
 .param input_a=10e-9 modulation=0.5 signal_hz=100
@@ -36,7 +36,7 @@ XMload load load 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 .control
 let in_min_v = supply
 * 100 HZ SETTING
-.include benches/corner_search.spice
+.include benches/synapse/corner_search.spice
 * SINE AT THE CORNER
 * The trimmed reference of the search's last point scales the whole sine. The mean input is
 * taken over the last eight periods, which the post analyses.

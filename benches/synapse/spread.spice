@@ -1,6 +1,6 @@
-* floor: corner and passband gain at the lowest rated I_BIAS
+* spread: corner at the fixed tt 100 Hz setting, one sample of mismatch a run
 .include benches/options.spice
-.include benches/synapse_bias.spice
+.include benches/synapse/synapse_bias.spice
 
 .param input_mean = 10n
 .csparam input_target = {input_mean}
@@ -12,8 +12,9 @@ Vpp vpp 0 {vdd - vpp_offset}
 Vsource source 0 {vdd}
 
 * CELL
+* The bias is not searched per sample, so the spread is not calibrated away.
 Xsynapse vdd vpp 0 in out ibias synapse
-Ib ibias 0 dc {lowest_a}
+Ib ibias 0 dc {setting_a}
 
 * INPUT SINK
 Isrc source sink_gate dc {input_mean} ac 1
@@ -27,10 +28,8 @@ XMload load load 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 
 .control
 let in_min_v = supply
-.include benches/corner.spice
+.include benches/synapse/corner.spice
 echo "fc_hz = $&fc"
-echo "gain = $&passband_gain"
-echo "in_peaking_db = $&in_peaking_db"
 echo "in_min_v = $&in_min_v"
 .endc
 .end

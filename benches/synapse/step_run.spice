@@ -3,11 +3,11 @@
 * trimmed at its own operating point, and the input is measured over the second half of
 * each level.
 let input_target = low_a
-.include benches/input_trim.spice
+.include benches/synapse/input_trim.spice
 setplot const
 let step_low = trim_reference
 let input_target = high_a
-.include benches/input_trim.spice
+.include benches/synapse/input_trim.spice
 setplot const
 let step_high = trim_reference
 let step_up = up_s + edge_s

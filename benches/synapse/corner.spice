@@ -5,7 +5,7 @@ setplot const
 let fc = 0
 let passband_gain = 0
 let in_peaking_db = 0
-.include benches/input_trim.spice
+.include benches/synapse/input_trim.spice
 let corner_in = v(in)
 let in_min_v = (corner_in lt in_min_v) ? corner_in : in_min_v
 ac dec 40 10m 10meg

@@ -1,6 +1,6 @@
 * supply: current from VDD and VPP at the 100 Hz setting
 .include benches/options.spice
-.include benches/synapse_bias.spice
+.include benches/synapse/synapse_bias.spice
 
 .param target_hz = 100
 .param input_mean = 10n
@@ -30,7 +30,7 @@ XMload load load 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 .control
 let in_min_v = supply
 * 100 HZ SETTING
-.include benches/corner_search.spice
+.include benches/synapse/corner_search.spice
 * CURRENT AT THE SETTING
 op
 let idd = -(i(vdd) + i(vpp)) * 1e9

@@ -1,6 +1,6 @@
 * synapse input step of 5 nA to 75 nA and back at the 100 Hz setting and the highest rated bias
 .include benches/options.spice
-.include benches/synapse_bias.spice
+.include benches/synapse/synapse_bias.spice
 
 .param target_hz=100
 .param low_a=5e-9 high_a=75e-9
@@ -41,13 +41,13 @@ XMload load load 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 let in_min_v = supply
 let input_target = low_a
 * 100 HZ SETTING
-.include benches/corner_search.spice
+.include benches/synapse/corner_search.spice
 set step_run = setting
-.include benches/step_run.spice
+.include benches/synapse/step_run.spice
 * HIGHEST RATED BIAS
 setplot const
 alter Ib dc = highest_a
 set step_run = highest
-.include benches/step_run.spice
+.include benches/synapse/step_run.spice
 .endc
 .end

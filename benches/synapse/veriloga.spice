@@ -3,7 +3,7 @@
 pre_osdi $ROOT/build/veriloga/synapse.osdi
 .endc
 .include benches/options.spice
-.include benches/synapse_bias.spice
+.include benches/synapse/synapse_bias.spice
 .include build/veriloga/synapse_models.spice
 
 .param target_hz=100
@@ -51,7 +51,7 @@ XMload_model load_model load_model 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sin
 .control
 let in_min_v = supply
 * 100 HZ SETTING OF THE CELL
-.include benches/corner_search.spice
+.include benches/synapse/corner_search.spice
 write veriloga_setting.raw i(vin) i(vout) i(vin_model) i(vout_model)
 * SINE AT THE CORNER
 setplot const
@@ -61,11 +61,11 @@ write veriloga_sine.raw i(vout) i(vout_model)
 * ENDS OF THE RATED RANGE
 setplot const
 alter Ib dc = lowest_a
-.include benches/corner.spice
+.include benches/synapse/corner.spice
 write veriloga_lowest.raw i(vin) i(vout) i(vin_model) i(vout_model)
 setplot const
 alter Ib dc = highest_a
-.include benches/corner.spice
+.include benches/synapse/corner.spice
 write veriloga_highest.raw i(vin) i(vout) i(vin_model) i(vout_model)
 echo "in_min_v = $&in_min_v"
 .endc

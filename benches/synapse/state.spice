@@ -1,6 +1,6 @@
 * state: corner shift with the mean input at the 100 Hz setting
 .include benches/options.spice
-.include benches/synapse_bias.spice
+.include benches/synapse/synapse_bias.spice
 
 .param target_hz = 100
 .param input_lowest = 5n
@@ -37,7 +37,7 @@ XMload load load 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 .control
 let in_min_v = supply
 * 100 HZ SETTING
-.include benches/corner_search.spice
+.include benches/synapse/corner_search.spice
 * CORNER AT EACH MEAN INPUT
 setplot const
 let inputs = vector(4)
@@ -49,7 +49,7 @@ let corners = inputs * 0
 let point = 0
 while point lt length(inputs)
   let input_target = inputs[point]
-  .include benches/corner.spice
+  .include benches/synapse/corner.spice
   let corners[point] = fc
   let point = point + 1
 end

@@ -1,6 +1,6 @@
 * response: current gain against frequency at the lowest, the 100 Hz and the highest rated I_BIAS
 .include benches/options.spice
-.include benches/synapse_bias.spice
+.include benches/synapse/synapse_bias.spice
 
 .param input_mean = 10n
 .csparam input_target = {input_mean}
@@ -31,19 +31,19 @@ set wr_vecnames
 set wr_singlescale
 * LOWEST RATED BIAS
 alter Ib dc = lowest_a
-.include benches/corner.spice
+.include benches/synapse/corner.spice
 let gain = corner_gain
 wrdata response_lowest.txt gain
 echo "fc_lowest_hz = $&fc"
 * 100 HZ SETTING
 alter Ib dc = setting_a
-.include benches/corner.spice
+.include benches/synapse/corner.spice
 let gain = corner_gain
 wrdata response_setting.txt gain
 echo "fc_setting_hz = $&fc"
 * HIGHEST RATED BIAS
 alter Ib dc = highest_a
-.include benches/corner.spice
+.include benches/synapse/corner.spice
 let gain = corner_gain
 wrdata response_highest.txt gain
 echo "fc_highest_hz = $&fc"

@@ -1,6 +1,6 @@
 * sag: corner at the 100 Hz setting of the corner's VDD as VDD rises to 1.95 V
 .include benches/options.spice
-.include benches/synapse_bias.spice
+.include benches/synapse/synapse_bias.spice
 
 .param target_hz = 100
 .param input_mean = 10n
@@ -35,7 +35,7 @@ XMload load load 0 0 sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l}
 .control
 let in_min_v = supply
 * 100 HZ SETTING AT THE CORNER'S VDD
-.include benches/corner_search.spice
+.include benches/synapse/corner_search.spice
 setplot const
 let sag_start = fc
 let shift = 0
@@ -48,7 +48,7 @@ while sag_step le sag_steps
   alter Vdd dc = sag_vdd
   alter Vpp dc = sag_vpp
   alter Vsource dc = sag_vdd
-  .include benches/corner.spice
+  .include benches/synapse/corner.spice
   let sag_change = 100 * abs(fc / sag_start - 1)
   let shift = (sag_change gt shift) ? sag_change : shift
   echo "sag: $&sag_vdd V, corner $&fc Hz"

@@ -1,6 +1,6 @@
 * tune: corner frequency over the rated I_BIAS range and impedance at IN
 .include benches/options.spice
-.include benches/synapse_bias.spice
+.include benches/synapse/synapse_bias.spice
 
 .param input_mean = 10n
 .csparam input_target = {input_mean}
@@ -36,7 +36,7 @@ let corners = biases * 0
 let step = 0
 while step le tune_steps
   alter Ib dc = biases[step]
-  .include benches/corner.spice
+  .include benches/synapse/corner.spice
   let corners[step] = fc
   let peaking = (in_peaking_db gt peaking) ? in_peaking_db : peaking
   let step = step + 1

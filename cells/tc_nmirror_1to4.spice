@@ -1,0 +1,5 @@
+* tc_nmirror_1to4
+.subckt tc_nmirror_1to4 IN OUT S VSS
+XMR IN IN S VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=2
+XMO OUT IN S VSS sky130_fd_pr__nfet_01v8 W=2 L=1 m=8
+.ends

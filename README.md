@@ -1,6 +1,6 @@
 # ELBIN
 
-ELBIN designs analog blocks on SKY130 for a neuromorphic sensor group. The first block is a tunable log-domain leaky-integrator synapse, a current-mode first-order lowpass after the bulk PMOS cell of Shoemaker, "A Methodology for Long Time Constant Log-Domain Filters in CMOS" (Section IV-E). Hundreds of copies are tiled as slow adaptation filters, so the cell must be small, draw well under 100 nA and keep working while the supply sags to 1.5 V. Its layout is drawn from our own klayout.db primitives.
+ELBIN designs analog blocks on SKY130 for a neuromorphic sensor group. The first block is a tunable log-domain leaky-integrator synapse, a current-mode first-order lowpass after the bulk PMOS cell of Shoemaker, "A Methodology for Long Time Constant Log-Domain Filters in CMOS" (Section IV-E). Hundreds of copies are tiled as slow adaptation filters, so the cell must be small, draw well under 100 nA and keep working while the supply sags to 1.5 V. Its layout is drawn from our own klayout.db primitives, which also draw the nfet_01v8 and the nfet mirror that the neuron and the bias generator of the second release need.
 
 ## Results
 
@@ -45,7 +45,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make lef` | `build/lef/synapse.lef`, which must equal the committed `lef/synapse.lef` |
 | `make datasheet` | `doc/datasheet.md` and its figures from the sign-off run, its own `signoff sim` runs and the 400-seed Monte Carlo |
 | `make netlist` | xschem netlists of the synapse and its AC testbench in `build/xschem` |
-| `signoff run signoff/primitives.toml` | DRC, LVS, extraction, benches and planted faults of the 85 primitive test cells |
+| `signoff run signoff/primitives.toml` | DRC, LVS, extraction, benches and planted faults of the 104 primitive test cells, pfet and nfet |
 | `signoff run signoff/synapse.toml` | the synapse's DRC, LVS, extraction, LEF, the specification's rows on the extracted cell and its planted faults |
 | `make input-check` | fails when a bench run of the synapse's sign-off put more than 1% off its stated input current into IN |
 | `make layout-check` | our check of guard rings, quad dummies and VPP taps in the built GDS (see `doc/primitives.md`) |
@@ -56,7 +56,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `make model` | the behavioural model's THD figures (see `doc/model.md`) |
 | `make veriloga` | the Verilog-A view compiled by OpenVAF and its model cards |
 | `make veriloga-check` | the view beside the extracted cell at tt and 27 C, within 10% in corner and one point in THD |
-| `make bench-params` | `benches/synapse_bias.spice` from the chosen sizing files |
+| `make bench-params` | `benches/synapse/synapse_bias.spice` from the chosen sizing files |
 | `make monte-carlo N=40` | global and mismatch Monte Carlo of the extracted synapse, failing below a gain yield of 95% (see `doc/monte_carlo.md`) |
 | `make monte-carlo N=400` | the same with 400 seeds, writing `doc/monte_carlo.md` and the samples that `make datasheet` reads |
 | `make random-draw SEED=N COUNT=40` | a score of the primitive generators on random legal parameters, never a gate |
@@ -71,7 +71,7 @@ Each time was measured with `time taskset -c CORES COMMAND` on the cores that th
 |---|---|---|---|
 | `bash .ci/run` in a clean clone with an empty HOME (`make` and `make test`) | 2 | 13 min 3 s (7 min 10 s of `make test`) | 2026-12-23 |
 | `make` in a clean clone with an empty HOME | 2 | 5 min 50 s | 2026-12-23 |
-| `signoff run signoff/primitives.toml` | 2 | 30 s | 2026-12-23 |
+| `signoff run signoff/primitives.toml` | 2 | 48 s | 2026-12-23 |
 | `signoff run signoff/synapse.toml` | 2 | 2 min 29 s | 2026-12-23 |
 | `make sizing-search SEARCH_JOBS=6` | 6 | 12 min 40 s | 2026-12-23 |
 | `make chosen-check` | 2 | 43 s | 2026-12-23 |
@@ -87,12 +87,12 @@ Built files go to `build/`, which is not committed.
 
 | Folder | Contents |
 |---|---|
-| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (deck, schematic and layout checks, sources at the synapse's IN, input currents of the bench runs, extracted resistor and pnp against hand calculations), `sizing/`, `post/` (the post scripts of the synapse's benches), `layout/` (the synapse's layout), `random_draw.py` (the random-draw score), `model/` (the behavioural model of Eq. 15 and the Verilog-A view's cards), `monte_carlo/` (global and mismatch Monte Carlo), `lef.py` (the LEF writer), `datasheet/` (the datasheet's generator) |
+| `elbin/` | Python package: `tech.py` (layers and rule values read from the kit), `primitives/`, `cells.py` (the primitive test cells), `check/` (deck, schematic and layout checks, sources at the synapse's IN, input currents of the bench runs, extracted resistor and pnp against hand calculations), `sim/` (what the benches and post scripts of every block share: the ngspice runner and table reader `ngspice.py`, the raw file reader `raw_file.py` and the harmonic distortion `fourier.py`), `sizing/` (the synapse's sizing), `post/` (the post scripts of the synapse's benches), `layout/` (the synapse's layout), `random_draw.py` (the random-draw score), `model/` (the behavioural model of Eq. 15 and the Verilog-A view's cards), `monte_carlo/` (global and mismatch Monte Carlo), `lef.py` (the LEF writer), `datasheet/` (the datasheet's generator, run for one block with `--block`, and the synapse's datasheet in `synapse.py`) |
 | `lef/` | the synapse's LEF, written by `make lef` |
 | `cells/` | hand-written SPICE schematics of the primitive test cells, the sweep table `sweep.tsv` and the schematics that `python -m elbin.sweep` writes from it |
 | `xschem/` | schematic, symbol and AC testbench of the synapse |
 | `veriloga/` | the synapse's Verilog-A view, compiled by OpenVAF in the build |
-| `benches/` | ngspice decks, the common options file and the includes of the synapse's benches: `corner.spice` (corner from one AC sweep), `corner_search.spice` (I_BIAS for a target corner), `input_trim.spice` (the sink trimmed to the stated input), `step_run.spice` and the generated `synapse_bias.spice` |
+| `benches/` | ngspice decks grouped by block, with the options file `options.spice` that every deck includes and the primitives' benches beside it. `benches/synapse/` holds the synapse's benches and their includes: `corner.spice` (corner from one AC sweep), `corner_search.spice` (I_BIAS for a target corner), `input_trim.spice` (the sink trimmed to the stated input), `step_run.spice` and the generated `synapse_bias.spice` |
 | `signoff/` | configurations, locked limits, pending list, and the crossing configurations run by hand (`crossings.toml`, `primitives_crossings.toml`) |
 | `doc/` | the datasheet and its figures, the design review table `design_review.rst`, the sizing study and its report, short reports |
 | `tests/` | pytest, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` |

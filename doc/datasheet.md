@@ -1,6 +1,6 @@
 # Synapse datasheet
 
-Written by `make datasheet` (`python -m elbin.datasheet`) from signoff's sign-off run and the runs listed at the end, together with the figures in `doc/datasheet/`. Edit the generator, not this file.
+Written by `make datasheet` (`python -m elbin.datasheet --block synapse`) from signoff's sign-off run and the runs listed at the end, together with the figures in `doc/datasheet/`. Edit the generator, not this file.
 
 The synapse is a current-mode first-order log-domain lowpass on SKY130. The input current is sunk from IN, the output current is sourced from OUT, and one bias current into IBIAS sets the corner frequency, from 2.14 Hz to 938 Hz over the rated bias range at 27 C and 1.5 V. `doc/synapse.md` describes the circuit, its devices and its layout.
 

@@ -18,7 +18,7 @@ Linearised at the mean input, Eq. 8 has the time constant tau = (C UT / I01) (I_
 
 ## Method
 
-`elbin.model.integrate` integrates either equation in the phase of the input with scipy's `solve_ivp` (DOP853, rtol 1e-10, atol 1e-12, no step longer than a fiftieth of a period), starting from the state of the mean input. It samples 256 points a period over 16 periods and takes the FFT over the last 8, with harmonics up to the ninth (`elbin.sizing.analysis.harmonic_distortion`). The run counts as settled when the output in its last period differs from the period before the window by less than 1e-6 of its swing. A run that has not settled, a period count that leaves no period to settle in or is not a whole number, and a parameter that is not a finite number within its range each stop the model with a message that names the cause.
+`elbin.model.integrate` integrates either equation in the phase of the input with scipy's `solve_ivp` (DOP853, rtol 1e-10, atol 1e-12, no step longer than a fiftieth of a period), starting from the state of the mean input. It samples 256 points a period over 16 periods and takes the FFT over the last 8, with harmonics up to the ninth (`elbin.sim.fourier.harmonic_distortion`). The run counts as settled when the output in its last period differs from the period before the window by less than 1e-6 of its swing. A run that has not settled, a period count that leaves no period to settle in or is not a whole number, and a parameter that is not a finite number within its range each stop the model with a message that names the cause.
 
 The corner is omega tau = 1 and the modulation is that of the input current, I = I_mean (1 + 0.5 sin omega t), unless a reading below says otherwise. The mean shift is the mean output over the mean input, less one.
 
@@ -103,7 +103,7 @@ The corner is set from I_BIAS by the relation of the sizing tables. For each cor
 
 ## View against the extracted cell
 
-`benches/veriloga.spice` simulates the extracted cell and the view side by side in one ngspice run at tt, 27 C and 1.5 V. Each has its own nfet_01v8 sink and load as in the other benches, and a current-controlled source copies the cell's bias to the view. The deck searches the cell's 100 Hz setting with `benches/corner_search.spice`, runs the 100 Hz sine there, and sweeps both at the lowest and highest rated I_BIAS. Its post, `elbin.post.veriloga`, finds every corner and THD from the raw files and fails with a message when a corner of the view lies more than 10% from the cell's or the THD differs by more than one percentage point. It also fails at any other corner, temperature or supply, since the deck names the card of tt and 27 C.
+`benches/synapse/veriloga.spice` simulates the extracted cell and the view side by side in one ngspice run at tt, 27 C and 1.5 V. Each has its own nfet_01v8 sink and load as in the other benches, and a current-controlled source copies the cell's bias to the view. The deck searches the cell's 100 Hz setting with `benches/corner_search.spice`, runs the 100 Hz sine there, and sweeps both at the lowest and highest rated I_BIAS. Its post, `elbin.post.veriloga`, finds every corner and THD from the raw files and fails with a message when a corner of the view lies more than 10% from the cell's or the THD differs by more than one percentage point. It also fails at any other corner, temperature or supply, since the deck names the card of tt and 27 C.
 
 `make veriloga-check` builds the view and its cards and runs the bench with `signoff sim signoff/synapse.toml veriloga --corner tt --at temp=27`, which simulates the extracted cell. It is part of `make test`. The run at commit 42e6818 on 2026-12-23 gave the figures below. The search started from `setting_a` (5.212 nA), where the extracted cell's corner was 94.5 Hz, and settled at 5.52 nA.
 

@@ -8,7 +8,7 @@ Written by `make monte-carlo N=400` on 2026-12-23. The run took 1 min 43 s with 
 
 We simulate the netlist that `signoff extract signoff/synapse.toml synapse` writes, with the kit's `mc` section, which draws the process, and `.param MC_MM_SWITCH=1` after it, which adds mismatch. Seeds 1 to 400 run at 1.5 V and 27 C, the supply and temperature of the tt corner in `signoff/synapse.limits.toml`. The seeds are dealt in turn to 2 workers, and each loops over its seeds in one single-threaded ngspice process with `setseed` and `reset`, so the models load once per worker.
 
-The bench is that of the gain bench: I_BIAS at the 100 Hz setting of `benches/synapse_bias.spice` (5.212 nA), 10 nA sunk from IN through the nfet_01v8 W 4 L 2 mirror and OUT into the nfet diode, which vary with the cell. The mirror's output sits at the voltage of IN, so for each seed `benches/input_trim.spice` scales its reference until the stated current flows into IN, and a seed whose measured input lies more than 1% from it fails the run. The gain is the operating point's ratio of the currents at OUT and IN, and the corner is the -3 dB point of one AC sweep (`ac dec 40 10m 10meg`). For seeds 1 to 40 the input carries a 100 Hz sine about the seed's trimmed reference with modulation 0.5, and the THD of the output current is taken over the last 8 of 12 periods.
+The bench is that of the gain bench: I_BIAS at the 100 Hz setting of `benches/synapse/synapse_bias.spice` (5.212 nA), 10 nA sunk from IN through the nfet_01v8 W 4 L 2 mirror and OUT into the nfet diode, which vary with the cell. The mirror's output sits at the voltage of IN, so for each seed `benches/synapse/input_trim.spice` scales its reference until the stated current flows into IN, and a seed whose measured input lies more than 1% from it fails the run. The gain is the operating point's ratio of the currents at OUT and IN, and the corner is the -3 dB point of one AC sweep (`ac dec 40 10m 10meg`). For seeds 1 to 40 the input carries a 100 Hz sine about the seed's trimmed reference with modulation 0.5, and the THD of the output current is taken over the last 8 of 12 periods.
 
 ## Gain yield
 

@@ -108,11 +108,11 @@ Every other stretch row at 1.4 V is met on both. The corners at the ends of the 
 
 ### Input currents of the benches
 
-The sink mirror's output sits at the IN voltage while its reference sits one gate-source voltage above VSS, so a "10 nA" reference put 10.6 nA to 11.3 nA into IN at the 100 Hz setting. Every bench that states an input current now trims the reference with `benches/input_trim.spice` before each operating point, four secant steps on the ratio, and stops if the sink is still more than 0.1% off. The thd and step benches scale their sine and their two levels by the trimmed reference, and measure the mean input over the analysed periods and over the second half of each level. Each bench prints every measured input as `input_na` beside the stated `input_stated_na`, and `make input-check` (`python -m elbin.check.inputs`) fails when a run of the sign-off strays by more than 1%. In `signoff run signoff/synapse.toml` of 2026-12-23 at commit 6397387 the worst of 1051 inputs in 476 runs lay 0.121% low (the thd bench at ff and 70 C, whose sine is trimmed at its mean). The trim lowered the supply current at ss and 70 C from 34.2 nA to 32.4 nA and moved every other row by less than 2%.
+The sink mirror's output sits at the IN voltage while its reference sits one gate-source voltage above VSS, so a "10 nA" reference put 10.6 nA to 11.3 nA into IN at the 100 Hz setting. Every bench that states an input current now trims the reference with `benches/synapse/input_trim.spice` before each operating point, four secant steps on the ratio, and stops if the sink is still more than 0.1% off. The thd and step benches scale their sine and their two levels by the trimmed reference, and measure the mean input over the analysed periods and over the second half of each level. Each bench prints every measured input as `input_na` beside the stated `input_stated_na`, and `make input-check` (`python -m elbin.check.inputs`) fails when a run of the sign-off strays by more than 1%. In `signoff run signoff/synapse.toml` of 2026-12-23 at commit 6397387 the worst of 1051 inputs in 476 runs lay 0.121% low (the thd bench at ff and 70 C, whose sine is trimmed at its mean). The trim lowered the supply current at ss and 70 C from 34.2 nA to 32.4 nA and moved every other row by less than 2%.
 
 ### Rows for tiling on the first cell
 
-The spread bench (`benches/spread.spice`) takes the corner from one AC sweep at the fixed `setting_a` of tt, 27 C and 1.5 V, so a search per sample cannot calibrate the spread away, and signoff runs it over 40 fixed-seed mismatch samples. The sag bench (`benches/sag.spice`) finds the 100 Hz setting at the corner's VDD, then raises VDD in three steps to 1.95 V with VPP = VDD - 0.5 V at the same bias and prints the largest change of the corner. On the signed-off cell, in `signoff run signoff/synapse.toml` of 2026-12-23 at commit 6397387, they gave:
+The spread bench (`benches/synapse/spread.spice`) takes the corner from one AC sweep at the fixed `setting_a` of tt, 27 C and 1.5 V, so a search per sample cannot calibrate the spread away, and signoff runs it over 40 fixed-seed mismatch samples. The sag bench (`benches/synapse/sag.spice`) finds the 100 Hz setting at the corner's VDD, then raises VDD in three steps to 1.95 V with VPP = VDD - 0.5 V at the same bias and prints the largest change of the corner. On the signed-off cell, in `signoff run signoff/synapse.toml` of 2026-12-23 at commit 6397387, they gave:
 
 | Row | Figure | Limit | Where |
 |---|---|---|---|
@@ -223,7 +223,7 @@ A designer opens it from the `xschem/` folder with the kit's xschemrc and simula
 
 ## Schematic-level sign-off
 
-`signoff run signoff/synapse.toml` judges every row on `build/xschem/synapse.spice` while the cell has no layout, and `signoff sim ... --schematic` runs the benches on it afterwards. The benches in `benches/` sink IN through the nfet_01v8 mirror, load OUT with the nfet_01v8 diode and take their biases from `benches/synapse_bias.spice`, which `make bench-params` writes from the chosen sizing files. The state, thd and step benches find the 100 Hz setting at each point with the secant search of `benches/corner_search.spice`. The schematic figures of the revised cell are the schematic column of the table under "Extracted cell".
+`signoff run signoff/synapse.toml` judges every row on `build/xschem/synapse.spice` while the cell has no layout, and `signoff sim ... --schematic` runs the benches on it afterwards. The benches in `benches/synapse/` sink IN through the nfet_01v8 mirror, load OUT with the nfet_01v8 diode and take their biases from `benches/synapse/synapse_bias.spice`, which `make bench-params` writes from the chosen sizing files. The state, thd and step benches find the 100 Hz setting at each point with the secant search of `benches/synapse/corner_search.spice`. The schematic figures of the revised cell are the schematic column of the table under "Extracted cell".
 
 The noise knee is that of the cell with the bench's nfet sink, whose 1/f noise dominates. On the first cell a run of the noise bench that counted the cell's devices alone gave 0.18 Hz at tt and 27 C. The tune and floor benches also print the peaking of the impedance at IN (`in_peaking_db`), which no row judges. On the revised cell it reached 17 dB on the extracted netlist and 20 dB on the schematic at the lowest rated bias at ss and 70 C (the floor bench runs of design review F3).
 
