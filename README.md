@@ -65,12 +65,12 @@ The benches sink IN through an nfet_01v8 mirror, whose output sits at the IN vol
 
 ## Run times
 
-Each time was measured with `time taskset -c CORES COMMAND` on the cores that the table gives, of the 8-core development machine. The first two rows come from one run of `.ci/run` at commit ce198ec, on the revised synapse, which `time` inside the script split into `make` and `make test`. The run before the revision, at commit fa5e8c8, took 18 min 49 s, of which `make` took 9 min 17 s.
+Each time was measured with `time taskset -c CORES COMMAND` on the cores that the table gives, of the 8-core development machine. The first two rows come from one run of `.ci/run` at commit 07cb453, with the nfet primitive and the benches arranged by block, which `time` inside the script split into `make` and `make test`. At commit ce198ec, on the revised synapse alone, it took 13 min 3 s, and before the revision, at commit fa5e8c8, 18 min 49 s.
 
 | Command | Cores | Time | Date |
 |---|---|---|---|
-| `bash .ci/run` in a clean clone with an empty HOME (`make` and `make test`) | 2 | 13 min 3 s (7 min 10 s of `make test`) | 2026-12-23 |
-| `make` in a clean clone with an empty HOME | 2 | 5 min 50 s | 2026-12-23 |
+| `bash .ci/run` in a clean clone with an empty HOME (`make` and `make test`) | 2 | 13 min 14 s (7 min 16 s of `make test`) | 2026-12-23 |
+| `make` in a clean clone with an empty HOME | 2 | 5 min 54 s | 2026-12-23 |
 | `signoff run signoff/primitives.toml` | 2 | 48 s | 2026-12-23 |
 | `signoff run signoff/synapse.toml` | 2 | 2 min 29 s | 2026-12-23 |
 | `make sizing-search SEARCH_JOBS=6` | 6 | 12 min 40 s | 2026-12-23 |
