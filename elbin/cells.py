@@ -134,23 +134,9 @@ def _island(top, device, layout, port="VPP", margin=None):
 
 
 def _guard(top, device, layout, margin=None):
-    least = least_margin()
-    if margin is None:
-        margin = least
-    draw.check_finite(("guard margin", margin))
-    if margin < least - 1e-9:
-        raise LayoutError(f"guard margin {margin} um is under psdm.1 + psd.5a ({least} um)")
-    nwell = _body_taps(top, device)
-    inside = top.dbbox()
-    x1 = tech.snap(min(inside.left, nwell.left) - margin)
-    y1 = tech.snap(min(inside.bottom, nwell.bottom) - margin)
-    x2 = tech.snap(max(inside.right, nwell.right) + margin)
-    y2 = tech.snap(max(inside.top, nwell.top) + margin)
-    ring = guard_ring(layout, round(x2 - x1, 4), round(y2 - y1, 4))
-    _place(top, ring.cell, x1, y1)
-    bottom = ring.ring[0]
-    _label_rail(top, "VSS", ("met1", db.DBox(bottom.left + x1, bottom.bottom + y1,
-                                               bottom.right + x1, bottom.top + y1)))
+    """pfet with its n-taps in one well, inside a p-tap guard ring on VSS."""
+    _body_taps(top, device)
+    _substrate_ring(top, layout, margin)
 
 
 def build_pfet_cell(layout, name):
@@ -192,7 +178,7 @@ def draw_nfet_cell(layout, name, w, l, fingers, dummies, margin=None):
 
 
 def _substrate_ring(top, layout, margin=None):
-    """p-tap guard ring round everything drawn so far, labelled VSS, the nfets' body."""
+    """p-tap guard ring round everything drawn so far, labelled VSS, which is an nfet's body."""
     least = least_margin()
     if margin is None:
         margin = least
@@ -231,12 +217,16 @@ def draw_quad_cell(layout, name, w, l, fingers):
 
 
 def _ringed(layout, name, device):
-    """Labelled device inside an n-well whose tap ring is the body B."""
+    """Labelled device in its ring, a pfet's in an n-well whose tap ring is the body B,
+    an nfet's in a p-tap guard ring on VSS."""
     top = layout.create_cell(name)
     _place(top, device.cell)
     for net, rail in device.rails.items():
         _label_rail(top, net, rail)
-    _island(top, device, layout, port="B")
+    if device.nwell is None:
+        _substrate_ring(top, layout)
+    else:
+        _island(top, device, layout, port="B")
     return top
 
 
@@ -260,13 +250,7 @@ def build_nmirror_cell(layout, name):
 
 
 def draw_nmirror_cell(layout, name, w, l, ratio):
-    top = layout.create_cell(name)
-    device = mirror(layout, w, l, ratio, "nfet_01v8")
-    _place(top, device.cell)
-    for net, rail in device.rails.items():
-        _label_rail(top, net, rail)
-    _substrate_ring(top, layout)
-    return top
+    return _ringed(layout, name, mirror(layout, w, l, ratio, "nfet_01v8"))
 
 
 def build_mim_cell(layout, name):

@@ -163,18 +163,3 @@ def array_shape(units):
     rows = max(r for r in range(1, int(units ** 0.5) + 1) if units % r == 0)
     return rows, units // rows
 
-
-def cell_area(candidate):
-    """Estimated area in um2 of C and the devices: the larger of the MiM array and the devices.
-
-    The array is placed over the transistors, so the two do not add up."""
-    c = candidate
-    width, height = array_size(c.mim_unit, c.mim_unit, *array_shape(c.mim_units))
-    from elbin.sizing.candidate import BIAS_MIRROR, FOLLOWER_DUMMIES, RESISTOR_DUMMIES
-    _, mirror_w, mirror_l = BIAS_MIRROR
-    devices = (quad_area(c.quad_w, c.quad_l, c.quad_fingers)
-               + pfet_area(c.follower_w, c.follower_l, c.follower_fingers, c.follower_kind,
-                           FOLLOWER_DUMMIES)
-               + pfet_area(c.resistor_w, c.resistor_l, 1, c.resistor_kind, RESISTOR_DUMMIES)
-               + mirror_area(mirror_w, mirror_l, c.k_b))
-    return round(max(width * height, devices), 1)

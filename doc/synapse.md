@@ -50,7 +50,7 @@ With `top_is_subckt` set, `build/xschem/synapse.spice` holds the cell as `.subck
 
 - The VDD n-well on the right holds the quad, with the bias mirror below it. The mirror is flipped, so its output faces the V1 line on the left and its diode faces the right. One n-tap ring on VDD encloses both.
 - The VPP island on the left holds the follower, with M_R standing on it. A met1 line on the left of the two joins their gate rails (IN) and one on the right their source rails (V1). The island has its own n-tap ring on VPP.
-- The follower and M_R have no end dummies, because the dummies of a 4 um and an 18 um gate would cost 8.6 um and 37 um of row. The two set the corner together, so their edges matter. A schematic-level run of the review with the kit's length-of-diffusion terms for the drawn rows put the corner 2.6% above the run without them, and 5.8% above it with dummies drawn. Extraction leaves those terms at zero, so signoff does not see the offset. It is the same in every cell, so the bias takes it up and the spread does not change. The quad's and the mirror's rows keep their dummies.
+- The follower and M_R have no end dummies, because the dummies of a 4 um and an 18 um gate would cost 8.6 um and 37 um of row. The two set the corner together, so their edges matter. A schematic-level run of the revision's review with the kit's length-of-diffusion terms for the drawn rows (its deck d5, design review T4) put the corner 2.6% above the run without them, and 5.8% above it with dummies drawn. Extraction leaves those terms at zero, so signoff does not see the offset. It is the same in every cell, so the bias takes it up and the spread does not change. The quad's and the mirror's rows keep their dummies.
 - The MiM array of two rows of five units lies over both wells. Its bottom rail lies over the lower side of the VDD ring and is joined to it by a via stack. M_R's drain and the top of the GB line each rise to met4 above the array, clear of the bottom plate by capm.2b_a, and drop onto the array's top rail, since all met4 over the array is V0. Each drop is widened until its edges lie m4.5ab or more from the gaps between the array's column straps, which Magic's met4.5a halo check would flag.
 
 V1 runs on met2 under the quad from the island's V1 line to the quad's GA line, which is carried down to it on met1, and the mirror's output joins it there. IN runs on met2 from the follower's gate rail to the DA line. VDD leaves the quad's source rail to the right on met2 over the VDD ring, OUT leaves the DB line and IBIAS the mirror's gate rail to the right. VSS runs down from the follower's drain on met2 to the lower side of the guard ring. Wires between blocks use li, met1 and met2, and met3 and met4 carry only the capacitor's own connections and the two V0 drops.
