@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(shell find elbin -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all env gds netlist lef datasheet input-check layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse monte-carlo model veriloga veriloga-check test pytest pending clean
+.PHONY: all env gds netlist lef datasheet input-check layout-check sizing sizing-check sizing-search chosen-check chosen-tables chosen-tables-check bench-params signoff signoff-primitives signoff-synapse signoff-neuron monte-carlo model veriloga veriloga-check test pytest pending clean
 
 all: veriloga signoff input-check datasheet
 
@@ -34,7 +34,7 @@ layout-check: gds
 # xschem finds our symbols from the folder it runs in, exits 0 with a symbol
 # missing, and in older releases netlists nothing without ~/.xschem.
 XSCHEM := cd xschem && xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc -o ../build/xschem
-netlist: build/xschem/synapse.spice build/xschem/tb_synapse_ac.spice
+netlist: build/xschem/synapse.spice build/xschem/tb_synapse_ac.spice build/xschem/neuron.spice build/xschem/tb_neuron.spice
 build/xschem/synapse.spice: xschem/synapse.sch xschem/synapse.sym
 	mkdir -p build/xschem "$$HOME/.xschem"
 	rm -f $@
@@ -46,6 +46,18 @@ build/xschem/tb_synapse_ac.spice: xschem/tb_synapse_ac.sch xschem/synapse.sch xs
 	rm -f $@
 	$(XSCHEM) -N tb_synapse_ac.spice tb_synapse_ac.sch
 	grep -q '^x1 VDD VPP 0 IN OUT IBIAS synapse$$' $@
+	! grep 'IS MISSING' $@
+build/xschem/neuron.spice: xschem/neuron.sch xschem/neuron.sym
+	mkdir -p build/xschem "$$HOME/.xschem"
+	rm -f $@
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -N neuron.spice neuron.sch
+	grep -q '^\.subckt neuron VDD VSS IN SPIKE ILEAK IREFR ITHR$$' $@
+	! grep 'IS MISSING' $@
+build/xschem/tb_neuron.spice: xschem/tb_neuron.sch xschem/neuron.sch xschem/neuron.sym
+	mkdir -p build/xschem "$$HOME/.xschem"
+	rm -f $@
+	$(XSCHEM) -N tb_neuron.spice tb_neuron.sch
+	grep -q '^x1 VDD 0 IN SPIKE ILEAK IREFR ITHR neuron$$' $@
 	! grep 'IS MISSING' $@
 
 # SIZING
@@ -99,11 +111,21 @@ veriloga-check: veriloga netlist
 	signoff sim signoff/synapse.toml veriloga --corner tt --at temp=27 --out build/signoff/veriloga
 
 # SIGNOFF
-signoff: signoff-primitives signoff-synapse
+signoff: signoff-primitives signoff-synapse signoff-neuron
 signoff-primitives: gds
 	signoff run signoff/primitives.toml
 signoff-synapse: gds lef netlist
 	signoff run signoff/synapse.toml
+
+# The neuron has a schematic only, so make test reuses the run of make unless an input changed.
+NEURON_INPUTS := xschem/neuron.sch xschem/neuron.sym $(wildcard benches/neuron/*.spice) benches/options.spice \
+	signoff/neuron.toml signoff/neuron.limits.toml signoff/pending elbin/post/neuron.py elbin/post/waveform.py \
+	elbin/sim/raw_file.py $(wildcard tests/faults/neuron_*.patch)
+signoff-neuron: build/signoff/neuron.done
+build/signoff/neuron.done: $(NEURON_INPUTS) build/xschem/neuron.spice $(VENV)/.done
+	rm -f $@
+	signoff run signoff/neuron.toml
+	touch $@
 
 # INPUT CURRENTS OF THE BENCHES
 # Every bench that states an input current trims its sink and prints the current into IN.
