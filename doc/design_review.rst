@@ -299,7 +299,7 @@ The plan of the second release (the synapse revised for tiling, the neuron, the 
      - serious
      - The rate, linearity and supply rows run at the highest refractory bias, which gives the shortest period. The refractory capacitor charges to a level clamped by a diode instead of VDD.
      - The neuron's rate and sag benches at the shortest refractory at every corner, and a run of the sag bench with a refractory of 1 ms.
-     - Open until the neuron's rate and sag benches run at the shortest refractory.
+     - Closed on the schematic. The rate, linearity and sag benches run with IREFR at 100 nA, the highest refractory bias, and the refractory capacitor charges through a gate to a diode clamp that is switched off at rest. In ``signoff run signoff/neuron.toml`` of 2026-12-23 the rate at 10 nA lay between 69.9 Hz and 104.5 Hz, linearity at 5.90% at worst and the supply sensitivity at 1.37% at worst. The sag bench with IREFR at 4 nA (a refractory of about 1.2 ms, ``signoff sim signoff/neuron.toml sag --at sag_refractory=4n``) moved the rate by 0.71% to 1.35% at tt, ss and ff and 0, 27 and 70 C (``doc/neuron.md``). The extracted neuron is the next layout issue's.
    * - S2. The generator could not bias the tile
      - With sixteen M_BR diodes in parallel the tile needs sixteen times one cell's bias, 78 nA for 100 Hz at tt and 27 C (about 97 nA at ss and 70 C), against the generator's 60 nA row. 500 Hz needs about 460 nA, which a core drawing four times its master current cannot afford under the generator's 1000 nA supply row.
      - serious
@@ -341,7 +341,7 @@ The plan of the second release (the synapse revised for tiling, the neuron, the 
      - minor
      - The row now states each bias at 1 nA.
      - The neuron's ``rest_current`` row with ILEAK, IREFR and ITHR at 1 nA each.
-     - Open until the neuron's schematic and benches run the ``rest_current`` row with each bias at 1 nA.
+     - Closed on the schematic. The power bench sets ILEAK, IREFR and ITHR to 1 nA each with no input, and the row read 3.51 nA to 3.54 nA in ``signoff run signoff/neuron.toml`` of 2026-12-23.
 
 Review of the revision for tiling
 ---------------------------------

@@ -11,7 +11,7 @@ from elbin.sim import ngspice, raw_file
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "xschem" / "neuron.spice"
 INPUT_A, LEAK_A = 10e-9, 0.1e-9
-ATTENUATION = 8 * 6                    # M_A to M_AO, then M_P to M_PO
+ATTENUATION = 8 * 5                    # M_A to M_AO, then M_P to M_PO
 LEAK_DIVISION = 8 * 8                  # M_LD to M_LM, then M_LN to M_LO
 MEMBRANE_UNITS, MEMBRANE_SIDE_UM = 5, 20
 TOLERANCE = 0.05

@@ -149,26 +149,30 @@ N 700 1070 700 1050 {lab=PR}
 N 700 1130 700 1150 {lab=CR}
 N 640 1100 660 1100 {lab=A4}
 N 700 1100 720 1100 {lab=VDD}
-N 860 1070 860 1050 {lab=VDD}
-N 860 1130 860 1150 {lab=IREFR}
-N 800 1100 820 1100 {lab=IREFR}
-N 860 1100 880 1100 {lab=VDD}
+N 860 1070 860 1050 {lab=CR}
+N 860 1130 860 1150 {lab=PR}
+N 800 1100 820 1100 {lab=A3}
+N 860 1100 880 1100 {lab=VSS}
 N 1020 1070 1020 1050 {lab=VDD}
-N 1020 1130 1020 1150 {lab=FN}
+N 1020 1130 1020 1150 {lab=IREFR}
 N 960 1100 980 1100 {lab=IREFR}
 N 1020 1100 1040 1100 {lab=VDD}
-N 1180 1070 1180 1050 {lab=FN}
-N 1180 1130 1180 1150 {lab=VSS}
-N 1120 1100 1140 1100 {lab=FN}
-N 1180 1100 1200 1100 {lab=VSS}
-N 1340 1070 1340 1050 {lab=CR}
+N 1180 1070 1180 1050 {lab=VDD}
+N 1180 1130 1180 1150 {lab=FN}
+N 1120 1100 1140 1100 {lab=IREFR}
+N 1180 1100 1200 1100 {lab=VDD}
+N 1340 1070 1340 1050 {lab=FN}
 N 1340 1130 1340 1150 {lab=VSS}
 N 1280 1100 1300 1100 {lab=FN}
 N 1340 1100 1360 1100 {lab=VSS}
-N 1500 1070 1500 1050 {lab=VM}
+N 1500 1070 1500 1050 {lab=CR}
 N 1500 1130 1500 1150 {lab=VSS}
-N 1440 1100 1460 1100 {lab=CR}
+N 1440 1100 1460 1100 {lab=FN}
 N 1500 1100 1520 1100 {lab=VSS}
+N 1660 1070 1660 1050 {lab=VM}
+N 1660 1130 1660 1150 {lab=VSS}
+N 1600 1100 1620 1100 {lab=CR}
+N 1660 1100 1680 1100 {lab=VSS}
 N 40 1330 40 1310 {lab=VM}
 N 40 1390 40 1410 {lab=VSS}
 N 200 1330 200 1310 {lab=CR}
@@ -225,7 +229,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 680 -200 0 0 {name=M_P
 L=8
 W=2
 nf=1
-mult=6
+mult=5
 model=pfet_01v8
 spiceprefix=X
 }
@@ -605,31 +609,43 @@ C {devices/lab_pin.sym} 700 1050 2 0 {name=l141 lab=PR}
 C {devices/lab_pin.sym} 700 1150 2 0 {name=l142 lab=CR}
 C {devices/lab_pin.sym} 640 1100 0 0 {name=l143 lab=A4}
 C {devices/lab_pin.sym} 720 1100 2 0 {name=l144 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1100 0 0 {name=M_FD
+C {sky130_fd_pr/nfet_01v8.sym} 840 1100 0 0 {name=M_RN
+L=1
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 1050 2 0 {name=l145 lab=CR}
+C {devices/lab_pin.sym} 860 1150 2 0 {name=l146 lab=PR}
+C {devices/lab_pin.sym} 800 1100 0 0 {name=l147 lab=A3}
+C {devices/lab_pin.sym} 880 1100 2 0 {name=l148 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=M_FD
 L=4
 W=1
 nf=1
 mult=8
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 1050 2 0 {name=l145 lab=VDD}
-C {devices/lab_pin.sym} 860 1150 2 0 {name=l146 lab=IREFR}
-C {devices/lab_pin.sym} 800 1100 0 0 {name=l147 lab=IREFR}
-C {devices/lab_pin.sym} 880 1100 2 0 {name=l148 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=M_FM
-L=4
-W=1
-nf=1
-mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 1050 2 0 {name=l149 lab=VDD}
-C {devices/lab_pin.sym} 1020 1150 2 0 {name=l150 lab=FN}
+C {devices/lab_pin.sym} 1020 1150 2 0 {name=l150 lab=IREFR}
 C {devices/lab_pin.sym} 960 1100 0 0 {name=l151 lab=IREFR}
 C {devices/lab_pin.sym} 1040 1100 2 0 {name=l152 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 1100 0 0 {name=M_FN
+C {sky130_fd_pr/pfet_01v8.sym} 1160 1100 0 0 {name=M_FM
+L=4
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 1050 2 0 {name=l153 lab=VDD}
+C {devices/lab_pin.sym} 1180 1150 2 0 {name=l154 lab=FN}
+C {devices/lab_pin.sym} 1120 1100 0 0 {name=l155 lab=IREFR}
+C {devices/lab_pin.sym} 1200 1100 2 0 {name=l156 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1100 0 0 {name=M_FN
 L=4
 W=1
 nf=1
@@ -637,11 +653,11 @@ mult=8
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 1050 2 0 {name=l153 lab=FN}
-C {devices/lab_pin.sym} 1180 1150 2 0 {name=l154 lab=VSS}
-C {devices/lab_pin.sym} 1120 1100 0 0 {name=l155 lab=FN}
-C {devices/lab_pin.sym} 1200 1100 2 0 {name=l156 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1100 0 0 {name=M_FO
+C {devices/lab_pin.sym} 1340 1050 2 0 {name=l157 lab=FN}
+C {devices/lab_pin.sym} 1340 1150 2 0 {name=l158 lab=VSS}
+C {devices/lab_pin.sym} 1280 1100 0 0 {name=l159 lab=FN}
+C {devices/lab_pin.sym} 1360 1100 2 0 {name=l160 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1100 0 0 {name=M_FO
 L=4
 W=1
 nf=1
@@ -649,11 +665,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 1050 2 0 {name=l157 lab=CR}
-C {devices/lab_pin.sym} 1340 1150 2 0 {name=l158 lab=VSS}
-C {devices/lab_pin.sym} 1280 1100 0 0 {name=l159 lab=FN}
-C {devices/lab_pin.sym} 1360 1100 2 0 {name=l160 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1100 0 0 {name=M_RST
+C {devices/lab_pin.sym} 1500 1050 2 0 {name=l161 lab=CR}
+C {devices/lab_pin.sym} 1500 1150 2 0 {name=l162 lab=VSS}
+C {devices/lab_pin.sym} 1440 1100 0 0 {name=l163 lab=FN}
+C {devices/lab_pin.sym} 1520 1100 2 0 {name=l164 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1100 0 0 {name=M_RST
 L=4
 W=0.42
 nf=1
@@ -661,16 +677,16 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 1050 2 0 {name=l161 lab=VM}
-C {devices/lab_pin.sym} 1500 1150 2 0 {name=l162 lab=VSS}
-C {devices/lab_pin.sym} 1440 1100 0 0 {name=l163 lab=CR}
-C {devices/lab_pin.sym} 1520 1100 2 0 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} 1660 1050 2 0 {name=l165 lab=VM}
+C {devices/lab_pin.sym} 1660 1150 2 0 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} 1600 1100 0 0 {name=l167 lab=CR}
+C {devices/lab_pin.sym} 1680 1100 2 0 {name=l168 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1360 0 0 {name=C_M model=cap_mim_m3_1 W=20 L=20 MF=5 spiceprefix=X}
-C {devices/lab_pin.sym} 40 1310 2 0 {name=l165 lab=VM}
-C {devices/lab_pin.sym} 40 1410 2 0 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} 40 1310 2 0 {name=l169 lab=VM}
+C {devices/lab_pin.sym} 40 1410 2 0 {name=l170 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1360 0 0 {name=C_R model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 1310 2 0 {name=l167 lab=CR}
-C {devices/lab_pin.sym} 200 1410 2 0 {name=l168 lab=VSS}
+C {devices/lab_pin.sym} 200 1310 2 0 {name=l171 lab=CR}
+C {devices/lab_pin.sym} 200 1410 2 0 {name=l172 lab=VSS}
 C {devices/iopin.sym} -260 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -260 -260 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -260 -220 0 0 {name=p3 lab=IN}
@@ -685,8 +701,9 @@ T {Starved inverters} 0 470 0 0 0.4 0.4 {}
 T {Output inverters} 0 730 0 0 0.4 0.4 {}
 T {Refractory and reset} 0 990 0 0 0.4 0.4 {}
 T {Capacitors} 0 1250 0 0 0.4 0.4 {}
-T {The input enters 8 units and leaves through 1, then the pfet mirror divides by 6 (k = 48).
+T {The input enters 8 units and leaves through 1, then the pfet mirror divides by 5 (k = 40).
 M_AT and M_AC hold the drains of M_A and M_AO equal, so the ratio moves 1% from 1.5 V to 1.95 V, not 5%.
 The attenuator's units are W 2 um L 8 um for a predicted rate spread of 0.040.
 Only the starved inverters and the refractory source grow with ITHR, so none of them draws at rest.
-C_R charges to the clamp through M_RP, which opens after the spike, so the clamp cannot discharge it.} 0 1480 0 0 0.3 0.3 {}
+C_R charges to the clamp through the gate M_RP and M_RN, which opens after the spike, so the clamp cannot discharge it.
+M_RP alone stalls at sf and 1.95 V, where its body sits 1 V above its source.} 0 1480 0 0 0.3 0.3 {}

@@ -4,7 +4,6 @@
 .param refractory_lowest=0.1n refractory_highest=100n
 .param threshold_bias=1n rest_bias=1n
 .param spike_load=20f
-.param membrane_start=0.4
 .csparam leak_lowest={leak_lowest}
 .csparam leak_highest={leak_highest}
 .csparam refractory_lowest={refractory_lowest}

@@ -3,7 +3,7 @@
 .include benches/neuron/neuron_bias.spice
 .option method=gear
 .param period_bound=20m
-.csparam stop={1.9 * period_bound}
+.csparam stop={2.2 * period_bound}
 
 * SUPPLIES AND BIASES
 Vdd vdd 0 {vdd}
@@ -15,7 +15,7 @@ Ithr ithr 0 dc {rest_bias}
 
 Xneuron vdd 0 in spike ileak irefr ithr neuron
 Cload spike 0 {spike_load}
-.ic v(xneuron.vm)={membrane_start}
+.ic v(xneuron.vm)=0
 
 * REST
 .control

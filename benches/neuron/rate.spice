@@ -16,10 +16,10 @@ Ithr ithr 0 dc {threshold_bias}
 
 Xneuron vdd 0 in spike ileak irefr ithr neuron
 Cload spike 0 {spike_load}
-.ic v(xneuron.vm)={membrane_start}
+.ic v(xneuron.vm)=0
 
-* A run lasts 1.9 periods at the slowest rate the rows allow, so two spikes fit; mismatch
-* samples are read at 10 nA alone.
+* A run from a reset membrane lasts 2.2 periods at the slowest rate the rows allow, so two
+* spikes fit. Mismatch samples are read at 10 nA alone.
 .control
 set inputs = ( 10 2.5 30 75 )
 if sample_run
@@ -27,7 +27,7 @@ if sample_run
 end
 foreach input $inputs
   alter Iin dc = $input * 1e-9
-  let stop = 1.9 * period_bound * 10 / $input
+  let stop = 2.2 * period_bound * 10 / $input
   tran 20u $&stop
   write rate_{$input}.raw v(spike) v(in)
   setplot const

@@ -17,7 +17,7 @@ Ithr ithr 0 dc {threshold_bias}
 
 Xneuron vdd 0 in spike ileak irefr ithr neuron
 Cload spike 0 {spike_load}
-.ic v(xneuron.vm)={membrane_start}
+.ic v(xneuron.vm)=0
 
 .control
 tran 2u $&short_stop

@@ -4,7 +4,7 @@
 .option method=gear
 .param period_bound=20m sag_refractory={refractory_highest}
 .param sag_top=1.95
-.csparam stop={1.9 * period_bound}
+.csparam stop={2.2 * period_bound}
 .csparam supply={vdd}
 .csparam sag_top={sag_top}
 
@@ -18,7 +18,7 @@ Ithr ithr 0 dc {threshold_bias}
 
 Xneuron vdd 0 in spike ileak irefr ithr neuron
 Cload spike 0 {spike_load}
-.ic v(xneuron.vm)={membrane_start}
+.ic v(xneuron.vm)=0
 
 .control
 let step = (sag_top - supply) / 2

@@ -2,7 +2,7 @@
 .include benches/options.spice
 .include benches/neuron/neuron_bias.spice
 .option method=gear
-.param spike_input=10n spike_stop=55m
+.param spike_input=10n spike_stop=66m
 .csparam spike_stop={spike_stop}
 
 * SUPPLIES AND BIASES
@@ -15,7 +15,7 @@ Ithr ithr 0 dc {threshold_bias}
 
 Xneuron vdd 0 in spike ileak irefr ithr neuron
 Cload spike 0 {spike_load}
-.ic v(xneuron.vm)={membrane_start}
+.ic v(xneuron.vm)=0
 
 .control
 tran 1u $&spike_stop

@@ -14,7 +14,7 @@ REPORT = ngspice.ROOT / "doc" / "neuron_sizing.md"
 SEEDS = 200
 INPUT = 10e-9                          # A into IN, the rate rows' input
 THRESHOLD_BIAS = 1e-9                  # A, the benches' ITHR
-NFET_RATIO, PFET_RATIO = 8, 6          # k = 48
+NFET_RATIO, PFET_RATIO = 8, 5          # k = 40
 CASCODE = (4, 1)                       # W, L of M_AT and M_AC
 MEMBRANE_V = 0.4                       # V on M_PO's drain
 TARGET = 0.05                          # predicted sigma/mean, half the rate_spread row for 40 samples' scatter

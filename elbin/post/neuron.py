@@ -91,6 +91,7 @@ def sag_figures(folder, supply):
 
 def refractory_s(time, spike, membrane, supply):
     """From the first spike's rising edge to the membrane's rise through RESTART_V after its reset."""
+    time, spike, membrane = (np.asarray(values, dtype=float) for values in (time, spike, membrane))
     edges = crossings(time, spike, supply / 2)
     if len(edges) == 0:
         raise BenchError("no spike in the run")
@@ -115,34 +116,38 @@ def refractory_figures(folder, supply):
 # SPIKE SHAPE
 
 def spike_figures_of(time, spike, supply):
-    """Lowest peak over VDD, narrowest width at half VDD and slowest 10% to 90% rise of every spike."""
+    """Lowest peak over VDD, narrowest width at half VDD and slowest 10% to 90% rise of the whole spikes.
+
+    A spike that the end of the run cuts is not judged. A runt that stays below half VDD has no width
+    and one below 90% no rise, so only its peak speaks for it."""
     time, spike = np.asarray(time, dtype=float), np.asarray(spike, dtype=float)
     starts = crossings(time, spike, SPIKE_FLOOR * supply)
     ends = crossings(time, spike, SPIKE_FLOOR * supply, rising=False)
-    ends = ends[ends > starts[0]] if len(starts) else ends
-    if len(starts) < 2:
-        raise BenchError(f"{len(starts)} spikes in the run, at least two are needed")
-    if len(ends) < len(starts) - 1:
-        raise BenchError("a spike does not end")
+    if len(starts):
+        ends = ends[ends > starts[0]]
+    whole = min(len(starts), len(ends))
+    if whole < 2:
+        raise BenchError(f"{whole} whole spikes in the run, at least two are needed")
     peaks, widths, rises = [], [], []
-    for number, start in enumerate(starts):
-        whole = number < len(ends)
+    for start, end in zip(starts[:whole], ends[:whole]):
         first = max(int(np.searchsorted(time, start)) - 1, 0)
-        last = int(np.searchsorted(time, ends[number])) + 1 if whole else len(time)
+        last = int(np.searchsorted(time, end)) + 1
         segment_time, segment = time[first:last], spike[first:last]
         peaks.append(segment.max())
-        if not whole:
-            continue
         up = crossings(segment_time, segment, supply / 2)
         down = crossings(segment_time, segment, supply / 2, rising=False)
-        widths.append(down[-1] - up[0] if len(up) and len(down) and down[-1] > up[0] else 0.0)
+        if len(up) and len(down):
+            widths.append(down[-1] - up[0])
         low = crossings(segment_time, segment, EDGE_LOW * supply)
         high = crossings(segment_time, segment, EDGE_HIGH * supply)
-        rises.append(high[0] - low[0] if len(low) and len(high) and high[0] > low[0] else math.inf)
-    if not widths:
-        raise BenchError("no whole spike in the run")
-    return {"swing_frac": min(peaks) / supply, "width_us": min(widths) * 1e6, "rise_us": max(rises) * 1e6,
-            "count": float(len(starts))}
+        if len(low) and len(high):
+            rises.append(high[0] - low[0])
+    figures = {"swing_frac": min(peaks) / supply, "count": float(whole)}
+    if widths:
+        figures["width_us"] = min(widths) * 1e6
+    if rises:
+        figures["rise_us"] = max(rises) * 1e6
+    return figures
 
 
 def spike_figures(folder, supply):
@@ -153,17 +158,22 @@ def spike_figures(folder, supply):
 # ENERGY
 
 def energy_pj(time, spike, current, supply):
-    """Charge from VDD over one period less the current at its middle over the period, times VDD."""
-    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    """Charge from VDD over one period less the mean current of its middle fifth over the period, times VDD."""
+    time, spike, current = (np.asarray(values, dtype=float) for values in (time, spike, current))
     edges = crossings(time, spike, supply / 2)
     if len(edges) < 2:
         raise BenchError(f"{len(edges)} spikes in the run, two are needed for a period")
     first, second = edges[0], edges[1]
-    grid = np.concatenate(([first], time[(time > first) & (time < second)], [second]))
+    middle = (first + second) / 2
+    half_window = (second - first) / 10
+    rest = _charge(time, current, middle - half_window, middle + half_window) / (2 * half_window)
+    return (_charge(time, current, first, second) - rest * (second - first)) * supply * 1e12
+
+
+def _charge(time, current, start, stop):
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     drawn = np.interp(grid, time, current)
-    middle = np.interp((first + second) / 2, time, current)
-    charge = np.sum((drawn[1:] + drawn[:-1]) / 2 * np.diff(grid)) - middle * (second - first)
-    return charge * supply * 1e12
+    return np.sum((drawn[1:] + drawn[:-1]) / 2 * np.diff(grid))
 
 
 def power_figures(folder, supply):
@@ -188,6 +198,8 @@ def rheobase_na(lines, setting, supply):
                     raise BenchError(f"unreadable line: {line.strip()}") from error
     if not points:
         raise BenchError(f"no rheobase point at the {setting} leak")
+    if any(current <= 0 for current, _ in points):
+        raise BenchError(f"the {setting} leak holds an input of 0 A or less")
     fired = [current for current, spike in points if spike > supply / 2]
     quiet = [current for current, spike in points if spike <= supply / 2]
     if not fired or not quiet:
@@ -219,9 +231,12 @@ def supply_voltage():
     if not value:
         raise BenchError("SIGNOFF_VDD is not set: run this as the post of a signoff bench")
     try:
-        return float(value)
+        supply = float(value)
     except ValueError as error:
         raise BenchError(f"SIGNOFF_VDD is {value!r}") from error
+    if not math.isfinite(supply) or supply <= 0:
+        raise BenchError(f"SIGNOFF_VDD is {value!r}")
+    return supply
 
 
 def main(argv=None):

@@ -1,6 +1,6 @@
 # ELBIN
 
-ELBIN designs analog blocks on SKY130 for a neuromorphic sensor group. The first block is a tunable log-domain leaky-integrator synapse, a current-mode first-order lowpass after the bulk PMOS cell of Shoemaker, "A Methodology for Long Time Constant Log-Domain Filters in CMOS" (Section IV-E). Hundreds of copies are tiled as slow adaptation filters, so the cell must be small, draw well under 100 nA and keep working while the supply sags to 1.5 V. Its layout is drawn from our own klayout.db primitives, which also draw the nfet_01v8 and the nfet mirror that the neuron and the bias generator of the second release need.
+ELBIN designs analog blocks on SKY130 for a neuromorphic sensor group. The first block is a tunable log-domain leaky-integrator synapse, a current-mode first-order lowpass after the bulk PMOS cell of Shoemaker, "A Methodology for Long Time Constant Log-Domain Filters in CMOS" (Section IV-E). Hundreds of copies are tiled as slow adaptation filters, so the cell must be small, draw well under 100 nA and keep working while the supply sags to 1.5 V. Its layout is drawn from our own klayout.db primitives, which also draw the nfet_01v8 and the nfet mirror that the neuron and the bias generator of the second release need. The second release's leaky integrate-and-fire neuron is drawn in xschem and judged on its schematic (`doc/neuron.md`); its layout comes next.
 
 ## Results
 
@@ -17,8 +17,8 @@ Three words of the flow have a fixed meaning:
 On a fresh machine two commands do all the set-up:
 
 ```
-make        # Python environment, every view, both signoff runs, the 400-seed Monte Carlo and the datasheet
-make test   # the build, pytest, our own checks, both signoff runs, the 40-seed Monte Carlo and the open items
+make        # Python environment, every view, the three signoff runs, the 400-seed Monte Carlo and the datasheet
+make test   # the build, pytest, our own checks, the signoff runs, the 40-seed Monte Carlo and the open items
 ```
 
 `.ci/run` runs `make` and then `make test` after checking that the machine's tools are present. It installs python3-venv with apt where python3 cannot make an environment. The project needs these tools on PATH:
@@ -39,14 +39,16 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 | Command | Result |
 |---|---|
-| `make` | every view, both signoff runs, the input check, the 400-seed Monte Carlo and the datasheet |
-| `make test` | the build, pytest, our layout and input checks, the sizing and chosen-point checks, both signoff runs, the Verilog-A check, the 40-seed Monte Carlo and the pending list |
+| `make` | every view, the signoff runs of the primitives, the synapse and the neuron, the input check, the 400-seed Monte Carlo and the datasheet |
+| `make test` | the build, pytest, our layout and input checks, the sizing and chosen-point checks, the signoff runs (the neuron's is reused from `make` unless an input changed), the Verilog-A check, the 40-seed Monte Carlo and the pending list |
 | `make gds` | GDS of every test cell and the synapse in `build/gds` |
 | `make lef` | `build/lef/synapse.lef`, which must equal the committed `lef/synapse.lef` |
 | `make datasheet` | `doc/datasheet.md` and its figures from the sign-off run, its own `signoff sim` runs and the 400-seed Monte Carlo |
-| `make netlist` | xschem netlists of the synapse and its AC testbench in `build/xschem` |
+| `make netlist` | xschem netlists of the synapse, the neuron and their testbenches in `build/xschem` |
 | `signoff run signoff/primitives.toml` | DRC, LVS, extraction, benches and planted faults of the 104 primitive test cells, pfet and nfet |
 | `signoff run signoff/synapse.toml` | the synapse's DRC, LVS, extraction, LEF, the specification's rows on the extracted cell and its planted faults |
+| `signoff run signoff/neuron.toml` | the neuron's rows on its schematic and its planted faults; the layout items stay pending |
+| `python -m elbin.neuron.sizing` | the neuron's attenuator sizing study, `doc/neuron_sizing.md` |
 | `make input-check` | fails when a bench run of the synapse's sign-off put more than 1% off its stated input current into IN |
 | `make layout-check` | our check of guard rings, quad dummies and VPP taps in the built GDS (see `doc/primitives.md`) |
 | `make sizing` | device tables in `elbin/sizing/tables` and the report `doc/sizing_results.md` |
