@@ -299,7 +299,7 @@ The plan of the second release (the synapse revised for tiling, the neuron, the 
      - serious
      - The rate, linearity and supply rows run at the highest refractory bias, which gives the shortest period. The refractory capacitor charges to a level clamped by a diode instead of VDD.
      - The neuron's rate and sag benches at the shortest refractory at every corner, and a run of the sag bench with a refractory of 1 ms.
-     - Closed on the schematic. The rate, linearity and sag benches run with IREFR at 100 nA, the highest refractory bias, and the refractory capacitor charges through a gate to a diode clamp that is switched off at rest. In ``signoff run signoff/neuron.toml`` of 2026-12-23 the rate at 10 nA lay between 69.9 Hz and 104.5 Hz, linearity at 5.90% at worst and the supply sensitivity at 1.37% at worst. The sag bench with IREFR at 4 nA (a refractory of about 1.2 ms, ``signoff sim signoff/neuron.toml sag --at sag_refractory=4n``) moved the rate by 0.71% to 1.35% at tt, ss and ff and 0, 27 and 70 C (``doc/neuron.md``). The extracted neuron is the next layout issue's.
+     - Closed on the schematic. The rate, linearity and sag benches run with IREFR at 100 nA, the highest refractory bias, and the refractory capacitor charges through a gate to a diode clamp that is switched off at rest. In ``signoff run signoff/neuron.toml`` of 2026-12-23 the rate at 10 nA lay between 69.9 Hz and 104.5 Hz, linearity at 6.32% at worst and the supply sensitivity at 1.40% at worst. The sag bench with IREFR at 4 nA (a refractory of about 1.2 ms, ``signoff sim signoff/neuron.toml sag --at sag_refractory=4n``) moved the rate by 0.22% to 0.88% at tt, ss and ff and 0, 27 and 70 C (``doc/neuron.md``). The extracted neuron is the next layout issue's.
    * - S2. The generator could not bias the tile
      - With sixteen M_BR diodes in parallel the tile needs sixteen times one cell's bias, 78 nA for 100 Hz at tt and 27 C (about 97 nA at ss and 70 C), against the generator's 60 nA row. 500 Hz needs about 460 nA, which a core drawing four times its master current cannot afford under the generator's 1000 nA supply row.
      - serious
@@ -394,3 +394,79 @@ The revised synapse (follower 4 um long, M_R of W 3 um and L 18 um, ten MiM unit
      - Run the spread study on the revised cell.
      - ``python -m elbin.sizing.spread_study`` on the revised extracted cell.
      - Closed. On 2026-12-23 it gave 0.065 for every group on seeds 1 to 40, with M_R at 44.6%, the bias mirror at 45.7% and the follower at 8.4%, and the parts add up to 98.7% (``doc/spread_study_revised_cell.md``). The hand estimate for M_R was 1.12 times its simulated 0.0434.
+
+Review of the neuron's design
+-----------------------------
+
+The neuron as built differs from the plan's topology (a cascoded attenuator of 8 by 5, a five-stage inverter chain, a gated refractory clamp, a leak of 1/64). One reader with only the neuron's locked limits, the plan's neuron section, finding S1 and ``doc/neuron.md`` read it for faults and ran ten short schematic-level ngspice decks of ``build/xschem/neuron.spice`` where a number decided a fault (decks d1 to d8 of that review). A first deck reproduced the documented figures at tt and 27 C (80.9 Hz, a threshold of 0.758 V, a spike of 34.5 us). Every bench of the neuron runs ITHR at 1 nA, and the review found that the rows fail at both ends of ITHR's range of 0.1 nA to 100 nA, which no row names. The review found sound the rest current (3.536 nA at ff, 70 C and 1.95 V), the energy's baseline (within 0.04 nA of the quiet current), ``rheobase_low`` (0.5 nA fires every 232 ms at ff and 70 C), ``refractory_long`` at ITHR 1 nA (29.0 ms at ff and 70 C), the linearity at tt and 70 C (6.15%), and start-up from a VDD ramp of 100 us with the membrane or C_R at any level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 8 24 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - N1. The neuron latches at low ITHR
+     - M_RC charges C_R at 8 ITHR while M_FO drains it at IREFR / 64, so below ITHR = IREFR / 512 C_R cannot charge during the spike. With ITHR at 0.1 nA and IREFR at 100 nA, C_R stayed at 0.02 V, SPIKE stayed high and the membrane went to VDD at tt and at 27 C and 70 C (decks d5 and d7).
+     - serious
+     - M_FG, an nfet in M_FO's drain gated by A4, holds the discharge off while SPIKE is high.
+     - The rate bench at ITHR 0.1 nA and IREFR 100 nA.
+     - Fixed on the schematic. A run at tt and 27 C with ITHR 0.1 nA, IREFR 100 nA and 10 nA in fired every 9.98 ms. No bench runs ITHR at 0.1 nA (``misses:review_n1_ithr_low_bench``).
+   * - N2. Energy fails at ITHR of 10 nA and above
+     - The threshold stage carries up to ITHR while the membrane creeps toward the threshold. Energy per spike at 10 nA in was 242 pJ at tt and 27 C and 263 pJ at ss and 0 C with ITHR at 100 nA, and 20.7 pJ at ss and 0 C with ITHR at 10 nA (decks d2 and d3).
+     - serious
+     - Give ITHR a rated range that the design holds and name it in the rows' wording, or make the threshold load independent of ITHR.
+     - The power bench at the top of the rated ITHR range at ss and 0 C and at ff, 70 C and 1.95 V.
+     - Open (``misses:review_n2_energy_ithr_high``).
+   * - N3. ``refractory_long`` fails at low ITHR
+     - The clamp carries 8 ITHR, so its level follows ITHR. At ff and 70 C with ITHR at 0.1 nA, C_R peaked at 0.627 V and the refractory period was 15.5 ms (deck d6).
+     - moderate
+     - A larger C_R, or a clamp current that does not follow ITHR.
+     - The refractory bench at the low end of ITHR at ff and sf and 70 C.
+     - Open (``misses:review_n3_refractory_ithr_low``). The deck ran before M_FG.
+   * - N4. ``rate_low`` fails at ITHR 100 nA
+     - The threshold rises with ITHR. At ss, 0 C and 1.5 V the rate at 10 nA was 49.4 Hz with a threshold of 1.24 V (deck d3).
+     - moderate
+     - The rated ITHR range of N2, or a lower k.
+     - The rate bench at the top of the rated ITHR range at ss and 0 C with high MiM.
+     - Open (``misses:review_n4_rate_ithr_high``).
+   * - N5. ``spike_width`` fails at ITHR 100 nA
+     - The spike was 0.92 us wide at ff and 0 C (deck d4, a step of 20 ns) and 1.00 us at tt and 27 C.
+     - moderate
+     - The rated ITHR range of N2, or a charging current of C_R that does not scale as 8 ITHR.
+     - The spike bench at the top of the rated ITHR range at ff and 0 C with a fine step.
+     - Open (``misses:neuron_spike_width_top_ithr``).
+   * - N6. Linearity fails at ITHR 0.3 nA
+     - At tt and 27 C the rate at 75 nA fell 13.9% short of proportion, because the spike was 194 us wide while C_R charged at 2.4 nA less 1.56 nA (deck d8).
+     - moderate
+     - N1's gate together with a lower bound on ITHR.
+     - The rate bench at the low end of the rated ITHR range at 70 C.
+     - Open (``misses:review_n6_linearity_ithr_low``). M_FG now charges C_R at the whole 8 ITHR, which the deck did not see.
+   * - N7. At 1.4 V and ITHR 100 nA the neuron never fires
+     - At ss, 0 C and 1.4 V no spike came in 50 ms, the membrane sat at VDD and the supply drew about 118 nA more than at rest (deck d3). T is thought unable to fall below M_T2's gate-source voltage, which the deck did not record.
+     - moderate
+     - The rated ITHR range of N2.
+     - The stretch rate rows at the top of the rated ITHR range.
+     - Open (``misses:review_n7_stretch_ithr_high``).
+   * - N8. The attenuator's input time constant was misstated
+     - ``doc/neuron.md`` gave about 20 ms. The pfet mirror's gate is about 0.8 pF against about 34 nS at 1.25 nA, about 23 us, and a step of the input from 10 nA to 40 nA changed the membrane's slope within 0.2 ms (deck d7).
+     - minor
+     - Correct the document.
+     - The reviewer's step run.
+     - Closed. ``doc/neuron.md`` gives about 20 us and the step run.
+   * - N9. The rheobase bench stands in for firing by an operating point
+     - With the membrane between the two thresholds the circuit is bistable, and at ff and 0 C with ITHR 100 nA the operating point had SPIKE high and C_R at 1.37 V. The bisection was checked by a transient at the highest leak only.
+     - minor
+     - A transient at the row's 0.5 nA limit at the lowest leak.
+     - The reviewer's deck d6 at ff and 70 C.
+     - Closed by that run. 0.5 nA fired every 232 ms at the lowest leak.
+   * - N10. The spike bench reads a fast rise to its time step
+     - ngspice did not refine its step at SPIKE's edge. With a maximum step of 20 us the edge read 2.96 us (deck d1), so a rise read with the bench's 1 us step is bounded by the step.
+     - minor
+     - A maximum step of 20 ns or less around each edge.
+     - A run of the spike bench with a fine step at one point.
+     - Open as a weakness of the bench. At tt and 27 C a step of 0.1 us read 0.021 us where the bench reads 0.061 us (``doc/neuron.md``), so the bench overstates the rise against a maximum row.

@@ -166,13 +166,17 @@ N 1340 1130 1340 1150 {lab=VSS}
 N 1280 1100 1300 1100 {lab=FN}
 N 1340 1100 1360 1100 {lab=VSS}
 N 1500 1070 1500 1050 {lab=CR}
-N 1500 1130 1500 1150 {lab=VSS}
-N 1440 1100 1460 1100 {lab=FN}
+N 1500 1130 1500 1150 {lab=FD}
+N 1440 1100 1460 1100 {lab=A4}
 N 1500 1100 1520 1100 {lab=VSS}
-N 1660 1070 1660 1050 {lab=VM}
+N 1660 1070 1660 1050 {lab=FD}
 N 1660 1130 1660 1150 {lab=VSS}
-N 1600 1100 1620 1100 {lab=CR}
+N 1600 1100 1620 1100 {lab=FN}
 N 1660 1100 1680 1100 {lab=VSS}
+N 1820 1070 1820 1050 {lab=VM}
+N 1820 1130 1820 1150 {lab=VSS}
+N 1760 1100 1780 1100 {lab=CR}
+N 1820 1100 1840 1100 {lab=VSS}
 N 40 1330 40 1310 {lab=VM}
 N 40 1390 40 1410 {lab=VSS}
 N 200 1330 200 1310 {lab=CR}
@@ -657,8 +661,8 @@ C {devices/lab_pin.sym} 1340 1050 2 0 {name=l157 lab=FN}
 C {devices/lab_pin.sym} 1340 1150 2 0 {name=l158 lab=VSS}
 C {devices/lab_pin.sym} 1280 1100 0 0 {name=l159 lab=FN}
 C {devices/lab_pin.sym} 1360 1100 2 0 {name=l160 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1100 0 0 {name=M_FO
-L=4
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1100 0 0 {name=M_FG
+L=1
 W=1
 nf=1
 mult=1
@@ -666,10 +670,22 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1500 1050 2 0 {name=l161 lab=CR}
-C {devices/lab_pin.sym} 1500 1150 2 0 {name=l162 lab=VSS}
-C {devices/lab_pin.sym} 1440 1100 0 0 {name=l163 lab=FN}
+C {devices/lab_pin.sym} 1500 1150 2 0 {name=l162 lab=FD}
+C {devices/lab_pin.sym} 1440 1100 0 0 {name=l163 lab=A4}
 C {devices/lab_pin.sym} 1520 1100 2 0 {name=l164 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 1100 0 0 {name=M_RST
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1100 0 0 {name=M_FO
+L=4
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1660 1050 2 0 {name=l165 lab=FD}
+C {devices/lab_pin.sym} 1660 1150 2 0 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} 1600 1100 0 0 {name=l167 lab=FN}
+C {devices/lab_pin.sym} 1680 1100 2 0 {name=l168 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=M_RST
 L=4
 W=0.42
 nf=1
@@ -677,16 +693,16 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1660 1050 2 0 {name=l165 lab=VM}
-C {devices/lab_pin.sym} 1660 1150 2 0 {name=l166 lab=VSS}
-C {devices/lab_pin.sym} 1600 1100 0 0 {name=l167 lab=CR}
-C {devices/lab_pin.sym} 1680 1100 2 0 {name=l168 lab=VSS}
+C {devices/lab_pin.sym} 1820 1050 2 0 {name=l169 lab=VM}
+C {devices/lab_pin.sym} 1820 1150 2 0 {name=l170 lab=VSS}
+C {devices/lab_pin.sym} 1760 1100 0 0 {name=l171 lab=CR}
+C {devices/lab_pin.sym} 1840 1100 2 0 {name=l172 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1360 0 0 {name=C_M model=cap_mim_m3_1 W=20 L=20 MF=5 spiceprefix=X}
-C {devices/lab_pin.sym} 40 1310 2 0 {name=l169 lab=VM}
-C {devices/lab_pin.sym} 40 1410 2 0 {name=l170 lab=VSS}
+C {devices/lab_pin.sym} 40 1310 2 0 {name=l173 lab=VM}
+C {devices/lab_pin.sym} 40 1410 2 0 {name=l174 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1360 0 0 {name=C_R model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 1310 2 0 {name=l171 lab=CR}
-C {devices/lab_pin.sym} 200 1410 2 0 {name=l172 lab=VSS}
+C {devices/lab_pin.sym} 200 1310 2 0 {name=l175 lab=CR}
+C {devices/lab_pin.sym} 200 1410 2 0 {name=l176 lab=VSS}
 C {devices/iopin.sym} -260 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -260 -260 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -260 -220 0 0 {name=p3 lab=IN}
@@ -706,4 +722,5 @@ M_AT and M_AC hold the drains of M_A and M_AO equal, so the ratio moves 1% from 
 The attenuator's units are W 2 um L 8 um for a predicted rate spread of 0.040.
 Only the starved inverters and the refractory source grow with ITHR, so none of them draws at rest.
 C_R charges to the clamp through the gate M_RP and M_RN, which opens after the spike, so the clamp cannot discharge it.
-M_RP alone stalls at sf and 1.95 V, where its body sits 1 V above its source.} 0 1480 0 0 0.3 0.3 {}
+M_RP alone stalls at sf and 1.95 V, where its body sits 1 V above its source.
+M_FG holds the discharge off during the spike, so C_R charges even where 8 ITHR is below IREFR / 64.} 0 1480 0 0 0.3 0.3 {}

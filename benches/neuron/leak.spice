@@ -26,7 +26,7 @@ foreach setting 0 1
     set setting_name = highest
   end
   let bisect_low = leak_setting / 10
-  let bisect_high = leak_setting * 10
+  let bisect_high = leak_setting * 100
   alter Ileak dc = $&leak_setting
   let bisect_step = 0
   while bisect_step lt 16
