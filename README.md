@@ -67,12 +67,12 @@ The benches sink IN through an nfet_01v8 mirror, whose output sits at the IN vol
 
 ## Run times
 
-Each time was measured with `time taskset -c CORES COMMAND` on the cores that the table gives, of the 8-core development machine. The first two rows come from one run of `.ci/run` at commit 07cb453, with the nfet primitive and the benches arranged by block, which `time` inside the script split into `make` and `make test`. At commit ce198ec, on the revised synapse alone, it took 13 min 3 s, and before the revision, at commit fa5e8c8, 18 min 49 s.
+Each time was measured with `time taskset -c CORES COMMAND` on the cores that the table gives, of the 8-core development machine. The first two rows come from one run of `.ci/run` at commit 1d32a99, with the neuron's sign-off on its schematic, which `time` inside the script split into `make` and `make test`. At commit 07cb453, before the neuron, it took 13 min 14 s, at commit ce198ec, on the revised synapse alone, 13 min 3 s, and before the revision, at commit fa5e8c8, 18 min 49 s.
 
 | Command | Cores | Time | Date |
 |---|---|---|---|
-| `bash .ci/run` in a clean clone with an empty HOME (`make` and `make test`) | 2 | 13 min 14 s (7 min 16 s of `make test`) | 2026-12-23 |
-| `make` in a clean clone with an empty HOME | 2 | 5 min 54 s | 2026-12-23 |
+| `bash .ci/run` in a clean clone with an empty HOME (`make` and `make test`) | 2 | 17 min 50 s (7 min 14 s of `make test`) | 2026-12-23 |
+| `make` in a clean clone with an empty HOME | 2 | 10 min 34 s | 2026-12-23 |
 | `signoff run signoff/primitives.toml` | 2 | 48 s | 2026-12-23 |
 | `signoff run signoff/synapse.toml` | 2 | 2 min 29 s | 2026-12-23 |
 | `make sizing-search SEARCH_JOBS=6` | 6 | 12 min 40 s | 2026-12-23 |
