@@ -23,12 +23,10 @@ POINT = re.compile(r"^rheobase point (lowest|highest) (\S+) (\S+)\s*$")
 # EDGES
 
 def crossings(time, signal, level, rising=True):
-    """Times at which the signal crosses the level, linearly interpolated."""
+    """Times at which the signal crosses the level in one direction, linearly interpolated."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
-    above = signal > level
-    index = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    wanted = 1 if rising else -1
+    return np.array([when for when, direction in waveform.crossings(time, signal, level) if direction == wanted])
 
 
 def period(time, spike, supply):

@@ -51,9 +51,9 @@ def thd_pct(time, signal, frequency, periods):
     return 100 * thd
 
 
-# STEP
+# CROSSINGS
 
-def _crossings(time, signal, level):
+def crossings(time, signal, level):
     """Times where the signal crosses the level, by linear interpolation, and their directions."""
     above = signal > level
     found = []
@@ -63,12 +63,14 @@ def _crossings(time, signal, level):
     return found
 
 
+# STEP
+
 def step_edges(time, source):
     """Times of the rising and then falling edge of a stepped source, at half way."""
     low, high = source.min(), source.max()
     if not high > low:
         raise BenchError("the source does not step")
-    edges = _crossings(time, source, (low + high) / 2)
+    edges = crossings(time, source, (low + high) / 2)
     if [direction for _, direction in edges] != [1, -1]:
         raise BenchError(f"the source crosses half way {len(edges)} times, not up and then down once")
     return [when for when, _ in edges]
@@ -102,7 +104,7 @@ def edge_figures(time, source, output):
         if np.max(np.abs(output[tail] - final)) > FLAT_TOLERANCE * abs(step):
             raise BenchError(f"the output has not settled before {time[end]:.6g} s")
         overshoot = 100 * np.max((output[span] - final) / step)
-        halfway = [when for when, direction in _crossings(time[span], output[span], initial + step / 2)
+        halfway = [when for when, direction in crossings(time[span], output[span], initial + step / 2)
                    if direction == np.sign(step)]
         if not halfway:
             raise BenchError(f"the output does not cross half way after the edge at {edge:.6g} s")
