@@ -217,7 +217,7 @@ Once the synapse was sized, drawn and signed off, it was read for faults with on
      - The step bench at ss and 0 C with the lowest-bias delay in the datasheet.
      - Open.
    * - F7. The noise knee is the bench's sink
-     - The ``noise_knee`` stretch row reads 10.6 Hz to 12 Hz, set by the 1/f noise of the bench's nfet sink, while the cell's own devices gave 0.18 Hz.
+     - The ``noise_knee`` stretch row reads 10.6 Hz to 12 Hz, set by the 1/f noise of the bench's nfet sink, while the cell's own devices gave 0.18 Hz for the first cell alone.
      - minor
      - Report the cell's own contributions in the row and keep the sink's figure in the datasheet.
      - A noise bench run that lists each device's contribution.
@@ -394,6 +394,12 @@ The revised synapse (follower 4 um long, M_R of W 3 um and L 18 um, ten MiM unit
      - Run the spread study on the revised cell.
      - ``python -m elbin.sizing.spread_study`` on the revised extracted cell.
      - Closed. On 2026-12-23 it gave 0.065 for every group on seeds 1 to 40, with M_R at 44.6%, the bias mirror at 45.7% and the follower at 8.4%, and the parts add up to 98.7% (``doc/spread_study_revised_cell.md``). The hand estimate for M_R was 1.12 times its simulated 0.0434.
+   * - T7. VPP's order against VDD unstated (found later)
+     - VPP late behind VDD forward-biases the island; OUT sources microamperes for seconds.
+     - minor
+     - The ports and range say VPP rises with VDD or before it.
+     - None; outside the specification.
+     - Closed.
 
 Review of the neuron's design
 -----------------------------

@@ -11,7 +11,7 @@ The ports are listed in the order of the schematic's `.subckt` line and of `lef/
 | Port | Direction | Use | Layer | Edge | Function | Range |
 |---|---|---|---|---|---|---|
 | VDD | inout | power | met2 | right | positive supply, n-well of the quad and the bias mirror, bottom plate of C | 1.5 V to 1.95 V |
-| VPP | inout | power | met2 | left | n-well of the island that holds M_F and M_R, draws leakage only | VDD - 0.5 V |
+| VPP | inout | power | met2 | left | n-well of the island that holds M_F and M_R, draws leakage only | VDD - 0.5 V, rising with VDD or before it and following it |
 | VSS | inout | ground | met1 | bottom | ground, guard ring and drain of the follower | 0 V |
 | IN | input | signal | met2 | left | input current, sunk by the driver's nfet | 2.5 nA to 75 nA, with IN at 0.15 V or more |
 | OUT | output | signal | met2 | right | output current, sourced into the next stage | follows the input current |
@@ -24,7 +24,7 @@ The rows of the specification are judged over the rated range on the extracted c
 | Quantity | Rated | Note |
 |---|---|---|
 | VDD | 1.5 V to 1.95 V | 1.4 V on the stretch rows |
-| VPP | VDD - 0.5 V | n-well bias only |
+| VPP | VDD - 0.5 V, rising with VDD or before it and following it | n-well bias only |
 | Temperature | 0 C to 70 C | rows judged at 0, 27, 70 C |
 | Process | tt, ss, ff | corners of every row |
 | I_BIAS | 120 pA to 53 nA | 5.212 nA for the 100 Hz setting at tt, 27 C and 1.5 V |

@@ -7,7 +7,7 @@ The synapse is a current-mode first-order log-domain lowpass after Fig. 7 of Sho
 | Port | Direction | Function | Range |
 |---|---|---|---|
 | VDD | supply | positive supply, n-well of the quad and the bias mirror, bottom plate of C | 1.5 V to 1.95 V |
-| VPP | supply | n-well of the island that holds M_F and M_R, draws leakage only | VDD - 0.5 V |
+| VPP | supply | n-well of the island that holds M_F and M_R, draws leakage only | VDD - 0.5 V, rising with VDD or before it and following it |
 | VSS | supply | ground and drain of the follower | 0 V |
 | IN | input | input current, sunk by the driver's nfet | 2.5 nA to 75 nA, with IN at 0.15 V or more |
 | OUT | output | output current, sourced into the next stage | follows the input current |
@@ -228,6 +228,8 @@ A designer opens it from the `xschem/` folder with the kit's xschemrc and simula
 The noise knee is that of the cell with the bench's nfet sink, whose 1/f noise dominates. On the first cell a run of the noise bench that counted the cell's devices alone gave 0.18 Hz at tt and 27 C. The tune and floor benches also print the peaking of the impedance at IN (`in_peaking_db`), which no row judges. On the revised cell it reached 17 dB on the extracted netlist and 20 dB on the schematic at the lowest rated bias at ss and 70 C (the floor bench runs of design review F3).
 
 ## Start-up and input step
+
+VPP must come up with VDD or before it, and follow VDD - 0.5 V while VDD moves. While VDD is up and VPP is still low, the island's p+ sources are forward-biased into its well, V0 is pulled low, and OUT sources far more than its input until M_R recharges C, which takes seconds at the lowest bias. The startup bench ramps the two together.
 
 No row reads the startup and step benches, so signoff does not run them. They were run on the extracted revised cell by `signoff sim signoff/synapse.toml startup step -j 2 --corner tt,ss,ff --at temp=0,27,70 --at vdd=1.4,1.5,1.95` on 2026-12-23.
 
