@@ -152,12 +152,16 @@ def edge(box, width, height):
 
 # SECTIONS
 
+def vpp_range(ranges):
+    return f"VDD - {ranges['vpp_offset']:g} V, rising with VDD or before it and following it"
+
+
 def ports_section(macro, ranges, bias, rows):
     low, high = ranges["rated"][0], ranges["rated"][-1]
     headroom = rows["in_headroom"]["min"]
     limits = {
         "VDD": f"{low:g} V to {high:g} V",
-        "VPP": f"VDD - {ranges['vpp_offset']:g} V, rising with VDD or before it and following it",
+        "VPP": vpp_range(ranges),
         "VSS": "0 V",
         "IN": f"{INPUT_RANGE}, with IN at {headroom:g} V or more",
         "OUT": "follows the input current",
@@ -184,7 +188,7 @@ def range_section(ranges, bias):
     stretch = ", ".join(f"{vdd:g} V" for vdd in ranges["stretch"]) or "none"
     rows = [
         ("VDD", f"{ranges['rated'][0]:g} V to {ranges['rated'][-1]:g} V", f"{stretch} on the stretch rows"),
-        ("VPP", f"VDD - {ranges['vpp_offset']:g} V, rising with VDD or before it and following it", "n-well bias only"),
+        ("VPP", vpp_range(ranges), "n-well bias only"),
         ("Temperature", f"{temperatures[0]:g} C to {temperatures[-1]:g} C",
          "rows judged at " + ", ".join(f"{t:g}" for t in temperatures) + " C"),
         ("Process", ", ".join(ranges["corners"]), "corners of every row"),
